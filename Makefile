@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# Makefile   layouts, netlists, benches, tests and sign-off
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
+SIGNOFF  := signoff run signoff/sram16x16.toml
+JOBS     ?= 8
+
+# Cells, schematics and benches
+LAYOUTS    := bitcell_frame bitcell_array2x2
+SCHEMATICS := bitcell bitcell_frame bitcell_array2x2
+BENCHES    := snm write
+
+GENERATORS := $(wildcard layout/lib/*.tcl layout/params/*.tcl) layout/build.tcl
+SYMBOLS    := $(wildcard schematic/*.sym)
+
+.PHONY: all layout netlist bench test unit signoff clean
+
+all: layout netlist bench
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/layout.stamp
+
+build/layout.stamp: $(GENERATORS)
+	@mkdir -p build/mag build/gds
+	cd build && $(MAGIC) ../layout/build.tcl </dev/null > layout.log 2>&1 || (tail -40 layout.log; exit 1)
+	@for cell in $(LAYOUTS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+	@touch $@
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(SCHEMATICS:%=build/netlist/%.spice)
+
+# A netlist holds every schematic below it, so each one depends on all sheets
+build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sch) $(SYMBOLS) | build/xschem-home
+	@mkdir -p build/netlist
+	HOME=$(CURDIR)/build/xschem-home $(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+bench: $(BENCHES:%=build/bench/%.spice)
+
+.SECONDEXPANSION:
+
+build/bench/%.spice: bench/$$*/$$*.sch $(wildcard schematic/*.sch) $(SYMBOLS) | build/xschem-home
+	@mkdir -p build/bench
+	HOME=$(CURDIR)/build/xschem-home $(XSCHEM) -o build/bench -N $*.spice bench/$*/$*.sch > build/bench/$*.log 2>&1
+	@test -s $@ || { cat build/bench/$*.log; exit 1; }
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem-home:
+	@mkdir -p $@/.xschem
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: unit signoff
+
+unit: all
+	tclsh tests/all.tcl
+
+signoff: all
+	$(SIGNOFF) -j $(JOBS)
+
+clean:
+	rm -rf build

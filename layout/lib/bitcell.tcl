@@ -1,0 +1,346 @@
+# ----------------------------------------------------------------------------
+# bitcell.tcl   6T bitcell, tap strap and their sign-off frames
+# ----------------------------------------------------------------------------
+# The cell is drawn with the wells in the middle and the nfets on both sides.
+# Devices are mirror images about the vertical centre line, and only the two
+# gate contacts of the cross-coupling sit at different heights, so that the
+# Q and QB local-interconnect bands pass each other without crossing.
+#
+# Edges: BL contacts and the wordline sit at the bottom edge, VDD and VSS
+# contacts at the top edge. Rows tile by mirroring in Y (shared BL or supply
+# edge) and columns by mirroring in X.
+
+namespace eval bitcell {
+    # Rules of the kit used here (um)
+    variable rule
+    array set rule {
+        diff_space      0.27
+        poly_end        0.13
+        poly_space      0.21
+        poly_diff       0.075
+        contact         0.17
+        contact_gate    0.055
+        diff_enclosure  0.06
+        pcon_diff       0.19
+        pcon_pdiff      0.235
+        li_space        0.17
+        well_diff       0.34
+        well_enclosure  0.18
+        m1_space        0.14
+        via1            0.26
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan of one cell
+# ----------------------------------------------------------------------------
+
+# Returns a dict of every coordinate that the layers below use. Device sizes
+# come from a dict {XPD1 {w .. l ..} ...}.
+proc bitcell::plan {sizes} {
+    variable rule
+    foreach device {XPD1 XPD2 XPG1 XPG2 XPU1 XPU2} {
+        if {![dict exists $sizes $device w] || ![dict exists $sizes $device l]} {
+            error "bitcell: no size for $device"
+        }
+        foreach key {w l} {
+            set value [dict get $sizes $device $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "bitcell: $device $key is '$value'"
+            }
+        }
+    }
+    foreach pair {{XPD1 XPD2} {XPG1 XPG2} {XPU1 XPU2}} {
+        lassign $pair left right
+        if {[dict get $sizes $left w] != [dict get $sizes $right w]} {
+            error "bitcell: $left and $right must have one width"
+        }
+    }
+    set pd_w [dict get $sizes XPD1 w]
+    set pg_w [dict get $sizes XPG1 w]
+    set pu_w [dict get $sizes XPU1 w]
+    if {$pg_w > $pd_w} {error "bitcell: access device wider than the pull-down"}
+    set contact $rule(contact)
+
+    # Horizontal: nfet strip, gap with VSS line and wordline pad, pfet strip
+    # The inverter gate ends 0.105 short of the edge, since the mirrored
+    # neighbour's gate is another net
+    set edge [expr {max($rule(diff_space) / 2.0, $rule(poly_space) / 2.0 + $rule(poly_end))}]
+    set nfet_x [expr {$edge + $pg_w / 2.0}]
+    set bl_half 0.115
+    set vss_x [expr {$nfet_x + $bl_half + $rule(m1_space) + $rule(via1) / 2.0}]
+    set wl_poly_x [expr {max($edge + $pg_w + $rule(pcon_diff) + $contact / 2.0, \
+                             $nfet_x + $contact / 2.0 + 0.08 + $rule(li_space) + $contact / 2.0 + 0.08)}]
+    set wl_x [expr {$vss_x + $rule(via1) + $rule(m1_space)}]
+    set vdd_x [expr {$wl_x + $rule(via1) + $rule(m1_space)}]
+    set pfet_left [expr {$vdd_x - $pu_w / 2.0}]
+    set well_left [expr {max($pfet_left - $rule(well_enclosure), $edge + $pd_w + $rule(well_diff))}]
+    set pfet_left [expr {max($pfet_left, $well_left + $rule(well_enclosure))}]
+    set vdd_x [expr {$pfet_left + $pu_w / 2.0}]
+    set pfet_right [expr {$pfet_left + $pu_w}]
+
+    # The centre holds one gate contact a side, each 0.19 from its pfet and
+    # 0.21 from the other's poly pad
+    set pad_reach [expr {$rule(pcon_pdiff) + $contact + 0.08}]
+    set centre [expr {2 * $pad_reach + $rule(poly_space)}]
+    set width [expr {2 * $pfet_right + $centre}]
+
+    # Vertical: BL contact, access gate, Q contact, inverter gates, supplies.
+    # The BL contact keeps 0.095 from the edge, so that it clears the
+    # contact of the mirrored row by the contact spacing.
+    set bl_y [expr {0.095 + $contact / 2.0}]
+    set wl_y0 [expr {$bl_y + $contact / 2.0 + $rule(contact_gate)}]
+    set pg_l [expr {max([dict get $sizes XPG1 l], [dict get $sizes XPG2 l])}]
+    set wl_y1 [expr {$wl_y0 + $pg_l}]
+    set q_y0 [expr {$wl_y1 + $rule(contact_gate)}]
+    set q_y1 [expr {$q_y0 + $contact}]
+    set wl_contact_y [expr {$q_y0 - $rule(li_space) - $contact / 2.0}]
+
+    # The pull-down's wider diffusion starts 0.25 below its gate and must
+    # clear the wordline poly and its contact
+    set jog_y [expr {max($wl_y1 + $rule(poly_diff), $wl_contact_y + $contact / 2.0 + $rule(pcon_diff))}]
+    set gate_y [expr {max($q_y1 + $rule(contact_gate), $jog_y + 0.25)}]
+    set jog_y [expr {$gate_y - 0.25}]
+    set qb_target_y [expr {$q_y1 + $rule(li_space)}]
+
+    set top 1.50
+    foreach side {1 2} {
+        set pd_l($side) [dict get $sizes XPD$side l]
+        set pu_l($side) [dict get $sizes XPU$side l]
+        set vss_y($side) [expr {$gate_y + $pd_l($side) + $rule(contact_gate)}]
+        set vdd_y($side) [expr {max($gate_y + $pu_l($side) + $rule(contact_gate), $qb_target_y + $contact + $rule(li_space))}]
+        set top [expr {max($top, $vss_y($side) + $contact + $rule(diff_enclosure), $vdd_y($side) + $contact + $rule(diff_enclosure))}]
+    }
+    set top [geometry::snap [expr {ceil($top / 0.005 - 1e-6) * 0.005}]]
+
+    return [dict create \
+        sizes $sizes edge $edge nfet_x $nfet_x bl_half $bl_half vss_x $vss_x \
+        wl_poly_x $wl_poly_x wl_x $wl_x vdd_x $vdd_x well_left $well_left \
+        pfet_left $pfet_left pfet_right $pfet_right width $width height $top \
+        pd_w $pd_w pg_w $pg_w pu_w $pu_w pg_l $pg_l \
+        bl_y $bl_y wl_y0 $wl_y0 wl_y1 $wl_y1 q_y0 $q_y0 q_y1 $q_y1 \
+        wl_contact_y $wl_contact_y jog_y $jog_y gate_y $gate_y qb_target_y $qb_target_y \
+        pd_l [array get pd_l] pu_l [array get pu_l] \
+        vss_y [array get vss_y] vdd_y [array get vdd_y]]
+}
+
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
+
+# Paint a rectangle on one side: side 1 as given, side 2 mirrored in X
+proc bitcell::side_rect {plan side layer x1 y1 x2 y2} {
+    if {$side == 2} {
+        set width [dict get $plan width]
+        set x1 [expr {$width - $x1}]
+        set x2 [expr {$width - $x2}]
+    }
+    geometry::rect $layer $x1 $y1 $x2 $y2
+}
+
+proc bitcell::side_contact {plan side layer x y {size 0.17}} {
+    set half [expr {$size / 2.0}]
+    bitcell::side_rect $plan $side $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# One inverter with its access device. Side 1 holds Q, side 2 holds QB.
+proc bitcell::half {plan side} {
+    variable rule
+    dict with plan {}
+    set pd_length [dict get $pd_l $side]
+    set pu_length [dict get $pu_l $side]
+    set vss_level [dict get $vss_y $side]
+    set vdd_level [dict get $vdd_y $side]
+    set half [expr {$rule(contact) / 2.0}]
+    set end $rule(poly_end)
+
+    # nfet strip: narrow under the access gate, wide under the pull-down
+    bitcell::side_rect $plan $side ndiff $edge 0 [expr {$edge + $pg_w}] $height
+    bitcell::side_rect $plan $side ndiff $edge $jog_y [expr {$edge + $pd_w}] $height
+
+    # pfet strip
+    bitcell::side_rect $plan $side pdiff $pfet_left [expr {$q_y0 - $rule(diff_enclosure)}] $pfet_right $height
+
+    # Wordline poly, from the cell edge to its contact pad in the gap
+    set pad_left [expr {$wl_poly_x - $half - 0.08}]
+    set pad_right [expr {$wl_poly_x + $half + 0.08}]
+    bitcell::side_rect $plan $side poly 0 $wl_y0 $pad_right $wl_y1
+    bitcell::side_rect $plan $side poly $pad_left [expr {$wl_contact_y - $half - 0.05}] $pad_right $wl_y1
+
+    # Inverter gate: pull-down, bridge, pull-up
+    set bridge [expr {min($pd_length, $pu_length)}]
+    bitcell::side_rect $plan $side poly [expr {$edge - $end}] $gate_y [expr {$edge + $pd_w + $end}] [expr {$gate_y + $pd_length}]
+    bitcell::side_rect $plan $side poly [expr {$edge + $pd_w}] $gate_y [expr {$pfet_left - $end}] [expr {$gate_y + $bridge}]
+    bitcell::side_rect $plan $side poly [expr {$pfet_left - $end}] $gate_y [expr {$pfet_right + $end}] [expr {$gate_y + $pu_length}]
+
+    # Gate pad in the centre. Side 1 takes QB high, side 2 takes Q low.
+    if {$side == 1} {
+        set target_y [expr {$qb_target_y + $half}]
+    } else {
+        set target_y [expr {$q_y0 + $half}]
+    }
+    set target_x [expr {$pfet_right + $rule(pcon_pdiff) + $half}]
+    bitcell::side_rect $plan $side poly $pfet_right $gate_y [expr {$target_x - $half - 0.07}] [expr {$gate_y + $pu_length}]
+    bitcell::side_rect $plan $side poly [expr {$target_x - $half - 0.08}] [expr {$target_y - $half - 0.05}] \
+        [expr {$target_x + $half + 0.08}] [expr {max($target_y + $half + 0.05, $gate_y + $pu_length)}]
+    if {$target_y - $half - 0.05 > $gate_y + $pu_length} {
+        error "bitcell: gate pad does not reach its gate"
+    }
+
+    # Local interconnect: BL stub, Q band, supplies, wordline stub
+    set reach [expr {$half + 0.08}]
+    bitcell::side_rect $plan $side li [expr {$nfet_x - $reach}] 0 [expr {$nfet_x + $reach}] [expr {$bl_y + $half}]
+    bitcell::side_rect $plan $side li [expr {$nfet_x - $reach}] $q_y0 [expr {$vdd_x + $half}] $q_y1
+    bitcell::side_rect $plan $side li [expr {$nfet_x - $reach}] $vss_level [expr {$vss_x + $half}] [expr {$vss_level + $rule(contact)}]
+    bitcell::side_rect $plan $side li [expr {$vdd_x - $reach}] $vdd_level [expr {$vdd_x + $reach}] $height
+    bitcell::side_rect $plan $side li [expr {$wl_poly_x - $half - 0.08}] [expr {$wl_contact_y - $half}] \
+        [expr {$wl_x + $half}] [expr {$wl_contact_y + $half}]
+    if {$side == 1} {
+        # Q reaches across the centre to the far gate pad
+        set far_pad [expr {$width - $target_x + $half + 0.08}]
+        bitcell::side_rect $plan $side li $vdd_x $q_y0 $far_pad $q_y1
+    } else {
+        # QB climbs over its pfet and runs back to the near gate pad
+        set climb [expr {$qb_target_y + $rule(contact)}]
+        bitcell::side_rect $plan $side li [expr {$vdd_x - $half}] [expr {$q_y0 - 0.08}] [expr {$vdd_x + $half}] $climb
+        bitcell::side_rect $plan $side li [expr {$vdd_x + $half}] $qb_target_y [expr {$width - $target_x + $half + 0.08}] $climb
+    }
+
+    # Metal 1: bitline, VSS and VDD lines through the cell, wordline pad
+    bitcell::side_rect $plan $side metal1 [expr {$nfet_x - $bl_half}] 0 [expr {$nfet_x + $bl_half}] $height
+    bitcell::side_rect $plan $side metal1 [expr {$vss_x - 0.13}] 0 [expr {$vss_x + 0.13}] $height
+    bitcell::side_rect $plan $side metal1 [expr {$vdd_x - 0.13}] 0 [expr {$vdd_x + 0.13}] $height
+    bitcell::side_rect $plan $side metal1 [expr {$wl_x - 0.13}] 0.08 [expr {$wl_x + 0.13}] 0.42
+
+    # Contacts last, so that they overwrite the layers under them
+    bitcell::side_contact $plan $side ndc $nfet_x $bl_y
+    bitcell::side_contact $plan $side ndc $nfet_x [expr {$q_y0 + $half}]
+    bitcell::side_contact $plan $side ndc $nfet_x [expr {$vss_level + $half}]
+    bitcell::side_contact $plan $side pdc $vdd_x [expr {$q_y0 + $half}]
+    bitcell::side_contact $plan $side pdc $vdd_x [expr {$vdd_level + $half}]
+    bitcell::side_contact $plan $side pc $wl_poly_x $wl_contact_y
+    bitcell::side_contact $plan $side pc $target_x $target_y
+    bitcell::side_contact $plan $side mcon $nfet_x $bl_y
+    bitcell::side_contact $plan $side mcon $vss_x [expr {$vss_level + $half}]
+    bitcell::side_contact $plan $side mcon $vdd_x [expr {$vdd_level + $half}]
+    bitcell::side_contact $plan $side mcon $wl_x $wl_contact_y
+    bitcell::side_contact $plan $side via1 $wl_x 0.24 $rule(via1)
+    bitcell::side_contact $plan $side via1 $vdd_x [expr {$height - 0.16}] $rule(via1)
+    bitcell::side_contact $plan $side via1 $vss_x [expr {$height - 0.60}] $rule(via1)
+}
+
+# The 6T cell. Labels Q and QB mark the storage nodes for the benches.
+proc bitcell::cell {name sizes} {
+    set plan [bitcell::plan $sizes]
+    dict with plan {}
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase
+
+    geometry::rect nwell $well_left 0 [expr {$width - $well_left}] $height
+    bitcell::half $plan 1
+    bitcell::half $plan 2
+
+    # Metal 2 rails: wordline at the BL edge, supplies at the far edge
+    geometry::rect metal2 0 0.10 $width 0.38
+    geometry::rect metal2 0 [expr {$height - 0.74}] $width [expr {$height - 0.46}]
+    geometry::rect metal2 0 [expr {$height - 0.32}] $width $height
+
+    set middle [expr {$width / 2.0}]
+    geometry::label BL  metal1 $nfet_x [expr {$height / 2.0}] 1
+    geometry::label BLB metal1 [expr {$width - $nfet_x}] [expr {$height / 2.0}] 1
+    geometry::label WL  metal2 $middle 0.24 1
+    geometry::label VDD metal2 $middle [expr {$height - 0.16}] 1
+    geometry::label VSS metal2 $middle [expr {$height - 0.60}] 1
+    set band [expr {($q_y0 + $q_y1) / 2.0}]
+    geometry::label Q  li [expr {($nfet_x + $vss_x) / 2.0}] $band
+    geometry::label QB li [expr {$width - ($nfet_x + $vss_x) / 2.0}] $band
+    geometry::boundary $width $height
+    return $plan
+}
+
+# ----------------------------------------------------------------------------
+# Tap strap
+# ----------------------------------------------------------------------------
+
+# Well and substrate taps for a column of cells. It abuts the supply edge of
+# a cell on either side, and carries the bitlines and supply lines through.
+proc bitcell::strap {name plan {height 1.0}} {
+    variable rule
+    dict with plan {}
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase
+    set half [expr {$rule(contact) / 2.0}]
+    set low $rule(diff_space)
+    set low [expr {$low + 0.03}]
+    set high [expr {$height - $low}]
+    set middle [expr {$height / 2.0}]
+
+    geometry::rect nwell $well_left 0 [expr {$width - $well_left}] $height
+    geometry::rect nsd $pfet_left $low [expr {$width - $pfet_left}] $high
+    foreach side {1 2} {
+        bitcell::side_rect $plan $side psd $edge $low [expr {$edge + $pd_w}] $high
+        bitcell::side_rect $plan $side li [expr {$nfet_x - $half - 0.08}] [expr {$middle - $half}] [expr {$vss_x + $half}] [expr {$middle + $half}]
+        bitcell::side_rect $plan $side li [expr {$vdd_x - $half - 0.08}] [expr {$middle - 0.125}] [expr {$vdd_x + $half + 0.08}] [expr {$middle + 0.125}]
+        bitcell::side_rect $plan $side metal1 [expr {$nfet_x - $bl_half}] 0 [expr {$nfet_x + $bl_half}] $height
+        bitcell::side_rect $plan $side metal1 [expr {$vss_x - 0.13}] 0 [expr {$vss_x + 0.13}] $height
+        bitcell::side_rect $plan $side metal1 [expr {$vdd_x - 0.13}] 0 [expr {$vdd_x + 0.13}] $height
+        bitcell::side_contact $plan $side psc $nfet_x $middle
+        bitcell::side_contact $plan $side nsc $vdd_x $middle
+        bitcell::side_contact $plan $side mcon $vss_x $middle
+        bitcell::side_contact $plan $side mcon $vdd_x $middle
+    }
+    geometry::boundary $width $height
+    return $height
+}
+
+# ----------------------------------------------------------------------------
+# Sign-off frames
+# ----------------------------------------------------------------------------
+
+# One cell with the strap on its supply edge
+proc bitcell::frame {name cell strap plan strap_height} {
+    dict with plan {}
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase
+    geometry::place $cell x1 0 0 $width $height
+    geometry::place $strap strap 0 $height $width $strap_height
+
+    geometry::label BL  metal1 $nfet_x [expr {$height / 2.0}] 1
+    geometry::label BLB metal1 [expr {$width - $nfet_x}] [expr {$height / 2.0}] 1
+    geometry::label WL  metal2 [expr {$width / 2.0}] 0.24 1
+    geometry::label VDD metal2 [expr {$width / 2.0}] [expr {$height - 0.16}] 1
+    geometry::label VSS metal2 [expr {$width / 2.0}] [expr {$height - 0.60}] 1
+}
+
+# Two rows by two columns between straps. Row 0 is mirrored in Y so that
+# the rows share their BL edge, and column 1 is mirrored in X.
+proc bitcell::array2x2 {name cell strap plan strap_height} {
+    dict with plan {}
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase
+    set row0 $strap_height
+    set row1 [expr {$strap_height + $height}]
+    set top_strap [expr {$strap_height + 2 * $height}]
+    geometry::place $strap strap0 0 0 $width $strap_height
+    geometry::place $strap strap1 $width 0 $width $strap_height h
+    geometry::place $cell xr0c0 0 $row0 $width $height v
+    geometry::place $cell xr0c1 $width $row0 $width $height 180
+    geometry::place $cell xr1c0 0 $row1 $width $height
+    geometry::place $cell xr1c1 $width $row1 $width $height h
+    geometry::place $strap strap2 0 $top_strap $width $strap_height
+    geometry::place $strap strap3 $width $top_strap $width $strap_height h
+
+    set middle [expr {$row1 + $height / 2.0}]
+    geometry::label BL0  metal1 $nfet_x $middle 1
+    geometry::label BLB0 metal1 [expr {$width - $nfet_x}] $middle 1
+    geometry::label BL1  metal1 [expr {2 * $width - $nfet_x}] $middle 1
+    geometry::label BLB1 metal1 [expr {$width + $nfet_x}] $middle 1
+    geometry::label WL0  metal2 [expr {$width / 2.0}] [expr {$row1 - 0.24}] 1
+    geometry::label WL1  metal2 [expr {$width / 2.0}] [expr {$row1 + 0.24}] 1
+    geometry::label VDD  metal2 [expr {$width / 2.0}] [expr {$top_strap - 0.16}] 1
+    geometry::label VSS  metal2 [expr {$width / 2.0}] [expr {$top_strap - 0.60}] 1
+}
