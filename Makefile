@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type memory'
 SIGNOFF  := signoff run signoff/sram16x16.toml
-JOBS     ?= 8
+JOBS     ?= $(shell nproc)
 
 # Cells, schematics and benches
 LAYOUTS    := bitcell_frame bitcell_array2x2

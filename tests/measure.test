@@ -122,6 +122,29 @@ test butterfly-destroyed-swapped {single crossing, high-Q lobe is 0} -body {
         [case snm_destroyed/forward.txt]]
 } -match millivolt -result {0.49474 0.0 0.0}
 
+# snm_flat: both curves fall from 0.75 V to 0.25 V with gain 0.5 and meet
+# once, at (0.5, 0.5), where neither state is held.
+
+test butterfly-no-state {single crossing on the diagonal} -body {
+    margins [butterfly::snm [case snm_flat/forward.txt] \
+        [case snm_flat/backward.txt]]
+} -match millivolt -result {0.0 0.0 0.0}
+
+# snm_tristable: both curves fall steeply from 1 V to 0.6 V over 0.2..0.3 V,
+# with gain 0.5 to 0.4 V at 0.7 V, then steeply to 0 V at 0.8 V. The middle
+# crossing (0.5, 0.5) is stable and the outer lobes run from the knee (0, 0.8)
+# to the knee (0.2, 1.0), 0.2 V on a side.
+
+test butterfly-tristable-rotated {third stable state, rotated frame} -body {
+    margins [butterfly::snm [case snm_tristable/forward.txt] \
+        [case snm_tristable/backward.txt]]
+} -match millivolt -result {0.2 0.2 0.2}
+
+test butterfly-tristable-bruteforce {third stable state, square search} -body {
+    margins [butterfly::snm_bruteforce [case snm_tristable/forward.txt] \
+        [case snm_tristable/backward.txt]]
+} -match millivolt -result {0.2 0.2 0.2}
+
 test butterfly-apart {curves that never cross} -body {
     butterfly::snm [case snm_apart/forward.txt] [case snm_apart/backward.txt]
 } -returnCodes error -match glob -result {*do not cross*}
@@ -172,6 +195,27 @@ test limits-span-6 {sweep 6% short of vdd is refused} -body {
 test limits-span-4 {sweep 4% short of vdd is measured} -body {
     margins [butterfly::snm [case limits/short4.txt] [case snm_pwl/hold_qb.txt]]
 } -match millivolt -result {0.4 0.4 0.4}
+
+test limits-touch-8.5 {end of a destroyed cell 8.5 mV apart} -body {
+    margins [butterfly::snm [case limits/gap8.5.txt] \
+        [case snm_destroyed/backward.txt]]
+} -match millivolt -result {0.0 0.49474 0.0}
+
+test limits-touch-11.3 {end of a destroyed cell 11.3 mV apart} -body {
+    butterfly::snm [case limits/gap11.3.txt] [case snm_destroyed/backward.txt]
+} -returnCodes error -match glob -result {*do not cross*}
+
+test limits-diagonal-0.71 {crossing 0.71 mV off the diagonal} -body {
+    margins [butterfly::snm [case limits/raised0.5.txt] \
+        [case snm_flat/backward.txt]]
+} -match millivolt -result {0.0 0.0 0.0}
+
+test limits-diagonal-1.41 {crossing 1.41 mV off the diagonal} -body {
+    set result [butterfly::snm [case limits/raised1.0.txt] \
+        [case snm_flat/backward.txt]]
+    list [expr {[lindex [dict get $result lobes] 0] > 0.2}] \
+        [lindex [dict get $result lobes] 1] [dict get $result snm]
+} -result {1 0.0 0.0}
 
 test limits-span-given {vdd given above the sweep is refused} -body {
     butterfly::snm [case snm_pwl/hold_q.txt] [case snm_pwl/hold_qb.txt] 1.1

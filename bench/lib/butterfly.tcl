@@ -6,6 +6,8 @@
 # curve {QB Q} with QB forced. The lobes come out as {low-Q lobe, high-Q lobe},
 # that is the lobe of the state Q = 0 first and that of Q = 1 second.
 
+# Tolerances are fractions of vdd. Separations within signTolerance count as
+# zero, so that solver noise where the curves meet makes no extra crossing.
 namespace eval butterfly {
     variable minPoints      10
     variable spanTolerance  0.05
@@ -189,39 +191,41 @@ proc butterfly::snm {forward backward {vdd ""}} {
         }
     }
 
-    # A bistable cell has one middle crossing. A destroyed one has a single
-    # stable crossing, which sits at an end of the overlap when it is not seen,
-    # and its split is moved past that end so that only one lobe remains.
+    # A bistable cell has one middle crossing, and the lobes lie on either
+    # side of it. A cell with a third stable state in the middle has three,
+    # and its lobes lie outside the first and the last. A destroyed cell has
+    # a single stable crossing, which sits at an end of the overlap when it is
+    # not seen, and both splits are moved past that end so that only one lobe
+    # remains. A single crossing on the diagonal leaves neither state.
     set touch [expr {$touchTolerance * $vdd}]
-    set onlyHigh [expr {$low - 1.0}]
-    set onlyLow  [expr {$high + 1.0}]
-    if {[llength $middle] > 1} {
-        error "curves cross [expr {[llength $runs] - 1}] times, not a butterfly"
-    } elseif {[llength $middle] == 1} {
-        set split [lindex $middle 0]
+    set onlyHigh [list [expr {$low - 1.0}] [expr {$low - 1.0}]]
+    set onlyLow  [list [expr {$high + 1.0}] [expr {$high + 1.0}]]
+    if {[llength $middle] > 0} {
+        set splits [list [lindex $middle 0] [lindex $middle end]]
     } elseif {[llength $stable] == 1} {
         set crossing [lindex $stable 0]
-        if {$crossing > 0} {
-            set split $onlyHigh
-        } elseif {$crossing < 0} {
-            set split $onlyLow
+        if {$crossing > $tolerance} {
+            set splits $onlyHigh
+        } elseif {$crossing < -$tolerance} {
+            set splits $onlyLow
         } else {
-            error "single crossing on the diagonal, not a butterfly"
+            return [dict create lobes {0.0 0.0} snm 0.0]
         }
     } elseif {[lindex $runs 0 0] < 0 && abs([lindex $separation end]) <= $touch} {
-        set split $onlyHigh
+        set splits $onlyHigh
     } elseif {[lindex $runs 0 0] > 0 && abs([lindex $separation 0]) <= $touch} {
-        set split $onlyLow
+        set splits $onlyLow
     } else {
         error "curves do not cross, not a butterfly"
     }
+    lassign $splits lowSplit highSplit
 
     # Largest diagonal in each lobe
     set widest {0.0 0.0}
     foreach u $grid d $separation {
-        if {$u < $split && $d > [lindex $widest 0]} {
+        if {$u < $lowSplit && $d > [lindex $widest 0]} {
             lset widest 0 $d
-        } elseif {$u > $split && -$d > [lindex $widest 1]} {
+        } elseif {$u > $highSplit && -$d > [lindex $widest 1]} {
             lset widest 1 [expr {-$d}]
         }
     }

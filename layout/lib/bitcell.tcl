@@ -265,15 +265,18 @@ proc bitcell::cell {name sizes} {
 
 # Well and substrate taps for a column of cells. It abuts the supply edge of
 # a cell on either side, and carries the bitlines and supply lines through.
-proc bitcell::strap {name plan {height 1.0}} {
+proc bitcell::strap {name plan {strap_height 1.7}} {
     variable rule
     dict with plan {}
+    set height $strap_height
     magic::load $name -silent
     magic::select top cell
     magic::erase
     set half [expr {$rule(contact) / 2.0}]
-    set low $rule(diff_space)
-    set low [expr {$low + 0.03}]
+
+    # Taps keep 0.65 from either edge, so that their implants and those of
+    # the abutting cells do not leave slivers under the implant width
+    set low 0.65
     set high [expr {$height - $low}]
     set middle [expr {$height / 2.0}]
 

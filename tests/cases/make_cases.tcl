@@ -14,6 +14,16 @@ proc inverter {in start finish {high 1.0} {low 0.0}} {
     expr {$high + ($low - $high) * ($in - $start) / ($finish - $start)}
 }
 
+# Steep fall to 0.6 V, gain 0.5 down to 0.4 V, steep fall to 0 V
+proc stepped {in} {
+    if {$in <= 0.3} {
+        return [inverter $in 0.2 0.3 1.0 0.6]
+    } elseif {$in <= 0.7} {
+        return [inverter $in 0.3 0.7 0.6 0.4]
+    }
+    inverter $in 0.7 0.8 0.4 0.0
+}
+
 # Falling node of a write sweep, from vdd at start down to 0 at finish
 proc written {bitline start finish} {
     if {$bitline >= $start} {
@@ -78,6 +88,14 @@ curve snm_missing/hold_q.txt   $full {inverter 0.4 0.6}
 curve snm_destroyed/forward.txt   $full {inverter 0.05 0.15}
 curve snm_destroyed/backward.txt  $full {inverter 0.4 0.6 1.0 0.25}
 
+# Gain 0.5 everywhere, so the only crossing is stable and on the diagonal
+curve snm_flat/forward.txt   $full {inverter 0.0 1.0 0.75 0.25}
+curve snm_flat/backward.txt  $full {inverter 0.0 1.0 0.75 0.25}
+
+# Flat middle segment through (0.5, 0.5), a third stable state
+curve snm_tristable/forward.txt   $full {stepped}
+curve snm_tristable/backward.txt  $full {stepped}
+
 # Backward curve moved 0.6 V down, so the curves never meet
 curve snm_apart/forward.txt   $full {inverter 0.4 0.6}
 curve snm_apart/backward.txt  $full {inverter 0.4 0.6 0.4 -0.6}
@@ -88,6 +106,16 @@ curve limits/points10.txt     [sweep 0.0 1.0 10]  {inverter 0.4 0.6}
 curve limits/short4.txt       [sweep 0.0 0.96 97] {inverter 0.4 0.6}
 curve limits/short6.txt       [sweep 0.0 0.94 95] {inverter 0.4 0.6}
 curve limits/nonmonotone.txt  [lreplace $full 50 50 0.52] {inverter 0.4 0.6}
+
+# Destroyed cell whose sweep stops short of the stable point, 8.5 and 11.3 mV
+# apart at the end against a touch limit of 10 mV
+curve limits/gap8.5.txt   [concat [sweep 0.0 0.99 100] 0.994] {inverter 0.05 0.15}
+curve limits/gap11.3.txt  [concat [sweep 0.0 0.99 100] 0.992] {inverter 0.05 0.15}
+
+# Gain-0.5 pair with the forward curve raised, the crossing 0.71 and 1.41 mV
+# off the diagonal against a limit of 1 mV
+curve limits/raised0.5.txt  $full {inverter 0.0 1.0 0.7505 0.2505}
+curve limits/raised1.0.txt  $full {inverter 0.0 1.0 0.751 0.251}
 
 # ----------------------------------------------------------------------------
 # Garbled files

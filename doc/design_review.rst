@@ -1,0 +1,186 @@
+=====================
+Design review findings
+=====================
+
+1. Scope
+========
+
+The plan of record was reviewed once before any design work, and a second review of the
+plan added three cases (R2-1 to R2-3). Each finding below gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. Where the
+part that a finding concerns is not built yet, the last column names the open row of
+``signoff/pending`` that holds it.
+
+2. Findings of the first review
+===============================
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - DR-1
+     - serious
+     - A 16-row bitline of about 14 fF splits at 1 mV/ps at tt, while detector and SE
+       buffer take 0.74 to 0.98 ns. The split at SE was 730 to 980 mV for every r from
+       2 to 16, and a replica 30% short moved it by 2 to 7%, so the replica_short fault
+       could fail no row.
+     - The main wordlines fire after RWL through a delay copy of the detector and SE
+       buffer, so that the replica's own discharge time sets the split. The r/h study
+       proves the split and the 30% short case on schematics at the eleven 1.0 V
+       corners before layout.
+     - Not built: ``unbuilt:study:replica_ratio``, ``unbuilt:cell:delay_copy``.
+   * - DR-2
+     - serious
+     - The read current of a minimum cell spreads by 25 to 29% (one sigma), and the
+       least of 200 draws lies at 0.3 to 0.4 of the mean, so a 155 mV mean gives about
+       58 mV.
+     - The tt target follows from the measured sigma and the expected minima of 200
+       and 40 draws. The access and pull-down widths are parameters of the bitcell
+       generator (``layout/params/bitcell.tcl``), so the study's choice changes one
+       file and the schematic.
+     - Not built: ``unbuilt:study:replica_ratio``.
+   * - DR-3
+     - serious
+     - A replica_short patch of the layout generator alone makes the faulted copy fail
+       LVS, and inner probes of a faulted layout are void, so the fault counts as no
+       catch.
+     - Sizes live in one parameter file per block, which the fault patch changes
+       together with the schematic. The bitcell follows this: pulldown_halved patches
+       ``layout/params/bitcell.tcl`` and the schematic, and the faulted copy is clean
+       in DRC and LVS. Top-cell labels of SE, RBL and the data lines come with the
+       macro.
+     - Fault ``pulldown_halved`` in the sign-off run (the faulted copy builds and
+       extracts). Macro part not built: ``unbuilt:cell:sram16x16``.
+   * - DR-4
+     - serious
+     - A replica cell with Q tied to VSS discharges through the access device alone,
+       26.4 uA against 14.2 uA at tt, so the hand r/h was off by 1.86.
+     - bitcell_replica ties QB to VDD, keeping the access device and pull-down in
+       series as in a real read.
+     - Not built: ``unbuilt:cell:replica_column``.
+   * - DR-5
+     - serious
+     - A dummy row of ordinary cells puts a second open cell on every main bitline when
+       RWL fires, so a read after a write of the opposite value to row 15 sees no split.
+     - bitcell_dummy has no bitline contacts. The pattern bench holds that sequence.
+     - Not built: ``unbuilt:cell:dummy_row``.
+   * - DR-6
+     - serious
+     - A write pulse from a delay chain lasts 1.2 ns at fs and 125 C, under the 2.07 ns
+       flip time there. With a 0.15 um pull-up the write trip at fs was 51 to 68 mV.
+     - Pull-up 0.42/0.30. The own binding row write_trip holds the write trip to
+       100 mV at every 1.0 V corner. The write pulse ends on a write replica, and the
+       mux and driver are sized at fs.
+     - ``spec:write_trip`` on the extracted bitcell_frame (worst 144.6 mV at fs_hot,
+       ``doc/bitcell.rst``). Write replica and driver not built:
+       ``unbuilt:cell:write_replica``, ``unbuilt:cell:write_driver``.
+   * - DR-7
+     - serious
+     - One plain deck for all twelve corners makes every window the slowest corner's,
+       and the pattern runs alone took 254 core-minutes.
+     - Macro benches are command benches with the period of each corner, kept in
+       cycles. The bitcell benches are DC sweeps with no time window. The sign-off wall
+       time is recorded in each datasheet.
+     - Bitcell part: run times in ``doc/bitcell.rst``. Macro benches not built:
+       ``sram16x16:spec:pattern``.
+   * - DR-8
+     - moderate
+     - A bare array run held 3.1 GB after 2 us of saved waveforms, which would need
+       36 GB at eight parallel runs.
+     - Saved nets only, coarse steps, fewer cores where memory is short, and the peak
+       memory of each bench recorded.
+     - Bitcell benches: peak memory in ``doc/bitcell.rst``. Macro benches not built.
+   * - DR-9
+     - moderate
+     - SE lasts only 0.7 to 1.1 ns at tt because the detector edge that raises it also
+       resets wl_en, while the sense amplifier needs 0.83 to 3.3 ns.
+     - SE is held in a latch until the output latches have captured, and the
+       precharge returns after SE falls.
+     - Not built: ``unbuilt:cell:control``.
+   * - DR-10
+     - moderate
+     - At sf and -40 C the wordline rises about 12.6 ns after CLK, so a 20 ns clock
+       falls mid-access and transparent input latches take a new address.
+     - Latch enable is CLK low and wl_en low, and the pattern bench has a short-clock
+       access. R2-3 below tightens the enable.
+     - Not built: ``unbuilt:cell:control``.
+   * - DR-11
+     - moderate
+     - The offset budget counted the input pair only. With minimum latch devices the
+       amplifier's sigma is 19 to 32 mV, over 50 mV at 3 sigma.
+     - The latch gets about 10 mV rms of the budget and is sized from a schematic
+       offset run before layout.
+     - Not built: ``unbuilt:cell:sense_amp``.
+   * - DR-12
+     - moderate
+     - The planned pulldown_halved patch (0.64/0.30) keeps 72 to 86% of the drive, and
+       even a true half leaves the read SNM far above 60 mV at 1.0 V.
+     - The patch draws XPD1 at 0.64/0.50, and its first lines give the measured drive
+       ratio (0.47 in saturation, 0.49 at 0.1 V). The fault is expected to stay
+       uncaught, and the cell is not weakened to catch it.
+     - Fault ``pulldown_halved`` in the sign-off run. Uncaught, and listed in
+       ``signoff/pending`` with its figures (``doc/bitcell.rst``, section 5).
+   * - DR-13
+     - minor
+     - SE also fires on writes, so Q changes on a write.
+     - SE and the output-latch enable are gated by the read.
+     - Not built: ``unbuilt:cell:output_latch``, ``unbuilt:cell:control``.
+   * - DR-14
+     - minor
+     - bitcell_replica, like the bitcell, has no taps and fails the tap rule alone.
+     - Every bitcell variant is signed off in a tapped frame.
+     - The bitcell: cells bitcell_frame and bitcell_array2x2 in the sign-off run.
+       Variants not built: ``unbuilt:cell:replica_column``, ``unbuilt:cell:dummy_row``.
+
+3. Cases of the second review
+=============================
+
+The cases of the second review were found by reading the plan. Each held for the plan
+as written, and none concerns a part built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - R2-1
+     - serious
+     - The split budget counts only the spread of cell current, but the split also
+       depends on the difference of two separate chains (detector and delay copy) of
+       about 1 ns at tt and 3.8 ns at sf and -40 C. At sf and -40 C the spread of that
+       difference can exceed t_rbl, and SE then fires before the main wordline.
+     - The mismatch of t_res enters the budget. Before layout, the schematic read runs
+       50 mismatch samples at tt and at sf_cold, and the detector and copy sizes and
+       the mean split are set from it.
+     - Run ``study/chain_mismatch.tcl`` (``study/chain_mismatch.md``). Open:
+       ``unbuilt:study:replica_ratio:copy_mismatch``.
+   * - R2-2
+     - serious
+     - The specification holds the differential at the worst corner including 50
+       mismatch samples, but bl_diff_mc runs its samples at tt only. A design can pass
+       every row while its least split at fs and 125 C with mismatch is about 78 mV.
+     - An own binding row holds read.split_mv to 100 mV in 50 fixed-seed samples at
+       the worst 1.0 V corner, and r/h is set from that corner.
+     - Open: ``unbuilt:study:replica_ratio:worst_corner_mc``. The row is added with
+       the read bench.
+   * - R2-3
+     - serious
+     - With CLK already low, wl_en falls when SE rises, and the input latches reopen
+       while the sense amplifiers are still resolving. A WE set high for the next
+       access cuts off SE and the output-latch enable before Q is captured, and a new
+       address can open another row onto discharged bitlines.
+     - The input latches open only while CLK is low and the main wordline, SE and the
+       write drivers are all off. The short-clock case of the pattern bench changes WE
+       and D as well as A.
+     - Open: ``unbuilt:cell:control:latch_enable``.

@@ -1,0 +1,42 @@
+# vane-replica
+
+A self-timed 16x16 SRAM macro on SKY130 at 1.0 V for very low standby leakage, and the
+library of Magic Tcl layout generators it is built from. Schematics and testbenches are
+drawn in xschem and simulated in ngspice with the kit's combined model library.
+
+## 1. Set-up
+
+The machine must have Magic, netgen, ngspice, xschem and KLayout, the sky130A kit under
+`$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which the project
+needs and does not contain. Two commands cover the work:
+
+    make          # every layout, netlist and bench deck, from source, into build/
+    make test     # the unit tests, then signoff run signoff/sram16x16.toml
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Items that are not
+met yet stand in `signoff/pending`, which CI prints after every run.
+
+## 2. Layout of the repository
+
+The following folders hold the sources.
+
+| Folder          | Contents                                                        |
+|-----------------|-----------------------------------------------------------------|
+| layout/lib/     | Magic Tcl generators                                            |
+| layout/params/  | Device sizes shared by a layout and its schematic               |
+| layout/build.tcl| Builds every cell into build/mag and build/gds                  |
+| schematic/      | xschem schematics and symbols of the cells                      |
+| bench/          | xschem testbenches, post scripts and the measuring library      |
+| signoff/        | Sign-off configuration, locked limits and the pending list      |
+| doc/            | Datasheet sections and the design review table                  |
+| tests/          | tcltest suites, own cases, fixtures and fault patches           |
+
+## 3. Cells signed off
+
+| Cell              | Contents                                                   |
+|-------------------|------------------------------------------------------------|
+| bitcell_frame     | One 6T bitcell with the tap strap on its supply edge       |
+| bitcell_array2x2  | Four bitcells mirrored in X and Y, between two tap straps  |
+
+The datasheet of the bitcell is `doc/bitcell.rst`, and the findings of the design review
+with the tests that cover them are in `doc/design_review.rst`.
