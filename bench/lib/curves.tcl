@@ -61,3 +61,25 @@ proc curves::read {path} {
     }
     return $points
 }
+
+# Run folder of a post script: first argument, else SIGNOFF_DIR
+proc curves::folder {arguments} {
+    if {[llength $arguments] >= 1} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    error "no run folder: give it as the first argument or in SIGNOFF_DIR"
+}
+
+# Supply of a post script: second argument, else SIGNOFF_VDD, else empty
+proc curves::supply {arguments} {
+    if {[llength $arguments] >= 2} {
+        return [lindex $arguments 1]
+    }
+    if {[info exists ::env(SIGNOFF_VDD)]} {
+        return $::env(SIGNOFF_VDD)
+    }
+    return ""
+}

@@ -7,23 +7,8 @@ source [file join $library curves.tcl]
 source [file join $library butterfly.tcl]
 
 proc main {arguments} {
-    global env
-
-    # Run folder and supply
-    if {[llength $arguments] >= 1} {
-        set folder [lindex $arguments 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set folder $env(SIGNOFF_DIR)
-    } else {
-        error "no run folder: give it as the first argument or in SIGNOFF_DIR"
-    }
-    if {[llength $arguments] >= 2} {
-        set vdd [lindex $arguments 1]
-    } elseif {[info exists env(SIGNOFF_VDD)]} {
-        set vdd $env(SIGNOFF_VDD)
-    } else {
-        set vdd ""
-    }
+    set folder [curves::folder $arguments]
+    set vdd [curves::supply $arguments]
 
     # Margins
     foreach mode {read hold} {
