@@ -265,7 +265,41 @@ fault is not caught. This agrees with the design review, which found 104 mV at s
 by the cell ratio, and no sound cell fails 60 mV there, so the cell is not weakened to
 catch the fault. The miss is listed in ``signoff/pending``.
 
-6. Cross-checks
+6. Crossings
+============
+
+Both benches were run once outside CI at 0.8 V over the eleven process and temperature
+corners, with ``signoff sim signoff/sram16x16.toml snm write --at vdd=0.8`` on the
+extracted frame. The specification holds 0.8 V at tt only, and the write_trip row is held
+at 1.0 V, so these figures gate nothing. The following table gives the worst of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 0.8 V
+     - tt
+     - Worst
+     - Corner
+   * - Read SNM
+     - 172.5 mV
+     - 97.5 mV
+     - sf_cold
+   * - Hold SNM
+     - 338.5 mV
+     - 245.5 mV
+     - sf_cold
+   * - Write trip
+     - 205.5 mV
+     - 39.6 mV
+     - fs_hot
+
+The read margin holds at every crossing. The write trip at fs and 0.8 V (74.5 mV cold,
+39.6 mV hot) is under the 100 mV of the own row, although a bitline pulled to ground still
+writes the cell. A write through the column mux and driver must therefore bring the
+bitline below 40 mV at fs_hot and 0.8 V, and this case is listed in ``signoff/pending``
+until the column periphery shows it.
+
+7. Cross-checks
 ===============
 
 The measuring code is checked at tt on the schematic netlists by ``tests/crosscheck.test``.
