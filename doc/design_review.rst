@@ -143,7 +143,8 @@ The findings of the first review are listed in the following table.
 =============================
 
 The cases of the second review were found by reading the plan. Each held for the plan
-as written, and none concerns a part built yet.
+as written, and none concerns a part built yet. The first was also simulated on bare
+inverter chains, which showed it to be worse than the reading estimated.
 
 .. list-table::
    :header-rows: 1
@@ -160,10 +161,13 @@ as written, and none concerns a part built yet.
        depends on the difference of two separate chains (detector and delay copy) of
        about 1 ns at tt and 3.8 ns at sf and -40 C. At sf and -40 C the spread of that
        difference can exceed t_rbl, and SE then fires before the main wordline.
-     - The mismatch of t_res enters the budget. Before layout, the schematic read runs
-       50 mismatch samples at tt and at sf_cold, and the detector and copy sizes and
-       the mean split are set from it.
-     - Run ``study/chain_mismatch.tcl`` (``study/chain_mismatch.md``). Open:
+     - The mismatch of t_res enters the budget. Two bare three-stage FO4 chains with
+       the kit's mismatch (50 pairs) differ by 63 to 67 ps (one sigma) at tt and about
+       730 ps at sf_cold, where the copy is more than 120 ps late in 26 to 30 of 50
+       pairs. Matching two chains cannot hold the order there, so the circuit must
+       keep SE from firing before the main wordline has risen. The schematic read then
+       runs 50 mismatch samples at tt and at sf_cold before layout.
+     - Run ``tclsh study/chain_mismatch.tcl`` (``study/chain_mismatch.md``). Open:
        ``unbuilt:study:replica_ratio:copy_mismatch``.
    * - R2-2
      - serious

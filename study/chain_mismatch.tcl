@@ -19,14 +19,15 @@ set stages     3
 set fanout     4
 set edge       50e-12
 set start      100e-12
-set window     4e-9
-set maxStep    1e-12
+set step       5e-12
 set tRbl       120e-12
 
-# Corner, model section, temperature
+# Corner, model section, temperature, time per edge
+# The sf window is long because its slowest chains at -40 C take over 7 ns,
+# and every output must settle before the opposite edge arrives.
 set corners {
-    {tt  tt_mm   27}
-    {sf  sf_mm  -40}
+    {tt  tt_mm   27   4e-9}
+    {sf  sf_mm  -40  20e-9}
 }
 
 # Label, nfet W, pfet W, L (um)
@@ -47,6 +48,7 @@ proc fail {message} {
 # Deck
 # ----------------------------------------------------------------------------
 
+# The last stage has no next stage, so it drives one extra load to stay at FO4
 proc chainSubckt {} {
     global stages fanout
     set lines [list ".subckt chain in out vdd"]
@@ -74,14 +76,15 @@ proc measureName {edge chain pair} {
 }
 
 proc writeDeck {path corner size} {
-    global library seed vdd pairs edge start window maxStep edges chains stages
-    lassign $corner cornerName section temperature
+    global library seed vdd pairs edge start step edges chains stages
+    lassign $corner cornerName section temperature window
     lassign $size sizeName widthN widthP length
 
     set fallStart [expr {$start + $window}]
     set stop      [expr {$start + 2 * $window}]
     set half      [expr {$vdd / 2.0}]
 
+    # One seed serves every deck, and each device has its own draw
     set lines {}
     lappend lines "* chain_mismatch $cornerName at $temperature C, $sizeName devices"
     lappend lines ".lib $library $section"
@@ -112,7 +115,7 @@ proc writeDeck {path corner size} {
         }
     }
     lappend lines ""
-    lappend lines [format ".tran 1p %g 0 %g" $stop $maxStep]
+    lappend lines [format ".tran %g %g 0 %g" $step $stop $step]
 
     # An odd chain inverts, so an input rise gives an output fall
     set inverting [expr {$stages % 2}]
@@ -150,6 +153,7 @@ proc readMeasurements {log} {
     set text [read $channel]
     close $channel
 
+    # Run errors
     foreach pattern {
         {Error}
         {failed}
@@ -168,6 +172,7 @@ proc readMeasurements {log} {
         fail "$log: no measurement block"
     }
 
+    # Measurement lines
     set values [dict create]
     set number {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?}
     foreach line [split $block \n] {
@@ -184,6 +189,8 @@ proc readMeasurements {log} {
         dict set values $name $value
     }
 
+    # Expected names
+    set expected 0
     foreach edge $edges {
         for {set pair 1} {$pair <= $pairs} {incr pair} {
             foreach chain $chains {
@@ -191,22 +198,14 @@ proc readMeasurements {log} {
                 if {![dict exists $values $name]} {
                     fail "$log: missing measurement $name"
                 }
-                dict unset values $name
+                incr expected
             }
         }
     }
-    if {[dict size $values] > 0} {
-        fail "$log: unexpected measurements [dict keys $values]"
+    if {[dict size $values] != $expected} {
+        fail "$log: [dict size $values] measurements, $expected expected"
     }
-
-    # Reread, now complete
-    set result [dict create]
-    foreach line [split $block \n] {
-        if {[regexp "^(\\w+)\\s*=\\s*($number)" $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
+    return $values
 }
 
 # ----------------------------------------------------------------------------
@@ -230,6 +229,7 @@ proc sigma {values} {
 # Runs
 # ----------------------------------------------------------------------------
 
+# Tools and kit
 if {![file isfile $library]} {
     fail "no model library $library"
 }
@@ -264,6 +264,7 @@ foreach size $sizes {
     }
 }
 
+# Wait for every run
 set failures {}
 foreach run $runs {
     lassign $run name size corner channel log
@@ -279,16 +280,15 @@ if {[llength $failures] > 0} {
 # Report
 # ----------------------------------------------------------------------------
 
-puts [format "%-6s %-7s %-5s %-4s %9s %8s %9s %9s %7s %9s %9s %6s" \
-    devices nfet/pfet corner edge mean_ps chain_ps diff_ps sigma_ps \
-    sigma_% worst_ps worst_ps >120]
-puts [format "%-6s %-7s %-5s %-4s %9s %8s %9s %9s %7s %9s %9s %6s" \
-    "" "W (um)" "" input chain sigma mean diff /mean low high ps]
+set layout "%-7s %-9s %-7s %-5s %8s %8s %8s %8s %8s %8s %8s %8s"
+puts "Delays in ps, d = copy - detector of each pair, late = d > [expr {round(1e12 * $tRbl)}] ps"
+puts [format $layout devices "Wn/Wp um" corner input mean sigma d_mean \
+    d_sigma d_sig/% d_min d_max late]
 
 foreach run $runs {
     lassign $run name size corner channel log
     lassign $size sizeName widthN widthP length
-    lassign $corner cornerName section temperature
+    lassign $corner cornerName section temperature window
     set values [readMeasurements $log]
 
     foreach edge $edges {
@@ -307,6 +307,7 @@ foreach run $runs {
             lappend differences [expr {$copy - $detector}]
         }
 
+        # Figures
         set late 0
         foreach difference $differences {
             if {$difference > $tRbl} {
@@ -315,15 +316,19 @@ foreach run $runs {
         }
         set average [mean $all]
         set spread  [sigma $differences]
-        puts [format "%-6s %-9s %-5s %-4s %9.1f %8.1f %9.1f %9.1f %7.2f %9.1f %9.1f %3d/%d" \
-            $sizeName "$widthN/$widthP" "$cornerName$temperature" $edge \
+        set figures [list \
             [expr {1e12 * $average}] \
             [expr {1e12 * [sigma $all]}] \
             [expr {1e12 * [mean $differences]}] \
             [expr {1e12 * $spread}] \
             [expr {100.0 * $spread / $average}] \
             [expr {1e12 * [tcl::mathfunc::min {*}$differences]}] \
-            [expr {1e12 * [tcl::mathfunc::max {*}$differences]}] \
-            $late $pairs]
+            [expr {1e12 * [tcl::mathfunc::max {*}$differences]}]]
+        set row [list $sizeName "$widthN/$widthP" "$cornerName $temperature" $edge]
+        foreach figure $figures {
+            lappend row [format %.1f $figure]
+        }
+        lappend row "$late/$pairs"
+        puts [format $layout {*}$row]
     }
 }
