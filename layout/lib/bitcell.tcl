@@ -79,8 +79,8 @@ proc bitcell::plan {sizes} {
     set vdd_x [expr {$pfet_left + $pu_w / 2.0}]
     set pfet_right [expr {$pfet_left + $pu_w}]
 
-    # The centre holds one gate contact a side, each 0.19 from its pfet and
-    # 0.21 from the other's poly pad
+    # The centre holds one gate contact a side, each 0.235 from its pfet and
+    # its pad 0.21 from the other's
     set pad_reach [expr {$rule(pcon_pdiff) + $contact + 0.08}]
     set centre [expr {2 * $pad_reach + $rule(poly_space)}]
     set width [expr {2 * $pfet_right + $centre}]
@@ -103,6 +103,8 @@ proc bitcell::plan {sizes} {
     set jog_y [expr {$gate_y - 0.25}]
     set qb_target_y [expr {$q_y1 + $rule(li_space)}]
 
+    # The height keeps the 1.50 um floor of the first floorplan, although the
+    # rules alone allow 1.435 um at the start sizes
     set top 1.50
     foreach side {1 2} {
         set pd_l($side) [dict get $sizes XPD$side l]
