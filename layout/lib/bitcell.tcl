@@ -103,8 +103,9 @@ proc bitcell::plan {sizes} {
     set jog_y [expr {$gate_y - 0.25}]
     set qb_target_y [expr {$q_y1 + $rule(li_space)}]
 
-    # The height keeps the 1.50 um floor of the first floorplan, although the
-    # rules alone allow 1.435 um at the start sizes
+    # The height keeps the 1.50 um floor of the first floorplan. At the start
+    # sizes the diffusion above the VDD contact ends at 1.435 um, and a lower
+    # floor has not been tried in DRC.
     set top 1.50
     foreach side {1 2} {
         set pd_l($side) [dict get $sizes XPD$side l]
