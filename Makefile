@@ -11,8 +11,10 @@ XSCHEM   := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc --tcl 'set undo_type 
 SIGNOFF  := signoff run signoff/sram16x16.toml
 JOBS     ?= $(shell nproc)
 
-# Cells, schematics and benches
-LAYOUTS    := bitcell_frame bitcell_array2x2
+# Cells, schematics and benches. Each layout/params/bitcell_EDGE.tcl gives a
+# frame at an edge of the bitcell generator's range.
+EDGES      := $(patsubst layout/params/bitcell_%.tcl,%,$(wildcard layout/params/bitcell_*.tcl))
+LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:%=bitcell_array2x2_%)
 SCHEMATICS := bitcell bitcell_frame bitcell_array2x2
 BENCHES    := snm write
 
@@ -39,13 +41,28 @@ build/layout.stamp: $(GENERATORS)
 # Netlists
 # ----------------------------------------------------------------------------
 
-netlist: $(SCHEMATICS:%=build/netlist/%.spice)
+netlist: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/sizes.stamp \
+         $(EDGES:%=build/netlist/bitcell_frame_%.spice) $(EDGES:%=build/netlist/bitcell_array2x2_%.spice)
 
 # A netlist holds every schematic below it, so each one depends on all sheets
 build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sch) $(SYMBOLS) | build/xschem-home
 	@mkdir -p build/netlist
 	HOME=$(CURDIR)/build/xschem-home $(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+# The drawn bitcell must carry the sizes of its parameter file
+build/netlist/sizes.stamp: build/netlist/bitcell.spice layout/params/bitcell.tcl schematic/resize.tcl layout/lib/bitcell.tcl
+	tclsh schematic/resize.tcl check build/netlist/bitcell.spice layout/params/bitcell.tcl
+	@touch $@
+
+# Range-edge cells: the drawn cell's topology with the edge's sizes
+build/netlist/bitcell_frame_%.spice: build/netlist/bitcell_frame.spice layout/params/bitcell_%.tcl schematic/resize.tcl layout/lib/bitcell.tcl
+	tclsh schematic/resize.tcl write $< layout/params/bitcell_$*.tcl $* > $@.tmp
+	@mv $@.tmp $@
+
+build/netlist/bitcell_array2x2_%.spice: build/netlist/bitcell_array2x2.spice layout/params/bitcell_%.tcl schematic/resize.tcl layout/lib/bitcell.tcl
+	tclsh schematic/resize.tcl write $< layout/params/bitcell_$*.tcl $* > $@.tmp
+	@mv $@.tmp $@
 
 bench: $(BENCHES:%=build/bench/%.spice)
 

@@ -27,56 +27,131 @@ namespace eval bitcell {
         well_diff       0.34
         well_enclosure  0.18
         m1_space        0.14
+        m1_enclosure    0.06
         via1            0.26
+        grid            0.005
     }
+
+    # Sizes that the generator draws, least and greatest (um). A size outside
+    # these, or off the grid, is refused rather than drawn.
+    variable range {
+        XPD  {w {0.42 1.30}  l {0.15 1.00}}
+        XPG  {w {0.42 0.84}  l {0.15 1.00}}
+        XPU  {w {0.42 0.84}  l {0.15 1.00}}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Size check
+# ----------------------------------------------------------------------------
+
+# Refuses a size set that the generator cannot draw clean. Every device of
+# both halves must be given, each inside its range and on the grid. XPG1 and
+# XPG2 share one width, as do XPU1 and XPU2, because the mirrored halves keep
+# one horizontal plan, and no access device may be wider than its pull-down.
+proc bitcell::check {sizes} {
+    variable range
+    variable rule
+    if {[catch {dict size $sizes}]} {
+        error "bitcell: sizes are not a dictionary: '$sizes'"
+    }
+    foreach device [dict keys $sizes] {
+        if {$device ni {XPD1 XPD2 XPG1 XPG2 XPU1 XPU2}} {
+            error "bitcell: unknown device $device"
+        }
+    }
+    foreach device {XPD1 XPD2 XPG1 XPG2 XPU1 XPU2} {
+        if {![dict exists $sizes $device]} {
+            error "bitcell: no size for $device"
+        }
+        set size [dict get $sizes $device]
+        if {[catch {dict size $size}] || [lsort [dict keys $size]] ne {l w}} {
+            error "bitcell: $device needs exactly w and l, not '$size'"
+        }
+        set kind [string range $device 0 2]
+        foreach key {w l} {
+            set value [dict get $size $key]
+            if {![regexp {^[0-9]*\.?[0-9]+$} $value]} {
+                error "bitcell: $device $key is '$value', not a size in um"
+            }
+            lassign [dict get $range $kind $key] least greatest
+            if {$value < $least - 1e-9} {
+                error "bitcell: $device $key $value is under the least $least of $kind"
+            }
+            if {$value > $greatest + 1e-9} {
+                error "bitcell: $device $key $value is over the greatest $greatest of $kind"
+            }
+            set steps [expr {$value / $rule(grid)}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                error "bitcell: $device $key $value is off the $rule(grid) um grid"
+            }
+        }
+    }
+    foreach pair {{XPG1 XPG2} {XPU1 XPU2}} {
+        lassign $pair left right
+        if {[dict get $sizes $left w] != [dict get $sizes $right w]} {
+            error "bitcell: $left and $right must have one width"
+        }
+    }
+    foreach side {1 2} {
+        if {[dict get $sizes XPG$side w] > [dict get $sizes XPD$side w]} {
+            error "bitcell: XPG$side is wider than its pull-down XPD$side"
+        }
+    }
+    return $sizes
 }
 
 # ----------------------------------------------------------------------------
 # Floorplan of one cell
 # ----------------------------------------------------------------------------
 
+# Round a coordinate up to the grid
+proc bitcell::ongrid {value} {
+    variable rule
+    geometry::snap [expr {ceil($value / $rule(grid) - 1e-6) * $rule(grid)}]
+}
+
 # Returns a dict of every coordinate that the layers below use. Device sizes
-# come from a dict {XPD1 {w .. l ..} ...}.
+# come from a dict {XPD1 {w .. l ..} ...}. Values that differ between the
+# halves are kept per side (1 holds Q, 2 holds QB).
 proc bitcell::plan {sizes} {
     variable rule
-    foreach device {XPD1 XPD2 XPG1 XPG2 XPU1 XPU2} {
-        if {![dict exists $sizes $device w] || ![dict exists $sizes $device l]} {
-            error "bitcell: no size for $device"
-        }
-        foreach key {w l} {
-            set value [dict get $sizes $device $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "bitcell: $device $key is '$value'"
-            }
-        }
+    bitcell::check $sizes
+    foreach side {1 2} {
+        set pd_w($side) [dict get $sizes XPD$side w]
+        set pd_l($side) [dict get $sizes XPD$side l]
+        set pg_l($side) [dict get $sizes XPG$side l]
+        set pu_l($side) [dict get $sizes XPU$side l]
     }
-    foreach pair {{XPD1 XPD2} {XPG1 XPG2} {XPU1 XPU2}} {
-        lassign $pair left right
-        if {[dict get $sizes $left w] != [dict get $sizes $right w]} {
-            error "bitcell: $left and $right must have one width"
-        }
-    }
-    set pd_w [dict get $sizes XPD1 w]
+    set pd_widest [expr {max($pd_w(1), $pd_w(2))}]
     set pg_w [dict get $sizes XPG1 w]
     set pu_w [dict get $sizes XPU1 w]
-    if {$pg_w > $pd_w} {error "bitcell: access device wider than the pull-down"}
     set contact $rule(contact)
+    set half [expr {$contact / 2.0}]
 
     # Horizontal: nfet strip, gap with VSS line and wordline pad, pfet strip
     # The inverter gate ends 0.105 short of the edge, since the mirrored
     # neighbour's gate is another net
+    # Every centre is rounded up to the grid, so that the edges of a contact
+    # and of the shapes around it land on the grid together.
     set edge [expr {max($rule(diff_space) / 2.0, $rule(poly_space) / 2.0 + $rule(poly_end))}]
-    set nfet_x [expr {$edge + $pg_w / 2.0}]
+    set nfet_x [bitcell::ongrid [expr {$edge + $pg_w / 2.0}]]
     set bl_half 0.115
-    set vss_x [expr {$nfet_x + $bl_half + $rule(m1_space) + $rule(via1) / 2.0}]
-    set wl_poly_x [expr {max($edge + $pg_w + $rule(pcon_diff) + $contact / 2.0, \
-                             $nfet_x + $contact / 2.0 + 0.08 + $rule(li_space) + $contact / 2.0 + 0.08)}]
+    set vss_x [bitcell::ongrid [expr {$nfet_x + $bl_half + $rule(m1_space) + $rule(via1) / 2.0}]]
+    set wl_poly_x [bitcell::ongrid [expr {max($edge + $pg_w + $rule(pcon_diff) + $half, \
+                             $nfet_x + $half + 0.08 + $rule(li_space) + $half + 0.08)}]]
     set wl_x [expr {$vss_x + $rule(via1) + $rule(m1_space)}]
     set vdd_x [expr {$wl_x + $rule(via1) + $rule(m1_space)}]
-    set pfet_left [expr {$vdd_x - $pu_w / 2.0}]
-    set well_left [expr {max($pfet_left - $rule(well_enclosure), $edge + $pd_w + $rule(well_diff))}]
-    set pfet_left [expr {max($pfet_left, $well_left + $rule(well_enclosure))}]
-    set vdd_x [expr {$pfet_left + $pu_w / 2.0}]
+
+    # The pfet keeps its well enclosure, the well its distance from the
+    # widest pull-down, and the diffusion its distance from the wordline
+    # contact, which sits beside the pfet's lower end
+    set pfet_left [expr {max($vdd_x - $pu_w / 2.0, \
+                             $edge + $pd_widest + $rule(well_diff) + $rule(well_enclosure), \
+                             $wl_poly_x + $half + $rule(pcon_pdiff))}]
+    set pfet_left [bitcell::ongrid $pfet_left]
+    set well_left [expr {$pfet_left - $rule(well_enclosure)}]
+    set vdd_x [bitcell::ongrid [expr {$pfet_left + $pu_w / 2.0}]]
     set pfet_right [expr {$pfet_left + $pu_w}]
 
     # The centre holds one gate contact a side, each 0.235 from its pfet and
@@ -88,42 +163,39 @@ proc bitcell::plan {sizes} {
     # Vertical: BL contact, access gate, Q contact, inverter gates, supplies.
     # The BL contact keeps 0.095 from the edge, so that it clears the
     # contact of the mirrored row by the contact spacing.
-    set bl_y [expr {0.095 + $contact / 2.0}]
-    set wl_y0 [expr {$bl_y + $contact / 2.0 + $rule(contact_gate)}]
-    set pg_l [expr {max([dict get $sizes XPG1 l], [dict get $sizes XPG2 l])}]
-    set wl_y1 [expr {$wl_y0 + $pg_l}]
+    set bl_y [expr {0.095 + $half}]
+    set wl_y0 [expr {$bl_y + $half + $rule(contact_gate)}]
+    set wl_y1 [expr {$wl_y0 + max($pg_l(1), $pg_l(2))}]
     set q_y0 [expr {$wl_y1 + $rule(contact_gate)}]
     set q_y1 [expr {$q_y0 + $contact}]
-    set wl_contact_y [expr {$q_y0 - $rule(li_space) - $contact / 2.0}]
+    set wl_contact_y [expr {$q_y0 - $rule(li_space) - $half}]
 
     # The pull-down's wider diffusion starts 0.25 below its gate and must
     # clear the wordline poly and its contact
-    set jog_y [expr {max($wl_y1 + $rule(poly_diff), $wl_contact_y + $contact / 2.0 + $rule(pcon_diff))}]
+    set jog_y [expr {max($wl_y1 + $rule(poly_diff), $wl_contact_y + $half + $rule(pcon_diff))}]
     set gate_y [expr {max($q_y1 + $rule(contact_gate), $jog_y + 0.25)}]
     set jog_y [expr {$gate_y - 0.25}]
     set qb_target_y [expr {$q_y1 + $rule(li_space)}]
 
-    # The height keeps the 1.50 um floor of the first floorplan. At the start
-    # sizes the diffusion above the VDD contact ends at 1.435 um, and a lower
+    # The height keeps the 1.50 um floor of the first floorplan. At the
+    # least sizes the diffusion above the VDD contact ends lower, and a lower
     # floor has not been tried in DRC.
     set top 1.50
     foreach side {1 2} {
-        set pd_l($side) [dict get $sizes XPD$side l]
-        set pu_l($side) [dict get $sizes XPU$side l]
         set vss_y($side) [expr {$gate_y + $pd_l($side) + $rule(contact_gate)}]
         set vdd_y($side) [expr {max($gate_y + $pu_l($side) + $rule(contact_gate), $qb_target_y + $contact + $rule(li_space))}]
         set top [expr {max($top, $vss_y($side) + $contact + $rule(diff_enclosure), $vdd_y($side) + $contact + $rule(diff_enclosure))}]
     }
-    set top [geometry::snap [expr {ceil($top / 0.005 - 1e-6) * 0.005}]]
+    set top [bitcell::ongrid $top]
 
     return [dict create \
         sizes $sizes edge $edge nfet_x $nfet_x bl_half $bl_half vss_x $vss_x \
         wl_poly_x $wl_poly_x wl_x $wl_x vdd_x $vdd_x well_left $well_left \
         pfet_left $pfet_left pfet_right $pfet_right width $width height $top \
-        pd_w $pd_w pg_w $pg_w pu_w $pu_w pg_l $pg_l \
+        pg_w $pg_w pu_w $pu_w \
         bl_y $bl_y wl_y0 $wl_y0 wl_y1 $wl_y1 q_y0 $q_y0 q_y1 $q_y1 \
         wl_contact_y $wl_contact_y jog_y $jog_y gate_y $gate_y qb_target_y $qb_target_y \
-        pd_l [array get pd_l] pu_l [array get pu_l] \
+        pd_w [array get pd_w] pd_l [array get pd_l] pg_l [array get pg_l] pu_l [array get pu_l] \
         vss_y [array get vss_y] vdd_y [array get vdd_y]]
 }
 
@@ -150,45 +222,51 @@ proc bitcell::side_contact {plan side layer x y {size 0.17}} {
 proc bitcell::half {plan side} {
     variable rule
     dict with plan {}
+    set pd_width  [dict get $pd_w $side]
     set pd_length [dict get $pd_l $side]
+    set pg_length [dict get $pg_l $side]
     set pu_length [dict get $pu_l $side]
     set vss_level [dict get $vss_y $side]
     set vdd_level [dict get $vdd_y $side]
     set half [expr {$rule(contact) / 2.0}]
     set end $rule(poly_end)
+    set gate_top [expr {$wl_y0 + $pg_length}]
 
     # nfet strip: narrow under the access gate, wide under the pull-down
     bitcell::side_rect $plan $side ndiff $edge 0 [expr {$edge + $pg_w}] $height
-    bitcell::side_rect $plan $side ndiff $edge $jog_y [expr {$edge + $pd_w}] $height
+    bitcell::side_rect $plan $side ndiff $edge $jog_y [expr {$edge + $pd_width}] $height
 
     # pfet strip
     bitcell::side_rect $plan $side pdiff $pfet_left [expr {$q_y0 - $rule(diff_enclosure)}] $pfet_right $height
 
-    # Wordline poly, from the cell edge to its contact pad in the gap
+    # Wordline poly, from the cell edge to its contact pad in the gap. The
+    # pad spans both the gate and the contact, whichever lies higher.
     set pad_left [expr {$wl_poly_x - $half - 0.08}]
     set pad_right [expr {$wl_poly_x + $half + 0.08}]
-    bitcell::side_rect $plan $side poly 0 $wl_y0 $pad_right $wl_y1
-    bitcell::side_rect $plan $side poly $pad_left [expr {$wl_contact_y - $half - 0.05}] $pad_right $wl_y1
+    bitcell::side_rect $plan $side poly 0 $wl_y0 $pad_right $gate_top
+    bitcell::side_rect $plan $side poly $pad_left [expr {min($wl_y0, $wl_contact_y - $half - 0.05)}] \
+        $pad_right [expr {max($gate_top, $wl_contact_y + $half + 0.05)}]
 
     # Inverter gate: pull-down, bridge, pull-up
     set bridge [expr {min($pd_length, $pu_length)}]
-    bitcell::side_rect $plan $side poly [expr {$edge - $end}] $gate_y [expr {$edge + $pd_w + $end}] [expr {$gate_y + $pd_length}]
-    bitcell::side_rect $plan $side poly [expr {$edge + $pd_w}] $gate_y [expr {$pfet_left - $end}] [expr {$gate_y + $bridge}]
+    bitcell::side_rect $plan $side poly [expr {$edge - $end}] $gate_y [expr {$edge + $pd_width + $end}] [expr {$gate_y + $pd_length}]
+    bitcell::side_rect $plan $side poly [expr {$edge + $pd_width}] $gate_y [expr {$pfet_left - $end}] [expr {$gate_y + $bridge}]
     bitcell::side_rect $plan $side poly [expr {$pfet_left - $end}] $gate_y [expr {$pfet_right + $end}] [expr {$gate_y + $pu_length}]
 
-    # Gate pad in the centre. Side 1 takes QB high, side 2 takes Q low.
+    # Gate pad in the centre. Side 1 takes QB high, side 2 takes Q low. The
+    # stub from the pull-up runs into the pad, and the pad covers the stub's
+    # whole height, so that their union has no notch under the poly width.
     if {$side == 1} {
         set target_y [expr {$qb_target_y + $half}]
     } else {
         set target_y [expr {$q_y0 + $half}]
     }
     set target_x [expr {$pfet_right + $rule(pcon_pdiff) + $half}]
-    bitcell::side_rect $plan $side poly $pfet_right $gate_y [expr {$target_x - $half - 0.07}] [expr {$gate_y + $pu_length}]
-    bitcell::side_rect $plan $side poly [expr {$target_x - $half - 0.08}] [expr {$target_y - $half - 0.05}] \
-        [expr {$target_x + $half + 0.08}] [expr {max($target_y + $half + 0.05, $gate_y + $pu_length)}]
-    if {$target_y - $half - 0.05 > $gate_y + $pu_length} {
-        error "bitcell: gate pad does not reach its gate"
-    }
+    bitcell::side_rect $plan $side poly $pfet_right $gate_y $target_x [expr {$gate_y + $pu_length}]
+    bitcell::side_rect $plan $side poly [expr {$target_x - $half - 0.08}] \
+        [expr {min($target_y - $half - 0.05, $gate_y)}] \
+        [expr {$target_x + $half + 0.08}] \
+        [expr {max($target_y + $half + 0.05, $gate_y + $pu_length)}]
 
     # Local interconnect: BL stub, Q band, supplies, wordline stub
     set reach [expr {$half + 0.08}]
@@ -210,10 +288,13 @@ proc bitcell::half {plan side} {
     }
 
     # Metal 1: bitline, VSS and VDD lines through the cell, wordline pad
+    # over both its via at the rail and its contact at the poly pad
+    set enclosure [expr {$half + $rule(m1_enclosure) + 0.005}]
     bitcell::side_rect $plan $side metal1 [expr {$nfet_x - $bl_half}] 0 [expr {$nfet_x + $bl_half}] $height
     bitcell::side_rect $plan $side metal1 [expr {$vss_x - 0.13}] 0 [expr {$vss_x + 0.13}] $height
     bitcell::side_rect $plan $side metal1 [expr {$vdd_x - 0.13}] 0 [expr {$vdd_x + 0.13}] $height
-    bitcell::side_rect $plan $side metal1 [expr {$wl_x - 0.13}] 0.08 [expr {$wl_x + 0.13}] 0.42
+    bitcell::side_rect $plan $side metal1 [expr {$wl_x - 0.13}] [expr {min(0.08, $wl_contact_y - $enclosure)}] \
+        [expr {$wl_x + 0.13}] [expr {max(0.42, $wl_contact_y + $enclosure)}]
 
     # Contacts last, so that they overwrite the layers under them
     bitcell::side_contact $plan $side ndc $nfet_x $bl_y
@@ -286,7 +367,7 @@ proc bitcell::strap {name plan {strap_height 1.7}} {
     geometry::rect nwell $well_left 0 [expr {$width - $well_left}] $height
     geometry::rect nsd $pfet_left $low [expr {$width - $pfet_left}] $high
     foreach side {1 2} {
-        bitcell::side_rect $plan $side psd $edge $low [expr {$edge + $pd_w}] $high
+        bitcell::side_rect $plan $side psd $edge $low [expr {$edge + [dict get $pd_w $side]}] $high
         bitcell::side_rect $plan $side li [expr {$nfet_x - $half - 0.08}] [expr {$middle - $half}] [expr {$vss_x + $half}] [expr {$middle + $half}]
         bitcell::side_rect $plan $side li [expr {$vdd_x - $half - 0.08}] [expr {$middle - 0.125}] [expr {$vdd_x + $half + 0.08}] [expr {$middle + 0.125}]
         bitcell::side_rect $plan $side metal1 [expr {$nfet_x - $bl_half}] 0 [expr {$nfet_x + $bl_half}] $height
