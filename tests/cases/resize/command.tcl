@@ -1,0 +1,2 @@
+file delete nominal.spice
+set bitcell_sizes {}
