@@ -6,8 +6,9 @@ Design review findings
 ========
 
 The plan of record was reviewed once before any design work, and a second review of the
-plan added three cases (R2-1 to R2-3). Each finding below gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Where the
+plan added three cases (R2-1 to R2-3). The first signed-off cell was then reviewed with
+the plan, which added nine cases (T2-1 to T2-9). Each finding below gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it. Where the
 part that a finding concerns is not built yet, the last column names the open row of
 ``signoff/pending`` that holds it.
 
@@ -42,22 +43,27 @@ The findings of the first review are listed in the following table.
        least of 200 draws lies at 0.3 to 0.4 of the mean, so a 155 mV mean gives about
        58 mV.
      - The tt target follows from the measured sigma and the expected minima of 200
-       and 40 draws. The access and pull-down widths are parameters of the bitcell
-       generator (``layout/params/bitcell.tcl``), so the study's choice changes one
-       file and the schematic.
-     - Not built: ``unbuilt:study:replica_ratio``.
+       and 40 draws. The access device is drawn at 0.42/0.45 instead of widening the
+       cell (T2-2, T2-5), which brings the sigma to 9.6% on plain netlists. Every size
+       is a parameter of the bitcell generator (``layout/params/bitcell.tcl``) within
+       its declared range, so a later choice changes one file and the schematic.
+     - Cell part: T2-2 below. The split itself is not built:
+       ``unbuilt:study:replica_ratio``.
    * - DR-3
      - serious
      - A replica_short patch of the layout generator alone makes the faulted copy fail
        LVS, and inner probes of a faulted layout are void, so the fault counts as no
        catch.
      - Sizes live in one parameter file per block, which the fault patch changes
-       together with the schematic. The bitcell follows this: pulldown_halved patches
-       ``layout/params/bitcell.tcl`` and the schematic, and the faulted copy is clean
-       in DRC and LVS. Top-cell labels of SE, RBL and the data lines come with the
-       macro.
-     - Fault ``pulldown_halved`` in the sign-off run (the faulted copy builds and
-       extracts). Macro part not built: ``unbuilt:cell:sram16x16``.
+       together with the schematic. The bitcell follows this: the three half-drive
+       faults patch ``layout/params/bitcell.tcl`` and the schematic, every build checks
+       the drawn schematic against the parameter file (``schematic/resize.tcl``), and
+       the faulted copies are clean in DRC and LVS. Top-cell labels of SE, RBL and the
+       data lines come with the macro.
+     - Faults ``pulldown_halved``, ``pulldown_halved_other`` and
+       ``pulldown_halved_narrow`` in the sign-off run (each faulted copy builds and
+       extracts), and ``tests/sizes.test``. Macro part not built:
+       ``unbuilt:cell:sram16x16``.
    * - DR-4
      - serious
      - A replica cell with Q tied to VSS discharges through the access device alone,
@@ -75,11 +81,13 @@ The findings of the first review are listed in the following table.
      - serious
      - A write pulse from a delay chain lasts 1.2 ns at fs and 125 C, under the 2.07 ns
        flip time there. With a 0.15 um pull-up the write trip at fs was 51 to 68 mV.
-     - Pull-up 0.42/0.30. The own binding row write_trip holds the write trip to
-       100 mV at every 1.0 V corner. The write pulse ends on a write replica, and the
-       mux and driver are sized at fs.
-     - ``spec:write_trip`` on the extracted bitcell_frame (worst 144.6 mV at fs_hot,
-       ``doc/bitcell.rst``). Write replica and driver not built:
+     - Pull-up 0.42/0.50 with the access device at 0.42/0.45 (T2-2). The own binding
+       row write_trip holds the write trip to 100 mV at every 1.0 V corner, and
+       write_trip_0v8 at every corner at 0.8 V. The write pulse ends on a write
+       replica, and the mux and driver are sized at fs.
+     - ``spec:write_trip`` on the extracted bitcell_frame (worst 231.6 mV at fs_hot)
+       and ``spec:write_trip_0v8`` (worst 153.5 mV at fs_hot and 0.8 V),
+       ``doc/bitcell.rst``. Write replica and driver not built:
        ``unbuilt:cell:write_replica``, ``unbuilt:cell:write_driver``.
    * - DR-7
      - serious
@@ -123,10 +131,15 @@ The findings of the first review are listed in the following table.
      - The planned pulldown_halved patch (0.64/0.30) keeps 72 to 86% of the drive, and
        even a true half leaves the read SNM far above 60 mV at 1.0 V.
      - The patch draws XPD1 at 0.64/0.50, and its first lines give the measured drive
-       ratio (0.47 in saturation, 0.49 at 0.1 V). The fault is expected to stay
-       uncaught, and the cell is not weakened to catch it.
-     - Fault ``pulldown_halved`` in the sign-off run. Uncaught, and listed in
-       ``signoff/pending`` with its figures (``doc/bitcell.rst``, section 5).
+       ratio (0.471 in saturation, 0.488 at 0.1 V). Two more realisations of half
+       drive (XPD2 at 0.64/0.50, XPD1 at 0.42/0.35) are faults too. They are expected
+       to stay uncaught, and the cell is not weakened to catch them. A sweep of the
+       pull-down length shows the row failing only at about 14% of the drive.
+     - Faults ``pulldown_halved``, ``pulldown_halved_other`` and
+       ``pulldown_halved_narrow`` in the sign-off run (worst read SNM 137.5, 137.5
+       and 143.1 mV at sf_hot), and ``tclsh study/pulldown_drive.tcl``. Uncaught, and
+       listed in ``signoff/pending`` with their figures (``doc/bitcell.rst``,
+       section 6).
    * - DR-13
      - minor
      - SE also fires on writes, so Q changes on a write.
@@ -136,8 +149,9 @@ The findings of the first review are listed in the following table.
      - minor
      - bitcell_replica, like the bitcell, has no taps and fails the tap rule alone.
      - Every bitcell variant is signed off in a tapped frame.
-     - The bitcell: cells bitcell_frame and bitcell_array2x2 in the sign-off run.
-       Variants not built: ``unbuilt:cell:replica_column``, ``unbuilt:cell:dummy_row``.
+     - The bitcell: cells bitcell_frame and bitcell_array2x2, and the frames and tiles
+       at the edges of the generator's range, in the sign-off run. Variants not built:
+       ``unbuilt:cell:replica_column``, ``unbuilt:cell:dummy_row``.
 
 3. Cases of the second review
 =============================
@@ -188,3 +202,101 @@ inverter chains, which showed it to be worse than the reading estimated.
        write drivers are all off. The short-clock case of the pattern bench changes WE
        and D as well as A.
      - Open: ``unbuilt:cell:control:latch_enable``.
+
+4. Cases of the review of the first cell
+========================================
+
+The cases below came from a run of the landed bitcell from a clean clone, one device-size
+fault drawn at random, runs of the plan's open cases on plain netlists, and a further
+reading of the revised plan. T2-2, T2-3 and T2-5 concern the bitcell and are covered now.
+The others concern parts not built yet and are held by rows of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - T2-1
+     - serious
+     - A detector and a delay copy built of standard devices differ by 730 to 820 ps rms
+       at sf and -40 C, so SE precedes the main wordline in about half of all parts,
+       and at tt their 65 to 70 ps spread costs about 65 mV rms of split.
+     - The read's timing path is drawn in nfet_01v8_lvt and pfet_01v8_lvt, and SE is
+       enabled only after the main wordline enable, so the order is held by the
+       circuit.
+     - Not built: ``unbuilt:cell:control:lvt_timing_path``.
+   * - T2-2
+     - serious
+     - The access device at 0.42/0.15 gives a read-current sigma of 29%, because a
+       nfet_01v8 at L = 0.15 um has twice the threshold spread of one at 0.30 um and
+       no more current.
+     - The access devices are drawn at 0.42/0.45 and the pull-ups at 0.42/0.50, and
+       the bitcell is signed off again at these sizes.
+     - bitcell_frame and bitcell_array2x2 in the sign-off run, with the snm row
+       (worst 161.6 mV at sf_cold) and the write_trip row (worst 231.6 mV at
+       fs_hot) on the extracted frame. The read-current sigma itself is measured by
+       the read-path study, not built yet (``unbuilt:study:replica_ratio``).
+   * - T2-3
+     - moderate
+     - A pull-up drawn at 0.42/0.15 by a random size fault gave a poly.1a sliver in
+       both DRC decks, so a size fault could fail DRC instead of moving a figure.
+     - The generator declares its range of W and L for each device and refuses any
+       other size with an error naming the device and the limit. The joint of the
+       pull-up gate and its contact pad, the wordline pad and the grid of every
+       centre were redrawn so that every size in the range is clean.
+     - Frames and tiles at four edges of the range in the sign-off run (drc, lvs and
+       pex), ``tests/sizes.test`` (one grid step past each limit refused), and the
+       sweep ``tclsh study/bitcell_range.tcl 150 23`` outside CI (396 of 396 cells
+       clean in drc and lvs).
+   * - T2-4
+     - moderate
+     - With standard devices the split spread at sf and -40 C is set by the bitline
+       slope times the timing-path spread, which a 50-sample row at tt never sees.
+     - The read-path study runs 50 samples at every 1.0 V corner once, and the corner
+       of least split becomes an own binding row.
+     - Not built: ``unbuilt:study:replica_ratio:all_corners_mc``.
+   * - T2-5
+     - serious
+     - With n = 4 active replica cells the split formula needs C_rbl / C_bl = 1.73 for
+       a 220 mV mean at tt, more rows than the column has.
+     - n is 1 or 2, and the access device goes to 0.42/0.45 for its lower spread and
+       bitline slope.
+     - Cell part: the bitcell at 0.42/0.45, as for T2-2. The choice of n is held by
+       ``unbuilt:cell:replica_column`` and ``unbuilt:study:replica_ratio``.
+   * - T2-6
+     - serious
+     - The r/h term scales with VDD - V_trip, least at fs and 125 C, so a design that
+       holds 100 mV there has so much margin at tt that a 30%-short replica passes
+       ten samples at tt.
+     - bl_diff_mc_worst and bl_diff_mc_first10 are held at the corner of least split,
+       where replica_short must fail the first ten samples.
+     - Not built: ``unbuilt:study:replica_ratio:least_corner``,
+       ``unbuilt:fault:replica_short``.
+   * - T2-7
+     - serious
+     - Sixteen wordline drivers with 2 um pfet_01v8_lvt pull-ups at L = 0.35 um leak
+       66 nA in standby, with about 12 nA more in the RWL driver and detector, against
+       the 100 nA row.
+     - lvt stages whose output is low in standby sit on a rail switched off by a
+       pfet_01v8 header with CE low. Wake-up becomes a CE-to-CLK setup, and the pattern
+       bench reads straight out of standby.
+     - Not built: ``unbuilt:cell:wordline_driver:standby_header``.
+   * - T2-8
+     - serious
+     - RWL fires on every access, so the replica detector ends a write after one read
+       loop, under the flip time at fs and 125 C.
+     - RWL fires only on a read. A write's wordline ends on the write replica alone,
+       and the precharge returns after the write pulse.
+     - Not built: ``unbuilt:cell:control:read_only_rwl``.
+   * - T2-9
+     - serious
+     - A write replica drawn in lvt moves by at most 1.5 times over the corners, while
+       the write it stands for moves by 4 to 6 times, so a pulse with margin at tt ends
+       before the write at the slow and cold corners.
+     - The write replica's cell, mux and driver copies are the column's own standard
+       devices, and only its flip detector may be lvt.
+     - Not built: ``unbuilt:cell:write_replica:standard_devices``.

@@ -24,6 +24,7 @@ The following folders hold the sources.
 |-----------------|-----------------------------------------------------------------|
 | layout/lib/     | Magic Tcl generators                                            |
 | layout/params/  | Device sizes shared by a layout and its schematic               |
+| schematic/resize.tcl | Checks the drawn bitcell's sizes against its parameters and types out the range-edge netlists |
 | layout/build.tcl| Builds every cell into build/mag and build/gds                  |
 | schematic/      | xschem schematics and symbols of the cells                      |
 | bench/          | xschem testbenches, post scripts and the measuring library      |
@@ -37,6 +38,7 @@ The following folders hold the sources.
 |-------------------|------------------------------------------------------------|
 | bitcell_frame     | One 6T bitcell with the tap strap on its supply edge       |
 | bitcell_array2x2  | Four bitcells mirrored in X and Y, between two tap straps  |
+| bitcell_frame_EDGE, bitcell_array2x2_EDGE | The same at an edge of the generator's size range (least, greatest, skewed, wide_pullup), sized from `layout/params/bitcell_EDGE.tcl` |
 
 The datasheet of the bitcell is `doc/bitcell.rst`, and the findings of the design review
 with the tests that cover them are in `doc/design_review.rst`.
