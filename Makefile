@@ -14,8 +14,9 @@ JOBS     ?= $(shell nproc)
 # Cells, schematics and benches. Each layout/params/bitcell_EDGE.tcl gives a
 # frame at an edge of the bitcell generator's range.
 EDGES      := $(patsubst layout/params/bitcell_%.tcl,%,$(wildcard layout/params/bitcell_*.tcl))
-LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:%=bitcell_array2x2_%)
-SCHEMATICS := bitcell bitcell_frame bitcell_array2x2
+LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:%=bitcell_array2x2_%) \
+              sense_amplifier
+SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier
 BENCHES    := snm write
 
 GENERATORS := $(wildcard layout/lib/*.tcl layout/params/*.tcl) layout/build.tcl
@@ -41,7 +42,7 @@ build/layout.stamp: $(GENERATORS)
 # Netlists
 # ----------------------------------------------------------------------------
 
-netlist: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/sizes.stamp \
+netlist: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/sizes.stamp build/netlist/sense_amplifier.stamp \
          $(EDGES:%=build/netlist/bitcell_frame_%.spice) $(EDGES:%=build/netlist/bitcell_array2x2_%.spice)
 
 # A netlist holds every schematic below it, so each one depends on all sheets
@@ -53,6 +54,12 @@ build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sch) $(SYMBOLS) | 
 # The drawn bitcell must carry the sizes of its parameter file
 build/netlist/sizes.stamp: build/netlist/bitcell.spice layout/params/bitcell.tcl schematic/resize.tcl layout/lib/bitcell.tcl
 	tclsh schematic/resize.tcl check build/netlist/bitcell.spice layout/params/bitcell.tcl
+	@touch $@
+
+# The committed sense amplifier schematic must be what its writer types out
+build/netlist/sense_amplifier.stamp: schematic/sense_amplifier.sch schematic/sense_amplifier_write.tcl layout/params/sense_amp.tcl
+	tclsh schematic/sense_amplifier_write.tcl check schematic/sense_amplifier.sch
+	@mkdir -p build/netlist
 	@touch $@
 
 # Range-edge cells: the drawn cell's topology with the edge's sizes

@@ -4,7 +4,7 @@
 # Run from build/ by the Makefile, under Magic with the kit's magicrc.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {geometry bitcell} {
+foreach library {geometry bitcell mos guard_ring sense_amp} {
     source [file join $root layout lib $library.tcl]
 }
 
@@ -36,6 +36,12 @@ foreach path [lsort [glob -nocomplain [file join $root layout params bitcell_*.t
     lappend saved bitcell_$edge bitcell_strap_$edge bitcell_frame_$edge bitcell_array2x2_$edge
     lappend signed bitcell_frame_$edge bitcell_array2x2_$edge
 }
+
+# Sense amplifier in its rings
+source [file join $root layout params sense_amp.tcl]
+sense_amp::cell sense_amplifier $sense_amp_sizes $sense_amp_ring_spacing
+lappend saved sense_amplifier_core sense_amplifier
+lappend signed sense_amplifier
 
 # Write every cell, then one GDS for each signed-off cell
 cd mag

@@ -317,9 +317,7 @@ proc bitcell::half {plan side} {
 proc bitcell::cell {name sizes} {
     set plan [bitcell::plan $sizes]
     dict with plan {}
-    magic::load $name -silent
-    magic::select top cell
-    magic::erase
+    geometry::fresh $name
 
     geometry::rect nwell $well_left 0 [expr {$width - $well_left}] $height
     bitcell::half $plan 1
@@ -353,9 +351,7 @@ proc bitcell::strap {name plan {strap_height 1.7}} {
     variable rule
     dict with plan {}
     set height $strap_height
-    magic::load $name -silent
-    magic::select top cell
-    magic::erase
+    geometry::fresh $name
     set half [expr {$rule(contact) / 2.0}]
 
     # Taps keep 0.65 from either edge, so that their implants and those of
@@ -389,9 +385,7 @@ proc bitcell::strap {name plan {strap_height 1.7}} {
 # One cell with the strap on its supply edge
 proc bitcell::frame {name cell strap plan strap_height} {
     dict with plan {}
-    magic::load $name -silent
-    magic::select top cell
-    magic::erase
+    geometry::fresh $name
     geometry::place $cell x1 0 0 $width $height
     geometry::place $strap strap 0 $height $width $strap_height
 
@@ -406,9 +400,7 @@ proc bitcell::frame {name cell strap plan strap_height} {
 # the rows share their BL edge, and column 1 is mirrored in X.
 proc bitcell::array2x2 {name cell strap plan strap_height} {
     dict with plan {}
-    magic::load $name -silent
-    magic::select top cell
-    magic::erase
+    geometry::fresh $name
     set row0 $strap_height
     set row1 [expr {$strap_height + $height}]
     set top_strap [expr {$strap_height + 2 * $height}]

@@ -67,3 +67,17 @@ proc geometry::boundary {width height} {
     set box [list 0 0 [expr {round($width / $scale)}] [expr {round($height / $scale)}]]
     magic::property FIXED_BBOX $box
 }
+
+# Open a new, empty cell in the edit window. The kit's libraries are on
+# Magic's search path, and a name found there would load the kit's cell,
+# whose GDS Magic then copies out in place of the drawn one.
+proc geometry::fresh {name} {
+    foreach folder [magic::path search] {
+        if {$folder ne "." && [file exists [file join $folder $name.mag]]} {
+            error "cell name $name is taken by [file join $folder $name.mag] on Magic's search path"
+        }
+    }
+    magic::load $name -silent
+    magic::select top cell
+    magic::erase
+}
