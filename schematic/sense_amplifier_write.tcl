@@ -34,8 +34,8 @@ set circuit {
     XOP  XOP2  {OUTB OP   VDD}
 }
 
-# The pair's dummies are drawn one at each end of the pair
-set copies {XD 2}
+# The pair's dummies are drawn one at each end of each of its two rows
+set copies {XD 4}
 
 set ports {
     DL   ipin   DLB  ipin   SE   ipin
@@ -70,7 +70,7 @@ proc schematic {} {
         "* ----------------------------------------------------------------------------" \
         "}" "G {}" "K {}" "V {}" "S {}" "E {}" \
         "T {Written by schematic/sense_amplifier_write.tcl from layout/params/sense_amp.tcl.} 0 -120 0 0 0.3 0.3 {}" \
-        "T {One device a finger. XD1 and XD2 are the pair's dummies, tied off.} 0 -90 0 0 0.3 0.3 {}"
+        "T {One device a finger. XD1 to XD4 are the pair's dummies, tied off.} 0 -90 0 0 0.3 0.3 {}"
 
     # Ports
     set y 0

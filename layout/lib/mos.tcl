@@ -6,7 +6,7 @@
 # that share a net, need no wiring between them. Diffusion regions are
 # strapped in local interconnect down to metal 1 tracks below the band, and
 # gates up to tracks above it. Each net's tracks are joined by a vertical
-# metal 2 spine in a channel to the right of the bands.
+# metal 2 spine at the net's own x, which may pass over the strips.
 
 namespace eval mos {
     variable rule
@@ -25,8 +25,10 @@ namespace eval mos {
         li_space        0.17
         mcon_space      0.19
         m1_enclosure    0.03
+        m1_end          0.06
         track_width     0.26
         track_pitch     0.40
+        track_space     0.14
         spine_width     0.26
         spine_pitch     0.40
         via1            0.26
@@ -131,54 +133,173 @@ proc mos::padCentre {strip} {
 # Bands
 # ----------------------------------------------------------------------------
 
-# Plans a band of strips at (x, y), the lower-left corner of its lowest
-# track. Strips are placed left to right with the given gap. Returns a dict
-# with the band's tracks ({net y} below and above), the x of each strip, the
-# diffusion bottom, and the band's width and height.
-proc mos::bandPlan {strips x y {gap 0.5}} {
+# Left edges of strips placed about a vertical axis at x = centre: an
+# optional strip centred on it, then pairs going outwards, the left one of
+# each pair ending `gap` short of the one inside it and the right one
+# starting `gap` after. Returns {strip x ...} for bandPlan.
+proc mos::mirrored {centre middle pairs {gap 0.5}} {
+    set placed {}
+    set left $centre
+    set right $centre
+    if {$middle ne ""} {
+        set width [dict get [mos::stripPlan $middle] width]
+        set left [mos::ongrid [expr {$centre - $width / 2.0}]]
+        set right [expr {$left + $width}]
+        lappend placed $middle $left
+    } else {
+        set left [expr {$centre + $gap / 2.0}]
+        set right [expr {$centre - $gap / 2.0}]
+    }
+    foreach {outLeft outRight} $pairs {
+        set widthLeft [dict get [mos::stripPlan $outLeft] width]
+        set left [mos::ongrid [expr {$left - $gap - $widthLeft}]]
+        lappend placed $outLeft $left
+        set right [mos::ongrid [expr {$right + $gap}]]
+        lappend placed $outRight $right
+        set right [expr {$right + [dict get [mos::stripPlan $outRight] width]}]
+    }
+    return $placed
+}
+
+# Rows of a band side. Each net's track spans its contacts and its spine.
+# A net and its mirror image (`mirror` maps each to the other) that do not
+# overlap are packed as one unit, so that both sit in one row, and a net
+# without one is extended to span symmetrically about x = 0. Units that do
+# not overlap share a row.
+# Returns {net row x1 x2 ...}.
+proc mos::packTracks {points spineX {mirror {}}} {
     variable rule
-    set below {}
-    set above {}
-    set left $x
+    set reach [expr {$rule(contact) / 2.0 + $rule(m1_end)}]
+    set viaReach [expr {$rule(via1) / 2.0 + $rule(via_overhang)}]
+    set span [dict create]
+    dict for {net xs} $points {
+        if {![dict exists $spineX $net]} {
+            error "mos: net $net has no spine"
+        }
+        set spine [dict get $spineX $net]
+        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $reach, $spine - $viaReach)}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $spine + $viaReach)}]
+        if {![dict exists $mirror $net] || ![dict exists $points [dict get $mirror $net]]} {
+            set x1 [expr {min($x1, -$x2)}]
+            set x2 [expr {-$x1}]
+        }
+        dict set span $net [list [mos::ongrid $x1] [mos::ongrid $x2]]
+    }
+
+    # Units, each a list of nets, ordered by their leftmost edge
+    set units {}
+    dict for {net edges} $span {
+        set paired 0
+        if {[dict exists $mirror $net] && [dict exists $span [dict get $mirror $net]]} {
+            set other [dict get $mirror $net]
+            lassign $edges a b
+            lassign [dict get $span $other] c d
+            set paired [expr {$c >= $b + $rule(track_space) - 1e-9 || $a >= $d + $rule(track_space) - 1e-9}]
+        }
+        if {$paired} {
+            if {$a > $c} {
+                continue
+            }
+            lappend units [list $a [list $net $other]]
+        } else {
+            lappend units [list [lindex $edges 0] [list $net]]
+        }
+    }
+
+    set rows {}
+    set occupied {}
+    foreach unit [lsort -real -index 0 $units] {
+        set nets [lindex $unit 1]
+        set row 0
+        while 1 {
+            set free 1
+            if {$row < [llength $occupied]} {
+                foreach taken [lindex $occupied $row] {
+                    lassign $taken a b
+                    foreach net $nets {
+                        lassign [dict get $span $net] x1 x2
+                        if {$x1 < $b + $rule(track_space) - 1e-9 && $a < $x2 + $rule(track_space) - 1e-9} {
+                            set free 0
+                        }
+                    }
+                }
+            }
+            if {$free} {
+                break
+            }
+            incr row
+        }
+        while {[llength $occupied] <= $row} {
+            lappend occupied {}
+        }
+        foreach net $nets {
+            lassign [dict get $span $net] x1 x2
+            lset occupied $row [concat [lindex $occupied $row] [list [list $x1 $x2]]]
+            lappend rows $net $row $x1 $x2
+        }
+    }
+    return $rows
+}
+
+# Plans a band of strips, given as {strip x ...}, with its lowest track at
+# y. Returns a dict with the tracks ({side net y x1 x2} ...), the placed
+# strips, the diffusion bottom, and the band's extent.
+proc mos::bandPlan {placedStrips y spineX {mirror {}}} {
+    variable rule
     set placed {}
     set padTop 0
-    foreach strip $strips {
+    set below [dict create]
+    set above [dict create]
+    set x1 1e9
+    set x2 -1e9
+    foreach {strip x} $placedStrips {
         set plan [mos::stripPlan $strip]
-        lappend placed [dict create strip $strip plan $plan x [mos::ongrid $left]]
-        set left [expr {$left + [dict get $plan width] + $gap}]
-        foreach net [dict get $strip regions] {
-            if {$net ni $below} {lappend below $net}
+        lappend placed [dict create strip $strip plan $plan x $x]
+        foreach net [dict get $strip regions] rx [dict get $plan regionX] {
+            dict lappend below $net [expr {$x + $rx}]
         }
-        foreach gate [dict get $strip gates] {
-            set net [lindex $gate 0]
-            if {$net ni $above} {lappend above $net}
+        foreach gate [dict get $strip gates] gx [dict get $plan gateX] {
+            dict lappend above [lindex $gate 0] [expr {$x + $gx}]
         }
         set padTop [expr {max($padTop, [mos::padCentre $strip] + $rule(contact) / 2.0 + $rule(pad_y))}]
+        set x1 [expr {min($x1, $x)}]
+        set x2 [expr {max($x2, $x + [dict get $plan width])}]
     }
-    set width [expr {$left - $gap - $x}]
 
-    # Tracks below, the last one nearest the diffusion, then the strips, then
-    # the gate tracks above the highest pad
+    # Rows below, row 0 nearest the diffusion, then the strips, then the
+    # gate rows above the highest pad
+    set belowRows [mos::packTracks $below $spineX $mirror]
+    set aboveRows [mos::packTracks $above $spineX $mirror]
+    set count 0
+    foreach {net row a b} $belowRows {
+        set count [expr {max($count, $row + 1)}]
+    }
+    set first [expr {$y + $rule(track_width) / 2.0 + ($count - 1) * $rule(track_pitch)}]
     set tracks {}
-    set level [expr {$y + $rule(track_width) / 2.0}]
-    foreach net [lreverse $below] {
-        lappend tracks below $net [mos::ongrid $level]
-        set level [expr {$level + $rule(track_pitch)}]
+    foreach {net row a b} $belowRows {
+        lappend tracks [list below $net [mos::ongrid [expr {$first - $row * $rule(track_pitch)}]] $a $b]
+        set x1 [expr {min($x1, $a)}]
+        set x2 [expr {max($x2, $b)}]
     }
-    set bottom [mos::ongrid [expr {$level - $rule(track_pitch) + $rule(track_width) / 2.0 + $rule(poly_end) + 0.2}]]
+    set bottom [mos::ongrid [expr {$first + $rule(track_width) / 2.0 + $rule(poly_end) + 0.2}]]
     set level [expr {$bottom + $padTop + $rule(li_space) + $rule(track_width) / 2.0}]
-    foreach net $above {
-        lappend tracks above $net [mos::ongrid $level]
-        set level [expr {$level + $rule(track_pitch)}]
+    set top $level
+    foreach {net row a b} $aboveRows {
+        set ry [mos::ongrid [expr {$level + $row * $rule(track_pitch)}]]
+        lappend tracks [list above $net $ry $a $b]
+        set top [expr {max($top, $ry)}]
+        set x1 [expr {min($x1, $a)}]
+        set x2 [expr {max($x2, $b)}]
     }
-    set height [expr {$level - $rule(track_pitch) + $rule(track_width) / 2.0 - $y}]
-    dict create tracks $tracks placed $placed bottom $bottom x $x y $y \
-        width $width height $height
+    set height [expr {$top + $rule(track_width) / 2.0 - $y}]
+    dict create tracks $tracks placed $placed bottom $bottom y $y \
+        height $height x1 $x1 x2 $x2
 }
 
 # Track level of a net on one side of a band
 proc mos::trackY {band side net} {
-    foreach {where name level} [dict get $band tracks] {
+    foreach track [dict get $band tracks] {
+        lassign $track where name level
         if {$where eq $side && $name eq $net} {
             return $level
         }
@@ -186,8 +307,8 @@ proc mos::trackY {band side net} {
     error "mos: no $side track for $net"
 }
 
-# Draws a planned band. Tracks run from the band's left edge to `right`.
-proc mos::drawBand {band right} {
+# Draws a planned band
+proc mos::drawBand {band} {
     variable rule
     variable layers
     set half [expr {$rule(contact) / 2.0}]
@@ -208,9 +329,9 @@ proc mos::drawBand {band right} {
             lassign $gate net length
             set gx [expr {$x0 + $gx}]
             set left [expr {$gx - $length / 2.0}]
-            set right_edge [expr {$gx + $length / 2.0}]
-            geometry::rect poly $left [expr {$bottom - $rule(poly_end)}] $right_edge $padY
-            geometry::rect [dict get $kind gate] $left $bottom $right_edge $top
+            set right [expr {$gx + $length / 2.0}]
+            geometry::rect poly $left [expr {$bottom - $rule(poly_end)}] $right $padY
+            geometry::rect [dict get $kind gate] $left $bottom $right $top
             geometry::rect poly [expr {$gx - $half - $rule(pad_x)}] [expr {$padY - $half - $rule(pad_y)}] \
                 [expr {$gx + $half + $rule(pad_x)}] [expr {$padY + $half + $rule(pad_y)}]
 
@@ -236,11 +357,11 @@ proc mos::drawBand {band right} {
         }
     }
 
-    # Tracks
-    set left [expr {[dict get $band x] - $rule(m1_enclosure) - $half}]
-    foreach {side net level} [dict get $band tracks] {
-        geometry::rect metal1 $left [expr {$level - $rule(track_width) / 2.0}] \
-            $right [expr {$level + $rule(track_width) / 2.0}]
+    # Tracks, each over its own span
+    foreach track [dict get $band tracks] {
+        lassign $track side net level x1 x2
+        geometry::rect metal1 $x1 [expr {$level - $rule(track_width) / 2.0}] \
+            $x2 [expr {$level + $rule(track_width) / 2.0}]
     }
 }
 
@@ -257,7 +378,8 @@ proc mos::drawSpines {bands spineX {reach {}}} {
     dict for {net x} $spineX {
         set levels {}
         foreach band $bands {
-            foreach {side name level} [dict get $band tracks] {
+            foreach track [dict get $band tracks] {
+                lassign $track side name level
                 if {$name eq $net} {
                     lappend levels $level
                     geometry::contact via1 $x $level $rule(via1)
@@ -278,4 +400,48 @@ proc mos::drawSpines {bands spineX {reach {}}} {
         dict set spans $net [list [lindex $levels 0] [lindex $levels end]]
     }
     return $spans
+}
+
+# ----------------------------------------------------------------------------
+# Bridges
+# ----------------------------------------------------------------------------
+
+# A band of tracks only, from y up: each entry of `rows` is a list of nets
+# whose tracks share that row, each track spanning the spines of its nets.
+# A net joins the spines of the names given for it in `joins` ({net {spine
+# ...}}), and a net with no entry there spans symmetrically to its spine.
+proc mos::bridgePlan {rows y spineX joins} {
+    variable rule
+    set viaReach [expr {$rule(via1) / 2.0 + $rule(via_overhang)}]
+    set tracks {}
+    set level [expr {$y + $rule(track_width) / 2.0}]
+    set x1 1e9
+    set x2 -1e9
+    foreach row $rows {
+        foreach net $row {
+            if {[dict exists $joins $net]} {
+                set names [dict get $joins $net]
+                set xs {}
+                foreach name $names {
+                    lappend xs [dict get $spineX $name]
+                }
+            } else {
+                set names [list $net]
+                set spine [dict get $spineX $net]
+                set xs [list $spine [expr {-$spine}]]
+            }
+            set a [mos::ongrid [expr {[tcl::mathfunc::min {*}$xs] - $viaReach}]]
+            set b [mos::ongrid [expr {[tcl::mathfunc::max {*}$xs] + $viaReach}]]
+
+            # One entry for each spine joined, so that each gets its via
+            foreach name $names {
+                lappend tracks [list bridge $name [mos::ongrid $level] $a $b]
+            }
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $b)}]
+        }
+        set level [expr {$level + $rule(track_pitch)}]
+    }
+    set height [expr {$level - $rule(track_pitch) + $rule(track_width) / 2.0 - $y}]
+    dict create tracks $tracks placed {} bottom $y y $y height $height x1 $x1 x2 $x2
 }

@@ -6,9 +6,9 @@
 # schematic offset runs of doc/sense_amp.rst.
 
 set sense_amp_sizes {
-    XA     {model nfet_01v8_lvt  w 1.00  l 0.30  fingers 4}
-    XB     {model nfet_01v8_lvt  w 1.00  l 0.30  fingers 4}
-    XD     {model nfet_01v8_lvt  w 1.00  l 0.30  fingers 1}
+    XA     {model nfet_01v8_lvt  w 0.50  l 0.30  fingers 8}
+    XB     {model nfet_01v8_lvt  w 0.50  l 0.30  fingers 8}
+    XD     {model nfet_01v8_lvt  w 0.50  l 0.30  fingers 1}
     XT     {model nfet_01v8      w 1.00  l 0.30  fingers 4}
     XN     {model nfet_01v8_lvt  w 1.00  l 0.30  fingers 2}
     XP     {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 2}
