@@ -50,6 +50,14 @@ proc guard_ring::outline {kind box spacing} {
     list [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]
 }
 
+# Centre line of a ring around the box {x1 y1 x2 y2}, as {x1 y1 x2 y2}
+proc guard_ring::centre {box spacing} {
+    variable rule
+    lassign $box x1 y1 x2 y2
+    set reach [expr {$spacing + $rule(tap_width) / 2.0}]
+    list [expr {$x1 - $reach}] [expr {$y1 - $reach}] [expr {$x2 + $reach}] [expr {$y2 + $reach}]
+}
+
 # Centres of contacts along a side from a to b, clear of the corner squares
 proc guard_ring::positions {from to pitch} {
     set length [expr {$to - $from}]
@@ -74,10 +82,8 @@ proc guard_ring::draw {kind box spacing} {
     variable kinds
     guard_ring::check $kind $spacing
     set layers [dict get $kinds $kind]
-    lassign $box x1 y1 x2 y2
     set half [expr {$rule(tap_width) / 2.0}]
-    set centre [list [expr {$x1 - $spacing - $half}] [expr {$y1 - $spacing - $half}] \
-                     [expr {$x2 + $spacing + $half}] [expr {$y2 + $spacing + $half}]]
+    set centre [guard_ring::centre $box $spacing]
     lassign $centre cx1 cy1 cx2 cy2
 
     # Well first, so that the tap is painted over it
@@ -111,10 +117,9 @@ proc guard_ring::draw {kind box spacing} {
     return $centre
 }
 
-# A new cell holding one instance of `cell` and a ring around its paint.
-# Returns the ring's centre line, in um of the new cell.
-proc guard_ring::wrap {name cell kind spacing} {
-    guard_ring::check $kind $spacing
+# A new cell holding one instance of `cell` at its origin. Returns the
+# instance's bounding box in um.
+proc guard_ring::enclose {name cell} {
     magic::load $cell -silent
     magic::select top cell
     set scale [lindex [magic::cif scale out] 0]
@@ -127,5 +132,14 @@ proc guard_ring::wrap {name cell kind spacing} {
     magic::getcell $cell child 0 0 parent 0 0
     magic::identify core
     magic::select clear
+    return $box
+}
+
+# A new cell holding one instance of `cell` and a ring of the given kind
+# around its bounding box. Returns the instance's bounding box in um.
+proc guard_ring::wrap {name cell kind spacing} {
+    guard_ring::check $kind $spacing
+    set box [guard_ring::enclose $name $cell]
     guard_ring::draw $kind $box $spacing
+    return $box
 }

@@ -238,7 +238,8 @@ proc sense_amp::core {name sizes spacing} {
 proc sense_amp::cell {name sizes spacing} {
     set core [sense_amp::core ${name}_core $sizes $spacing]
     set spineX [dict get $core spineX]
-    lassign [guard_ring::wrap $name ${name}_core p $spacing] rx1 ry1 rx2 ry2
+    set box [guard_ring::wrap $name ${name}_core p $spacing]
+    lassign [guard_ring::centre $box $spacing] rx1 ry1 rx2 ry2
 
     # Tie VSS down to the ring
     set x [dict get $spineX VSS]
