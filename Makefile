@@ -17,7 +17,7 @@ EDGES      := $(patsubst layout/params/bitcell_%.tcl,%,$(wildcard layout/params/
 LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:%=bitcell_array2x2_%) \
               sense_amplifier
 SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier
-BENCHES    := snm write offset
+BENCHES    := snm write offset sense
 
 GENERATORS := $(wildcard layout/lib/*.tcl layout/params/*.tcl) layout/build.tcl
 SYMBOLS    := $(wildcard schematic/*.sym)

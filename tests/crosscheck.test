@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# crosscheck.test   SNM and write trip against second simulations
+# crosscheck.test   bench figures against second simulations
 # ----------------------------------------------------------------------------
 
 package require tcltest
@@ -9,6 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib curves.tcl]
 source [file join $root bench lib butterfly.tcl]
 source [file join $root bench lib trip.tcl]
+source [file join $root bench lib search.tcl]
 
 set vdd     1.0
 set corner  tt
@@ -63,16 +64,25 @@ proc ngspice {folder deck} {
     return $log
 }
 
-# Bench deck at the test corner, model line replaced or added
-proc benchRun {bench} {
+# Bench deck at the test corner, model line replaced or added, and named
+# parameters given new values
+proc benchRun {bench {values {}} {name {}}} {
     set deck [slurp [built build/bench/$bench.spice]]
+    dict for {parameter value} $values {
+        if {![regsub -line "^(\\.param .*\\m$parameter=)\\S+" $deck "\\1$value" deck]} {
+            error "the $bench deck has no parameter $parameter"
+        }
+    }
     set library ".lib [models] $::corner"
     set count [regsub -all -line {^\.lib\s+\S*sky130\.lib\.spice\s+\S+\s*$} \
         $deck $library deck]
     if {$count == 0} {
         regsub {\n} $deck "\n$library\n" deck
     }
-    set folder [runFolder ${bench}_$::corner]
+    if {$name eq ""} {
+        set name ${bench}_$::corner
+    }
+    set folder [runFolder $name]
     ngspice $folder $deck
     return $folder
 }
@@ -222,5 +232,25 @@ test crosscheck-write-below {bitline 15 mV below the trip writes the cell} -body
     lassign [writeTrip] side trip
     holds [writeStep write_below [format %.4f [expr {$trip - $step}]]]
 } -result 0
+
+# ----------------------------------------------------------------------------
+# Offset
+# ----------------------------------------------------------------------------
+
+# The schematic without mismatch, with a planted offset source in series
+# with DLB, must return the planted value
+proc plantedOffset {planted} {
+    set folder [benchRun offset [list vos $planted] offset_planted_$planted]
+    lindex [search::threshold [search::trials [file join $folder run.log]] $::vdd] 0
+}
+
+test crosscheck-offset-planted {a planted 20 mV offset is returned within 2 mV} -body {
+    set found [plantedOffset 0.02]
+    expr {abs($found - 0.02) < 0.002 ? "within" : "off: [expr {1000 * $found}] mV"}
+} -result within
+
+test crosscheck-offset-past-range {a planted offset just past the 250 mV range fails} -body {
+    plantedOffset 0.251
+} -returnCodes error -result {the threshold lies above the search range (-0.2500 to 0.2500 V): OUT never won}
 
 cleanupTests

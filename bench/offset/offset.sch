@@ -68,28 +68,29 @@ C {sky130_fd_pr/corner.sym} 1100 -560 0 0 {name=CORNER only_toplevel=true corner
 C {devices/code_shown.sym} 1100 -400 0 0 {name=SEARCH
 only_toplevel=true
 value="* Each trial senses once with DL - DLB = vd and prints vd with both
-* outputs. The range ends come first, then nine halvings keep the
-* decision threshold between the highest vd that gave OUTB and the
-* lowest that gave OUT, 0.4 mV apart at the end. The outputs are read
+* outputs. The range ends, 250 mV either way so that a faulted amplifier
+* is still measured, come first, then ten halvings keep the decision
+* threshold between the highest vd that gave OUTB and the lowest that
+* gave OUT, 0.49 mV apart at the end. The outputs are read
 * 5.4 ns after SE, because the extracted latch takes about 3 ns to
 * resolve the last halvings' fractions of a millivolt.
 .control
-set low = -0.1
-set high = 0.1
+set low = -0.25
+set high = 0.25
 foreach level $low $high
   alterparam vd = $level
   reset
-  tran 2p 6n
+  tran 10p 6n
   meas tran vout find v(out) at=5.9n
   meas tran voutb find v(outb) at=5.9n
   echo trial $level $&vout $&voutb
 end
-repeat 9
+repeat 10
   let middle = ($low + $high) / 2
   set level = \\"$&middle\\"
   alterparam vd = $level
   reset
-  tran 2p 6n
+  tran 10p 6n
   meas tran vout find v(out) at=5.9n
   meas tran voutb find v(outb) at=5.9n
   echo trial $level $&vout $&voutb
