@@ -111,7 +111,10 @@ The findings of the first review are listed in the following table.
        resets wl_en, while the sense amplifier needs 0.83 to 3.3 ns.
      - SE is held in a latch until the output latches have captured, and the
        precharge returns after SE falls.
-     - Not built: ``unbuilt:cell:control``.
+     - The drawn sense amplifier needs 1.02 ns at tt, 1.63 ns at ss_cold and 2.92 ns
+       at tt_0v8 for a 100 mV input on its extracted netlist (``signoff sim
+       signoff/sram16x16.toml sense``, ``doc/sense_amp.rst``). The SE latch is not
+       built: ``unbuilt:cell:control``.
    * - DR-10
      - moderate
      - At sf and -40 C the wordline rises about 12.6 ns after CLK, so a 20 ns clock
@@ -124,8 +127,16 @@ The findings of the first review are listed in the following table.
      - The offset budget counted the input pair only. With minimum latch devices the
        amplifier's sigma is 19 to 32 mV, over 50 mV at 3 sigma.
      - The latch gets about 10 mV rms of the budget and is sized from a schematic
-       offset run before layout.
-     - Not built: ``unbuilt:cell:sense_amp``.
+       offset run before layout. With the pair at 8 fingers of 0.50/0.30 um a device
+       and the latch at 1.00/0.30 and 1.00/0.35 um fingers, the pair's threshold
+       difference is 6.30 mV rms and the rest of the amplifier 4.90 mV rms. The
+       layout is drawn about a mirror axis so that the wiring adds no offset of its
+       own.
+     - ``tclsh study/sense_sizing.tcl 50`` (schematic, sigma 7.98 mV), the offset row
+       on the extracted cell in the sign-off run (mean -1.12 mV, sigma 10.90 mV,
+       3 sigma span -33.83 to 31.58 mV), and the faults ``sense_pair_halved``
+       (caught) and ``sense_pair_shrunk`` (uncaught, listed in ``signoff/pending``),
+       ``doc/sense_amp.rst``.
    * - DR-12
      - moderate
      - The planned pulldown_halved patch (0.64/0.30) keeps 72 to 86% of the drive, and

@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root schematic resize.tcl]
 source [file join $root bench lib curves.tcl]
 source [file join $root bench lib butterfly.tcl]
+source [file join $root study runs.tcl]
 
 set vdd      1.0
 set models   [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
@@ -29,19 +30,6 @@ set corners {sf_hot sf 125 sf_cold sf -40}
 # Runs
 # ----------------------------------------------------------------------------
 
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # One folder a deck, with the project's .spiceinit
 proc prepare {name deck} {
     set run [file join $::folder $name]
@@ -50,26 +38,6 @@ proc prepare {name deck} {
     file copy [file join $::root .spiceinit] $run
     spit [file join $run deck.spice] $deck
     return $run
-}
-
-# Runs the folders, a batch at a time, and fails on any ngspice error
-proc simulate {runs} {
-    for {set first 0} {$first < [llength $runs]} {incr first $::parallel} {
-        set batch [lrange $runs $first [expr {$first + $::parallel - 1}]]
-        set pipes {}
-        foreach run $batch {
-            lappend pipes [open "|sh -c {cd $run && exec ngspice -b -o run.log deck.spice >console.log 2>&1}" r]
-        }
-        foreach pipe $pipes run $batch {
-            if {[catch {close $pipe} message]} {
-                error "ngspice failed in $run: $message"
-            }
-            set log [slurp [file join $run run.log]]
-            if {[regexp -line {^Error.*$} $log line]} {
-                error "ngspice failed in $run: $line"
-            }
-        }
-    }
 }
 
 # Value of a name = number line in a run's log
@@ -120,7 +88,7 @@ proc driveDeck {sizes} {
 
 proc drives {sizes} {
     set run [prepare drive [driveDeck $sizes]]
-    simulate [list $run]
+    simulate [list $run] $::parallel
     set log [slurp [file join $run run.log]]
     set results {}
     for {set i 1} {$i <= [llength $sizes]} {incr i} {
@@ -203,7 +171,7 @@ proc main {} {
                 [snmDeck $sizes $name $corner $process $temperature]]
         }
     }
-    simulate $runs
+    simulate $runs $::parallel
 
     puts ""
     puts "Read SNM with XPD1 lengthened (plain netlist), mV"

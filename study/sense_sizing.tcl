@@ -10,6 +10,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lib curves.tcl]
 source [file join $root bench lib search.tcl]
+source [file join $root study runs.tcl]
 
 set models   [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set folder   [file join $root build study sense_sizing]
@@ -23,19 +24,6 @@ set sets {
     latch_narrow {XN {0.50 0.30} XP {0.50 0.35}}
     latch_long   {XN {1.00 0.50} XP {1.00 0.50}}
     pair_long    {XA {0.50 0.50} XB {0.50 0.50}}
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The drawn netlist with the devices of each named group resized
@@ -70,21 +58,6 @@ proc deck {netlist seed} {
     }
     regsub {\.control\n} $text ".control\nop\n$probe" text
     return $text
-}
-
-proc simulate {runs} {
-    for {set first 0} {$first < [llength $runs]} {incr first $::parallel} {
-        set batch [lrange $runs $first [expr {$first + $::parallel - 1}]]
-        set pipes {}
-        foreach run $batch {
-            lappend pipes [open "|sh -c {cd $run && exec ngspice -b -o run.log deck.spice >console.log 2>&1}" r]
-        }
-        foreach pipe $pipes run $batch {
-            if {[catch {close $pipe} message]} {
-                error "ngspice failed in $run: $message"
-            }
-        }
-    }
 }
 
 proc stats {values} {
@@ -131,7 +104,7 @@ proc main {} {
             lappend runs $run
         }
     }
-    simulate $runs
+    simulate $runs $::parallel
 
     puts [format "%-14s %8s %9s %9s %12s %12s" set mean sigma 3sigma "pair dVth" "latch share"]
     foreach {name changes} $::sets {

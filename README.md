@@ -39,6 +39,10 @@ The following folders hold the sources.
 | bitcell_frame     | One 6T bitcell with the tap strap on its supply edge       |
 | bitcell_array2x2  | Four bitcells mirrored in X and Y, between two tap straps  |
 | bitcell_frame_EDGE, bitcell_array2x2_EDGE | The same at an edge of the generator's size range (least, greatest, skewed, wide_pullup), sized from `layout/params/bitcell_EDGE.tcl` |
+| sense_amplifier   | StrongARM sense amplifier with an interdigitated lvt input pair, inside a well ring and a substrate ring |
 
-The datasheet of the bitcell is `doc/bitcell.rst`, and the findings of the design review
-with the tests that cover them are in `doc/design_review.rst`.
+The datasheets are `doc/bitcell.rst` and `doc/sense_amp.rst`, and the findings of the
+design review with the tests that cover them are in `doc/design_review.rst`. The cell name
+`sense_amplifier` differs from the part's name because the kit's SRAM macros, which are on
+Magic's search path, hold a cell named `sense_amp`. The generators refuse any cell name
+found there.
