@@ -313,7 +313,12 @@ faults).
      - 
    * - Unit tests, ``tclsh tests/all.tcl``
      - 19.1 s
-     - 
+     -
+
+The sense amplifier's offset bench and its faults lengthen the whole run. With the cells,
+benches and faults of ``doc/sense_amp.rst`` added, one offset sample of the extracted
+amplifier takes 2.6 s and 52 MB, and the whole sign-off run takes 145 s with ``-j 8`` and
+231 s with ``-j 2``.
 
 6. Faults
 =========
