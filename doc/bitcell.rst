@@ -311,8 +311,8 @@ faults).
    * - Whole sign-off run, ``-j 2``
      - 41.8 s
      - 
-   * - Unit tests, ``tclsh tests/all.tcl``
-     - 19.1 s
+   * - Unit tests, ``tclsh tests/all.tcl``, with the sense amplifier's tests
+     - 35.9 s
      -
 
 The sense amplifier's offset bench and its faults lengthen the whole run. With the cells,
