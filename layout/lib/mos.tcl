@@ -23,8 +23,6 @@ namespace eval mos {
         pcon_pdiff      0.235
         li_enclosure    0.08
         li_space        0.17
-        mcon_space      0.19
-        m1_enclosure    0.03
         m1_end          0.06
         track_width     0.26
         track_pitch     0.40
