@@ -52,22 +52,23 @@ build/netlist/%.spice: schematic/%.sch $(wildcard schematic/*.sch) $(SYMBOLS) | 
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
 
 # The drawn bitcell must carry the sizes of its parameter file
-build/netlist/sizes.stamp: build/netlist/bitcell.spice layout/params/bitcell.tcl schematic/resize.tcl layout/lib/bitcell.tcl
+build/netlist/sizes.stamp: build/netlist/bitcell.spice layout/params/bitcell.tcl schematic/resize.tcl layout/lib/bitcell.tcl layout/lib/params.tcl
 	tclsh schematic/resize.tcl check build/netlist/bitcell.spice layout/params/bitcell.tcl
 	@touch $@
 
 # The committed sense amplifier schematic must be what its writer types out
-build/netlist/sense_amplifier.stamp: schematic/sense_amplifier.sch schematic/sense_amplifier_write.tcl layout/params/sense_amp.tcl
+build/netlist/sense_amplifier.stamp: schematic/sense_amplifier.sch schematic/sense_amplifier_write.tcl layout/params/sense_amp.tcl \
+                                     layout/lib/sense_amp.tcl layout/lib/params.tcl
 	tclsh schematic/sense_amplifier_write.tcl check schematic/sense_amplifier.sch
 	@mkdir -p build/netlist
 	@touch $@
 
 # Range-edge cells: the drawn cell's topology with the edge's sizes
-build/netlist/bitcell_frame_%.spice: build/netlist/bitcell_frame.spice layout/params/bitcell_%.tcl schematic/resize.tcl layout/lib/bitcell.tcl
+build/netlist/bitcell_frame_%.spice: build/netlist/bitcell_frame.spice layout/params/bitcell_%.tcl schematic/resize.tcl layout/lib/bitcell.tcl layout/lib/params.tcl
 	tclsh schematic/resize.tcl write $< layout/params/bitcell_$*.tcl $* > $@.tmp
 	@mv $@.tmp $@
 
-build/netlist/bitcell_array2x2_%.spice: build/netlist/bitcell_array2x2.spice layout/params/bitcell_%.tcl schematic/resize.tcl layout/lib/bitcell.tcl
+build/netlist/bitcell_array2x2_%.spice: build/netlist/bitcell_array2x2.spice layout/params/bitcell_%.tcl schematic/resize.tcl layout/lib/bitcell.tcl layout/lib/params.tcl
 	tclsh schematic/resize.tcl write $< layout/params/bitcell_$*.tcl $* > $@.tmp
 	@mv $@.tmp $@
 

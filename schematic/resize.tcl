@@ -12,6 +12,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] layout lib geometry.tcl]
+source [file join [file dirname $here] layout lib params.tcl]
 source [file join [file dirname $here] layout lib bitcell.tcl]
 
 namespace eval resize {}
@@ -20,28 +21,9 @@ namespace eval resize {}
 # Parameter file
 # ----------------------------------------------------------------------------
 
-# The file is evaluated in a safe interpreter, so that it can only set values
+# Sizes of a parameter file, refused where the generator would refuse them
 proc resize::params {path} {
-    if {![file isfile $path]} {
-        error "parameter file $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set child [interp create -safe]
-    set failed [catch {$child eval $text} message]
-    if {!$failed && ![$child eval {info exists bitcell_sizes}]} {
-        set failed 1
-        set message "no bitcell_sizes"
-    }
-    if {!$failed} {
-        set sizes [$child eval {set bitcell_sizes}]
-    }
-    interp delete $child
-    if {$failed} {
-        error "$path: $message"
-    }
+    set sizes [params::read $path bitcell_sizes]
     if {[catch {bitcell::check $sizes} message]} {
         error "$path: $message"
     }

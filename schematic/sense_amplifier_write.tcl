@@ -9,6 +9,8 @@
 # when the committed schematic differs from what this script writes.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout lib params.tcl]
+source [file join $root layout lib sense_amp.tcl]
 
 # ----------------------------------------------------------------------------
 # Circuit
@@ -42,18 +44,13 @@ set ports {
     OUT  opin   OUTB opin   VDD  iopin  VSS  iopin
 }
 
+# Sizes of the parameter file, refused where the generator would refuse them
 proc sizes {} {
     set path [file join $::root layout params sense_amp.tcl]
-    set child [interp create -safe]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[catch {$child eval $text} message] || ![$child eval {info exists sense_amp_sizes}]} {
-        interp delete $child
-        error "$path: no sense_amp_sizes"
+    set sizes [params::read $path sense_amp_sizes]
+    if {[catch {sense_amp::check $sizes} message]} {
+        error "$path: $message"
     }
-    set sizes [$child eval {set sense_amp_sizes}]
-    interp delete $child
     return $sizes
 }
 
