@@ -4,7 +4,7 @@
 # Run from build/ by the Makefile, under Magic with the kit's magicrc.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {geometry bitcell mos guard_ring sense_amp} {
+foreach library {geometry bitcell mos guard_ring sense_amp column params} {
     source [file join $root layout lib $library.tcl]
 }
 
@@ -39,9 +39,36 @@ foreach path [lsort [glob -nocomplain [file join $root layout params bitcell_*.t
 
 # Sense amplifier in its rings
 source [file join $root layout params sense_amp.tcl]
-sense_amp::cell sense_amplifier $sense_amp_sizes $sense_amp_ring_spacing
+set sense [sense_amp::cell sense_amplifier $sense_amp_sizes $sense_amp_ring_spacing]
 lappend saved sense_amplifier_core sense_amplifier
 lappend signed sense_amplifier
+
+# Column periphery of one bit, pitch-matched to four bitcell columns
+set column_sizes [column::check [params::read [file join $root layout params column.tcl] column_sizes]]
+# The edge frames above left bitcell_sizes at their own sizes
+set cell_plan [bitcell::plan [params::read [file join $root layout params bitcell.tcl] bitcell_sizes]]
+set geometry [column::geometry $cell_plan [dict get $sense spineX]]
+set parts [dict create]
+foreach {part cell procedure} {
+    precharge precharge          precharge
+    mux       column_mux         mux
+    write     write_driver_latch write_driver
+    output    output_latch       output_latch
+} {
+    dict set parts $part [list $cell [column::$procedure $cell $column_sizes $geometry]]
+    lappend saved $cell
+    lappend signed $cell
+}
+load sense_amplifier
+select top cell
+set scale [lindex [cif scale out] 0]
+set box [lmap value [box values] {expr {$value * $scale}}]
+dict set sense box $box
+dict set sense ring [expr {[lindex [guard_ring::centre [dict get $sense coreBox] $sense_amp_ring_spacing] 2]}]
+dict set parts sense [list sense_amplifier $sense]
+column::slice column_slice $geometry $parts
+lappend saved column_slice
+lappend signed column_slice
 
 # Write every cell, then one GDS for each signed-off cell
 cd mag

@@ -27,6 +27,7 @@ namespace eval mos {
         track_width     0.26
         track_pitch     0.40
         track_space     0.14
+        track_least     0.34
         spine_width     0.26
         spine_pitch     0.40
         via1            0.26
@@ -164,22 +165,43 @@ proc mos::mirrored {centre middle pairs {gap 0.5}} {
 # overlap are packed as one unit, so that both sit in one row, and a net
 # without one is extended to span symmetrically about x = 0. Units that do
 # not overlap share a row.
+# Options: `extend` ({net {x1 x2}}) stretches a net's tracks over a span,
+# for lines that run through a row of cells, and such a net needs no spine;
+# `symmetric 0` keeps unpaired nets to their own span, for cells that are not
+# drawn about x = 0.
 # Returns {net row x1 x2 ...}.
-proc mos::packTracks {points spineX {mirror {}}} {
+proc mos::packTracks {points spineX {mirror {}} {options {}}} {
     variable rule
     set reach [expr {$rule(contact) / 2.0 + $rule(m1_end)}]
     set viaReach [expr {$rule(via1) / 2.0 + $rule(via_overhang)}]
+    set extend [expr {[dict exists $options extend] ? [dict get $options extend] : {}}]
+    set symmetric [expr {[dict exists $options symmetric] ? [dict get $options symmetric] : 1}]
     set span [dict create]
     dict for {net xs} $points {
-        if {![dict exists $spineX $net]} {
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $reach}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $reach}]
+        if {[dict exists $spineX $net]} {
+            set spine [dict get $spineX $net]
+            set x1 [expr {min($x1, $spine - $viaReach)}]
+            set x2 [expr {max($x2, $spine + $viaReach)}]
+        } elseif {![dict exists $extend $net]} {
             error "mos: net $net has no spine"
         }
-        set spine [dict get $spineX $net]
-        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - $reach, $spine - $viaReach)}]
-        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + $reach, $spine + $viaReach)}]
-        if {![dict exists $mirror $net] || ![dict exists $points [dict get $mirror $net]]} {
+        if {[dict exists $extend $net]} {
+            lassign [dict get $extend $net] a b
+            set x1 [expr {min($x1, $a)}]
+            set x2 [expr {max($x2, $b)}]
+        }
+        if {$symmetric && (![dict exists $mirror $net] || ![dict exists $points [dict get $mirror $net]])} {
             set x1 [expr {min($x1, -$x2)}]
             set x2 [expr {-$x1}]
+        }
+
+        # A track over one contact alone is under the metal 1 area rule
+        set short [expr {$rule(track_least) - ($x2 - $x1)}]
+        if {$short > 0} {
+            set x1 [expr {$x1 - $short / 2.0}]
+            set x2 [expr {$x2 + $short / 2.0}]
         }
         dict set span $net [list [mos::ongrid $x1] [mos::ongrid $x2]]
     }
@@ -242,7 +264,7 @@ proc mos::packTracks {points spineX {mirror {}}} {
 # Plans a band of strips, given as {strip x ...}, with its lowest track at
 # y. Returns a dict with the tracks ({side net y x1 x2} ...), the placed
 # strips, the diffusion bottom, and the band's extent.
-proc mos::bandPlan {placedStrips y spineX {mirror {}}} {
+proc mos::bandPlan {placedStrips y spineX {mirror {}} {options {}}} {
     variable rule
     set placed {}
     set padTop 0
@@ -266,8 +288,8 @@ proc mos::bandPlan {placedStrips y spineX {mirror {}}} {
 
     # Rows below, row 0 nearest the diffusion, then the strips, then the
     # gate rows above the highest pad
-    set belowRows [mos::packTracks $below $spineX $mirror]
-    set aboveRows [mos::packTracks $above $spineX $mirror]
+    set belowRows [mos::packTracks $below $spineX $mirror $options]
+    set aboveRows [mos::packTracks $above $spineX $mirror $options]
     set count 0
     foreach {net row a b} $belowRows {
         set count [expr {max($count, $row + 1)}]

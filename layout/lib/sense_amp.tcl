@@ -256,5 +256,6 @@ proc sense_amp::cell {name sizes spacing} {
         geometry::rect metal2 [expr {$x - $half}] [expr {$level - $half}] [expr {$x + $half}] [expr {$level + $half}]
         geometry::label $net metal2 $x $level 1
     }
+    dict set core coreBox $box
     return $core
 }

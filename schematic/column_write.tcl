@@ -1,0 +1,343 @@
+# ----------------------------------------------------------------------------
+# column_write.tcl   types out the schematics of the column periphery
+# ----------------------------------------------------------------------------
+#
+#   tclsh schematic/column_write.tcl write       writes every sheet and symbol
+#   tclsh schematic/column_write.tcl check       fails where a committed one differs
+#
+# Cells: precharge, column_mux, write_driver_latch, output_latch, each one
+# kit device a finger sized from layout/params/column.tcl, and column_slice,
+# which holds one of each and the sense amplifier.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout lib params.tcl]
+
+set models {nfet_01v8 pfet_01v8}
+set entries {XPC XEQ XMN XMP XDC XDE XWD XLN XLP XKN XKP XBN XBP}
+
+# ----------------------------------------------------------------------------
+# Circuits
+# ----------------------------------------------------------------------------
+
+# Ports of each cell in symbol order, name then direction
+set ports {
+    precharge {
+        BL0 inout BLB0 inout BL1 inout BLB1 inout BL2 inout BLB2 inout BL3 inout BLB3 inout
+        PRE_N in VDD inout
+    }
+    column_mux {
+        BL0 inout BLB0 inout BL1 inout BLB1 inout BL2 inout BLB2 inout BL3 inout BLB3 inout
+        SEL0 in SEL1 in SEL2 in SEL3 in SELB0 in SELB1 in SELB2 in SELB3 in
+        PRE_N in DL inout DLB inout VDD inout VSS inout
+    }
+    write_driver_latch {
+        D in CLK in ACC in WEN in DL inout DLB inout VDD inout VSS inout
+    }
+    output_latch {
+        OUT in OUTB in LE in Q out VDD inout VSS inout
+    }
+    column_slice {
+        BL0 inout BLB0 inout BL1 inout BLB1 inout BL2 inout BLB2 inout BL3 inout BLB3 inout
+        PRE_N in SEL0 in SEL1 in SEL2 in SEL3 in SELB0 in SELB1 in SELB2 in SELB3 in
+        SE in D in CLK in ACC in WEN in LE in Q out VDD inout VSS inout
+    }
+}
+
+# Devices of each leaf cell: size entry, name, then drain, gate, source
+proc circuit {cell} {
+    switch -- $cell {
+        precharge {
+            set devices {}
+            foreach c {0 1 2 3} {
+                lappend devices XPC XPC${c}A [list BL$c PRE_N VDD] \
+                                XPC XPC${c}B [list BLB$c PRE_N VDD] \
+                                XEQ XEQ$c    [list BL$c PRE_N BLB$c]
+            }
+            return $devices
+        }
+        column_mux {
+            set devices {}
+            foreach c {0 1 2 3} {
+                lappend devices XMN XMN${c}A [list DL SEL$c BL$c] \
+                                XMN XMN${c}B [list DLB SEL$c BLB$c] \
+                                XMP XMP${c}A [list DL SELB$c BL$c] \
+                                XMP XMP${c}B [list DLB SELB$c BLB$c]
+            }
+            lappend devices XDC XDCA {DL PRE_N VDD} \
+                            XDC XDCB {DLB PRE_N VDD} \
+                            XDE XDE  {DL PRE_N DLB}
+            return $devices
+        }
+        write_driver_latch {
+            # The D latch is open while PCB is high, that is while CLK and
+            # ACC (an access in progress) are both low. N2 follows D
+            # inverted through the pass gate, N3 is the latched data.
+            return {
+                XLN XI0N  {DI D VSS}
+                XLP XI0P  {DI D VDD}
+                XLN XC1N  {PCB CLK VSS}
+                XLN XC2N  {PCB ACC VSS}
+                XLP XC1P  {CM CLK VDD}
+                XLP XC2P  {PCB ACC CM}
+                XLN XC3N  {PC PCB VSS}
+                XLP XC3P  {PC PCB VDD}
+                XLN XTN   {N2 PCB DI}
+                XKP XTP   {N2 PC DI}
+                XLN XI1N  {N3 N2 VSS}
+                XLP XI1P  {N3 N2 VDD}
+                XKN XF1N  {FN N3 VSS}
+                XKN XF2N  {N2 PC FN}
+                XKP XF1P  {FP N3 VDD}
+                XKP XF2P  {N2 PCB FP}
+                XLN XW0N  {WENB WEN VSS}
+                XLP XW0P  {WENB WEN VDD}
+                XLN XG1N  {GL N3 VSS}
+                XLN XG2N  {GL WENB VSS}
+                XLP XG1P  {GM WENB VDD}
+                XLP XG2P  {GL N3 GM}
+                XLN XH1N  {GLB N2 VSS}
+                XLN XH2N  {GLB WENB VSS}
+                XLP XH1P  {HM WENB VDD}
+                XLP XH2P  {GLB N2 HM}
+                XWD XDL_  {DL GL VSS}
+                XWD XDLB_ {DLB GLB VSS}
+            }
+        }
+        output_latch {
+            # OUT and OUTB rest low and one rises when the amplifier
+            # decides; with LE high it sets or resets the NAND latch.
+            return {
+                XLN XS1N  {SN OUT SM}
+                XLN XS2N  {SM LE VSS}
+                XLP XS1P  {SN OUT VDD}
+                XLP XS2P  {SN LE VDD}
+                XLN XR1N  {RN OUTB RM}
+                XLN XR2N  {RM LE VSS}
+                XLP XR1P  {RN OUTB VDD}
+                XLP XR2P  {RN LE VDD}
+                XLN XQ1N  {QI SN QM}
+                XLN XQ2N  {QM QBI VSS}
+                XLP XQ1P  {QI SN VDD}
+                XLP XQ2P  {QI QBI VDD}
+                XLN XP1N  {QBI RN PM}
+                XLN XP2N  {PM QI VSS}
+                XLP XP1P  {QBI RN VDD}
+                XLP XP2P  {QBI QI VDD}
+                XBN XBN   {Q QBI VSS}
+                XBP XBP_  {Q QBI VDD}
+            }
+        }
+    }
+    error "no circuit for $cell"
+}
+
+# Instances of the slice: symbol, name, then the net on each of its ports
+set slice {
+    precharge          xpre {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE_N VDD}
+    column_mux         xmux {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 SEL0 SEL1 SEL2 SEL3
+                             SELB0 SELB1 SELB2 SELB3 PRE_N DL DLB VDD VSS}
+    sense_amplifier    xsa  {DL DLB SE OUT OUTB VDD VSS}
+    write_driver_latch xwd  {D CLK ACC WEN DL DLB VDD VSS}
+    output_latch       xol  {OUT OUTB LE Q VDD VSS}
+}
+
+# Sizes of the parameter file, each entry a kit model and sizes in um
+proc sizes {} {
+    set path [file join $::root layout params column.tcl]
+    set sizes [params::read $path column_sizes]
+    if {[catch {dict size $sizes}]} {
+        error "$path: column_sizes is not a dictionary"
+    }
+    foreach entry $::entries {
+        if {![dict exists $sizes $entry]} {
+            error "$path: no size for $entry"
+        }
+        foreach key {model w l fingers} {
+            if {![dict exists $sizes $entry $key]} {
+                error "$path: $entry has no $key"
+            }
+        }
+        if {[dict get $sizes $entry model] ni $::models} {
+            error "$path: $entry model [dict get $sizes $entry model] is not one of $::models"
+        }
+        foreach key {w l} {
+            set value [dict get $sizes $entry $key]
+            if {![regexp {^[0-9]*\.?[0-9]+$} $value] || $value <= 0} {
+                error "$path: $entry $key is '$value', not a size in um"
+            }
+        }
+        set fingers [dict get $sizes $entry fingers]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "$path: $entry fingers is '$fingers'"
+        }
+    }
+    return $sizes
+}
+
+# ----------------------------------------------------------------------------
+# Sheets
+# ----------------------------------------------------------------------------
+
+proc banner {name what} {
+    list "v {xschem version=3.4.7 file_version=1.2" \
+        "* ----------------------------------------------------------------------------" \
+        "* $name   $what" \
+        "* ----------------------------------------------------------------------------" \
+        "}" "G {}" "K {}" "V {}" "S {}" "E {}"
+}
+
+set about {
+    precharge          "precharge and equalise of four columns"
+    column_mux         "4:1 transmission-gate mux onto the data lines, with their precharge"
+    write_driver_latch "write driver with its input D latch"
+    output_latch       "output latch, set only with LE high"
+    column_slice       "column periphery of one bit, four columns"
+}
+
+proc portLines {cell} {
+    set lines {}
+    set y 0
+    set index 0
+    foreach {net direction} [dict get $::ports $cell] {
+        set kind [dict get {in ipin out opin inout iopin} $direction]
+        lappend lines "C {devices/$kind.sym} 0 $y 0 0 {name=p[incr index] lab=$net}"
+        incr y 40
+    }
+    return $lines
+}
+
+proc leaf {cell} {
+    set sizes [sizes]
+    set lines [banner $cell.sch [dict get $::about $cell]]
+    lappend lines "T {Written by schematic/column_write.tcl from layout/params/column.tcl.} 0 -120 0 0 0.3 0.3 {}" \
+        "T {One kit device a finger.} 0 -90 0 0 0.3 0.3 {}"
+    lappend lines {*}[portLines $cell]
+    set label 0
+    set column 0
+    foreach {entry name terminals} [circuit $cell] {
+        set size [dict get $sizes $entry]
+        set model [dict get $size model]
+        set count [dict get $size fingers]
+        set body [expr {[string match pfet* $model] ? "VDD" : "VSS"}]
+        lassign $terminals drain gate source
+        if {[string match pfet* $model]} {
+            set pins [list 20 30 $drain -20 0 $gate 20 -30 $source 20 0 $body]
+        } else {
+            set pins [list 20 -30 $drain -20 0 $gate 20 30 $source 20 0 $body]
+        }
+        set x [expr {300 + 200 * ($column % 8)}]
+        set y0 [expr {200 * ($column / 8) * 2}]
+        for {set finger 1} {$finger <= $count} {incr finger} {
+            set y [expr {$y0 + 160 * ($finger - 1)}]
+            set device [expr {[string index $name end] eq "_" ? "$name$finger" : $name}]
+            lappend lines [format "C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s W=%s L=%s nf=1 mult=1 model=%s spiceprefix=\"\"}" \
+                $model $x $y $device [dict get $size w] [dict get $size l] $model]
+            foreach {dx dy net} $pins {
+                set flip [expr {$dx < 0 ? 0 : 1}]
+                lappend lines [format "C {devices/lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" \
+                    [expr {$x + $dx}] [expr {$y + $dy}] $flip [incr label] $net]
+            }
+        }
+        incr column
+    }
+    join $lines \n
+}
+
+proc sliceSheet {} {
+    set lines [banner column_slice.sch [dict get $::about column_slice]]
+    lappend lines "T {Written by schematic/column_write.tcl.} 0 -120 0 0 0.3 0.3 {}"
+    lappend lines {*}[portLines column_slice]
+    set label 0
+    set x 400
+    foreach {symbol name nets} $::slice {
+        lappend lines "C {$symbol.sym} $x 0 0 0 {name=$name}"
+        foreach {dx dy} [pinPlaces $symbol] net $nets {
+            set flip [expr {$dx < 0 ? 0 : 1}]
+            lappend lines [format "C {devices/lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" \
+                [expr {$x + $dx}] [expr {$dy}] $flip [incr label] $net]
+        }
+        incr x 400
+    }
+    join $lines \n
+}
+
+# ----------------------------------------------------------------------------
+# Symbols
+# ----------------------------------------------------------------------------
+
+# Pin places of a symbol: the sense amplifier's drawn ones, or for a typed
+# symbol every port on the left at a pitch of 20
+proc pinPlaces {symbol} {
+    if {$symbol eq "sense_amplifier"} {
+        return {-90 -30 -90 0 -90 30 90 -20 90 20 0 -80 0 80}
+    }
+    set places {}
+    set count [expr {[llength [dict get $::ports $symbol]] / 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        lappend places -90 [expr {20 * $i - 10 * ($count - 1)}]
+    }
+    return $places
+}
+
+proc symbol {cell} {
+    set count [expr {[llength [dict get $::ports $cell]] / 2}]
+    set half [expr {10 * ($count - 1) + 20}]
+    set lines [banner $cell.sym [dict get $::about $cell]]
+    lset lines 6 "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
+    lappend lines "L 4 -70 -$half 70 -$half {}" "L 4 70 -$half 70 $half {}" \
+        "L 4 70 $half -70 $half {}" "L 4 -70 $half -70 -$half {}"
+    foreach {net direction} [dict get $::ports $cell] {dx y} [pinPlaces $cell] {
+        lappend lines "L 4 -90 $y -70 $y {}" \
+            [format "B 5 -92.5 %.1f -87.5 %.1f {name=%s dir=%s}" [expr {$y - 2.5}] [expr {$y + 2.5}] $net $direction] \
+            "T {$net} -65 [expr {$y - 6}] 0 0 0.2 0.2 {}"
+    }
+    lappend lines "T {@symname} 0 -[expr {$half + 16}] 0 0 0.2 0.2 {hcenter=true}" \
+        "T {@name} 72 -[expr {$half + 16}] 0 0 0.2 0.2 {}"
+    join $lines \n
+}
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+proc texts {} {
+    set texts {}
+    foreach cell {precharge column_mux write_driver_latch output_latch} {
+        dict set texts $cell.sch [leaf $cell]
+        dict set texts $cell.sym [symbol $cell]
+    }
+    dict set texts column_slice.sch [sliceSheet]
+    dict set texts column_slice.sym [symbol column_slice]
+    return $texts
+}
+
+proc main {arguments} {
+    set folder [file join $::root schematic]
+    if {$arguments eq "write"} {
+        dict for {name text} [texts] {
+            set channel [open [file join $folder $name] w]
+            puts $channel $text
+            close $channel
+        }
+    } elseif {$arguments eq "check"} {
+        dict for {name text} [texts] {
+            set path [file join $folder $name]
+            if {![file isfile $path]} {
+                error "$path does not exist"
+            }
+            set channel [open $path r]
+            set committed [read $channel]
+            close $channel
+            if {[string trimright $committed] ne [string trimright $text]} {
+                error "$path differs from what schematic/column_write.tcl writes from layout/params/column.tcl: write it again"
+            }
+        }
+    } else {
+        error "usage: column_write.tcl write|check"
+    }
+}
+
+if {[catch {main $argv} message]} {
+    puts stderr "column_write: $message"
+    exit 1
+}
