@@ -15,9 +15,10 @@ JOBS     ?= $(shell nproc)
 # frame at an edge of the bitcell generator's range.
 EDGES      := $(patsubst layout/params/bitcell_%.tcl,%,$(wildcard layout/params/bitcell_*.tcl))
 LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:%=bitcell_array2x2_%) \
-              sense_amplifier
-SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier
-BENCHES    := snm write offset sense
+              sense_amplifier precharge column_mux write_driver_latch output_latch column_slice
+SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier \
+              precharge column_mux write_driver_latch output_latch column_slice
+BENCHES    := snm write offset sense setup_hold slice_write slice_read slice_standby
 
 GENERATORS := $(wildcard layout/lib/*.tcl layout/params/*.tcl) layout/build.tcl
 SYMBOLS    := $(wildcard schematic/*.sym)
@@ -43,6 +44,7 @@ build/layout.stamp: $(GENERATORS)
 # ----------------------------------------------------------------------------
 
 netlist: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/sizes.stamp build/netlist/sense_amplifier.stamp \
+         build/netlist/column.stamp \
          $(EDGES:%=build/netlist/bitcell_frame_%.spice) $(EDGES:%=build/netlist/bitcell_array2x2_%.spice)
 
 # A netlist holds every schematic below it, so each one depends on all sheets
@@ -60,6 +62,15 @@ build/netlist/sizes.stamp: build/netlist/bitcell.spice layout/params/bitcell.tcl
 build/netlist/sense_amplifier.stamp: schematic/sense_amplifier.sch schematic/sense_amplifier_write.tcl layout/params/sense_amp.tcl \
                                      layout/lib/sense_amp.tcl layout/lib/params.tcl
 	tclsh schematic/sense_amplifier_write.tcl check schematic/sense_amplifier.sch
+	@mkdir -p build/netlist
+	@touch $@
+
+# The committed column periphery schematics must be what their writer types
+# out
+build/netlist/column.stamp: schematic/column_write.tcl layout/params/column.tcl layout/lib/params.tcl \
+                            $(wildcard schematic/precharge.* schematic/column_mux.* schematic/write_driver_latch.* \
+                                       schematic/output_latch.* schematic/column_slice.*)
+	tclsh schematic/column_write.tcl check
 	@mkdir -p build/netlist
 	@touch $@
 

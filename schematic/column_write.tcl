@@ -12,8 +12,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout lib params.tcl]
 
-set models {nfet_01v8 pfet_01v8}
-set entries {XPC XEQ XMN XMP XDC XDE XWD XLN XLP XKN XKP XBN XBP}
+set models {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
+set entries {XPC XEQ XMN XMP XDC XDE XWD XWP XLN XLP XKP XIP XCP XGN XSN XSP XQN XBN XBP}
 
 # ----------------------------------------------------------------------------
 # Circuits
@@ -69,58 +69,74 @@ proc circuit {cell} {
             return $devices
         }
         write_driver_latch {
-            # The D latch is open while PCB is high, that is while CLK and
-            # ACC (an access in progress) are both low. N2 follows D
-            # inverted through the pass gate, N3 is the latched data.
+            # The latch is a cross-coupled pair written from both sides
+            # while PC is low and EN high, that is while CLK and ACC (an
+            # access in progress) are both low. D high pulls N2 low and N3
+            # high, D low the other way, and N3 is the latched data.
+            # During WEN one data line is pulled low and the other held
+            # high, so that the far bitline cannot run down through the
+            # cell before a slow cell has flipped. Each side's gate is a
+            # NAND and an inverter, so that no edge of the write waits on
+            # series pfets.
             return {
                 XLN XI0N  {DI D VSS}
-                XLP XI0P  {DI D VDD}
+                XIP XI0P_ {DI D VDD}
                 XLN XC1N  {PCB CLK VSS}
                 XLN XC2N  {PCB ACC VSS}
                 XLP XC1P  {CM CLK VDD}
                 XLP XC2P  {PCB ACC CM}
                 XLN XC3N  {PC PCB VSS}
-                XLP XC3P  {PC PCB VDD}
-                XLN XTN   {N2 PCB DI}
-                XKP XTP   {N2 PC DI}
+                XCP XC3P_ {PC PCB VDD}
+                XLN XC4N  {EN PC VSS}
+                XLP XC4P  {EN PC VDD}
+                XSN XS1A_ {N2 D S1}
+                XSN XS1B_ {S1 EN VSS}
+                XSN XS2A_ {N3 DI S2}
+                XSN XS2B_ {S2 EN VSS}
+                XSP XU1A_ {N3 DI T1}
+                XSP XU1B_ {T1 PC VDD}
+                XSP XU2A_ {N2 D T2}
+                XSP XU2B_ {T2 PC VDD}
                 XLN XI1N  {N3 N2 VSS}
-                XLP XI1P  {N3 N2 VDD}
-                XKN XF1N  {FN N3 VSS}
-                XKN XF2N  {N2 PC FN}
-                XKP XF1P  {FP N3 VDD}
-                XKP XF2P  {N2 PCB FP}
-                XLN XW0N  {WENB WEN VSS}
-                XLP XW0P  {WENB WEN VDD}
-                XLN XG1N  {GL N3 VSS}
-                XLN XG2N  {GL WENB VSS}
-                XLP XG1P  {GM WENB VDD}
-                XLP XG2P  {GL N3 GM}
-                XLN XH1N  {GLB N2 VSS}
-                XLN XH2N  {GLB WENB VSS}
-                XLP XH1P  {HM WENB VDD}
-                XLP XH2P  {GLB N2 HM}
+                XKP XI1P  {N3 N2 VDD}
+                XLN XK1N  {N2 N3 VSS}
+                XKP XK1P  {N2 N3 VDD}
+                XGN XG1N  {GLN WEN GM}
+                XGN XG2N  {GM N2 VSS}
+                XLP XG1P  {GLN WEN VDD}
+                XLP XG2P  {GLN N2 VDD}
+                XGN XH1N  {GLBN WEN HM}
+                XGN XH2N  {HM N3 VSS}
+                XLP XH1P  {GLBN WEN VDD}
+                XLP XH2P  {GLBN N3 VDD}
+                XLN XJ1N  {GL GLN VSS}
+                XCP XJ1P_ {GL GLN VDD}
+                XLN XJ2N  {GLB GLBN VSS}
+                XCP XJ2P_ {GLB GLBN VDD}
                 XWD XDL_  {DL GL VSS}
                 XWD XDLB_ {DLB GLB VSS}
+                XWP XUL_  {DL GLBN VDD}
+                XWP XULB_ {DLB GLN VDD}
             }
         }
         output_latch {
             # OUT and OUTB rest low and one rises when the amplifier
             # decides; with LE high it sets or resets the NAND latch.
             return {
-                XLN XS1N  {SN OUT SM}
-                XLN XS2N  {SM LE VSS}
+                XQN XS1N  {SN OUT SM}
+                XQN XS2N  {SM LE VSS}
                 XLP XS1P  {SN OUT VDD}
                 XLP XS2P  {SN LE VDD}
-                XLN XR1N  {RN OUTB RM}
-                XLN XR2N  {RM LE VSS}
+                XQN XR1N  {RN OUTB RM}
+                XQN XR2N  {RM LE VSS}
                 XLP XR1P  {RN OUTB VDD}
                 XLP XR2P  {RN LE VDD}
-                XLN XQ1N  {QI SN QM}
-                XLN XQ2N  {QM QBI VSS}
+                XQN XQ1N  {QI SN QM}
+                XQN XQ2N  {QM QBI VSS}
                 XLP XQ1P  {QI SN VDD}
                 XLP XQ2P  {QI QBI VDD}
-                XLN XP1N  {QBI RN PM}
-                XLN XP2N  {PM QI VSS}
+                XQN XP1N  {QBI RN PM}
+                XQN XP2N  {PM QI VSS}
                 XLP XP1P  {QBI RN VDD}
                 XLP XP2P  {QBI QI VDD}
                 XBN XBN   {Q QBI VSS}

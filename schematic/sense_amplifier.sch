@@ -177,22 +177,22 @@ C {devices/lab_pin.sym} 1720 150 0 1 {name=l125 lab=OP}
 C {devices/lab_pin.sym} 1680 120 0 0 {name=l126 lab=ON}
 C {devices/lab_pin.sym} 1720 90 0 1 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 1720 120 0 1 {name=l128 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=XR1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=XR1 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l129 lab=X}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l130 lab=SE}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l131 lab=VDD}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=XR2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=XR2 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l133 lab=ON}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l134 lab=SE}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l135 lab=VDD}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l136 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=XR3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 0 0 0 {name=XR3 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=l137 lab=OP}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l138 lab=SE}
 C {devices/lab_pin.sym} 2320 -30 0 1 {name=l139 lab=VDD}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l140 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 0 0 0 {name=XR4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=XR4 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 2520 30 0 1 {name=l141 lab=Y}
 C {devices/lab_pin.sym} 2480 0 0 0 {name=l142 lab=SE}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l143 lab=VDD}

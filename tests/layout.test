@@ -151,6 +151,21 @@ test tracks-single-symmetric {a net without a mirror spans symmetrically} -body 
     lrange [mos::packTracks {S {0.5 1.0}} {S 2.0}] 2 3
 } -result {-2.190 2.190}
 
+# Hand value: one contact of 0.17 with 0.06 of metal each side is 0.29 long,
+# widened to the 0.34 that keeps 0.26 um wide metal 1 over 0.083 um²
+test tracks-least-length {a track over one contact is widened to the area rule} -body {
+    lrange [mos::packTracks {S {1.0}} {} {} {extend {S {1.0 1.0}} symmetric 0}] 2 3
+} -result {0.830 1.170}
+
+test tracks-lead-rows {leading nets take the first rows in order, with a row left empty} -body {
+    set rows [mos::packTracks {A {0 5} B {0 5} C {1}} {A 2 B 3 C 1} {} {symmetric 0 lead {B - A}}]
+    set found {}
+    foreach {net row x1 x2} $rows {
+        lappend found $net $row
+    }
+    lsort -stride 2 $found
+} -result {A 2 B 0 C 3}
+
 test tracks-no-spine {a net without a spine fails} -body {
     refusal {mos::packTracks {S {0.5}} {T 0}}
 } -result {mos: net S has no spine}

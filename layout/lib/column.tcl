@@ -26,7 +26,7 @@ namespace eval column {
 
     # Sizes that the cells are drawn with, checked as the schematic writer
     # checks them
-    variable entries {XPC XEQ XMN XMP XDC XDE XWD XLN XLP XKN XKP XBN XBP}
+    variable entries {XPC XEQ XMN XMP XDC XDE XWD XWP XLN XLP XKP XIP XCP XGN XSN XSP XQN XBN XBP}
 }
 
 # ----------------------------------------------------------------------------
@@ -141,6 +141,16 @@ proc column::row {x strips} {
     return $placed
 }
 
+# A band given as strips to place left to right, or as "at" followed by
+# {strip centre ...}
+proc column::band {strips} {
+    variable edge
+    if {[lindex $strips 0] eq "at"} {
+        return [column::centred [lrange $strips 1 end]]
+    }
+    column::row $edge $strips
+}
+
 # Region and gate x of every net over the given bands, as {net {group x ...}}
 # where a group is a band index and a side
 proc column::points {bands} {
@@ -215,6 +225,25 @@ proc column::spines {bands fixed reserved width {buses {}}} {
     list $spineX $extend
 }
 
+# Two series devices of one entry, `fingers` of each, from `drain` through
+# `middle` to `rail`: drain, top gate, middle, bottom gate, rail, mirrored
+proc column::stack {sizes entry top bottom drain middle {rail VSS}} {
+    set count [dict get $sizes $entry fingers]
+    if {$count == 1} {
+        return [column::strip $sizes $entry [list $top $bottom] [list $drain $middle $rail]]
+    }
+    if {$count % 2 != 0} {
+        error "column: $entry is drawn with one finger or an even count, not $count"
+    }
+    set gates {}
+    set regions [list $drain]
+    for {set i 0} {$i < $count / 2} {incr i} {
+        lappend gates $top $bottom $bottom $top
+        lappend regions $middle $rail $middle $drain
+    }
+    column::strip $sizes $entry $gates $regions
+}
+
 # ----------------------------------------------------------------------------
 # Tap bars
 # ----------------------------------------------------------------------------
@@ -254,6 +283,9 @@ proc column::draw {name cell} {
     set width [dict get $cell width]
     set spineX [dict get $cell spineX]
     set options [dict create extend [dict get $cell extend] symmetric 0]
+    if {[dict exists $cell lead]} {
+        dict set options lead [dict get $cell lead]
+    }
     set rail [expr {$bar(metal) / 2.0 + $mos::rule(track_space)}]
     set tapReach [expr {$bar(tap) / 2.0 + 0.3}]
 
@@ -404,19 +436,24 @@ proc column::precharge {name sizes geometry} {
 # The pass gates of neighbouring columns share their data-line region:
 # BL0 | DL | BL1 and BL2 ... run as BL0 DL, BLB0 DLB BLB1, BL1 DL BL2,
 # BLB2 DLB BLB3, DL BL3 across the slice, in the nfet and the pfet band
-# alike. The data-line precharge sits in the pfet band's gaps.
+# alike. The data-line precharge sits in the pfet band's gaps. The data
+# lines take the first track rows of each band with an empty row between
+# them, because side by side they coupled by 4.7 fF.
 proc column::mux {name sizes geometry} {
     set spines [dict get $geometry spines]
     set pitch [dict get $geometry pitch]
     set quarter [expr {$pitch / 4.0}]
     set bands {}
     foreach {entry select} {XMN SEL XMP SELB} {
+        set first [column::strip $sizes $entry [list ${select}0] {BL0 DL}]
+        set last [column::strip $sizes $entry [list ${select}3] {DL BL3}]
+        set end [expr {$column::edge + [dict get [mos::stripPlan $first] width] / 2.0}]
         set items [list \
-            [column::strip $sizes $entry [list ${select}0] {BL0 DL}] [expr {0.55}] \
+            $first $end \
             [column::strip $sizes $entry [list ${select}0 ${select}1] {BLB0 DLB BLB1}] $quarter \
             [column::strip $sizes $entry [list ${select}1 ${select}2] {BL1 DL BL2}] [expr {2 * $quarter}] \
             [column::strip $sizes $entry [list ${select}2 ${select}3] {BLB2 DLB BLB3}] [expr {3 * $quarter}] \
-            [column::strip $sizes $entry [list ${select}3] {DL BL3}] [expr {$pitch - 0.55}]]
+            $last [expr {$pitch - $end}]]
         if {$entry eq "XMP"} {
             lappend items \
                 [column::strip $sizes XDC {PRE_N PRE_N} {DL VDD DLB}] [expr {1.5 * $quarter}] \
@@ -426,6 +463,7 @@ proc column::mux {name sizes geometry} {
     }
     set fixed [dict filter $spines key BL* DL DLB VDD VSS]
     set buses [dict create PRE_N [list 0 $pitch]]
+
     foreach select {SEL SELB} {
         for {set c 0} {$c < 4} {incr c} {
             dict set buses $select$c [list 0 $pitch]
@@ -433,7 +471,7 @@ proc column::mux {name sizes geometry} {
     }
     lassign [column::spines $bands $fixed {} $pitch $buses] spineX extend
     column::draw $name [dict create width $pitch n [lrange $bands 0 0] p [lrange $bands 1 1] \
-        spineX $spineX extend $extend \
+        spineX $spineX extend $extend lead {DL - DLB} \
         through {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 DL DLB} \
         ports {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3
                PRE_N DL DLB VDD VSS}]
@@ -443,63 +481,91 @@ proc column::mux {name sizes geometry} {
 # Write driver and output latch
 # ----------------------------------------------------------------------------
 
-# Logic cell of one nfet band and one pfet band, strips left to right. The
+# Logic cell of nfet bands under pfet bands, strips left to right. The
 # supplies run as full-width tracks to their fixed spines; `fixed` nets keep
-# the slice's x and `reserved` x carry nets of the slice over the cell.
-proc column::logic {name sizes geometry nStrips pStrips fixed reserved through buses ports} {
+# the slice's x, and no other spine comes within two pitches of a
+# `reserved` net's x, so that the data lines couple to few neighbours.
+proc column::logic {name sizes geometry nRows pRows fixed reserved through buses ports} {
     variable edge
     set pitch [dict get $geometry pitch]
-    set bands [list [column::row $edge $nStrips] [column::row $edge $pStrips]]
+    set nBands [lmap strips $nRows {column::band $strips}]
+    set pBands [lmap strips $pRows {column::band $strips}]
+    set bands [concat $nBands $pBands]
     foreach placed $bands {
-        set last [lindex $placed end]
-        set right [expr {$last + [dict get [mos::stripPlan [lindex $placed end-1]] width]}]
-        if {$right > $pitch - $edge + 1e-6} {
-            error "column: the strips of $name reach x = $right, past [expr {$pitch - $edge}]"
+        set previous $edge
+        foreach {strip x} [lsort -stride 2 -index 1 -real $placed] {
+            if {$x < $previous - 1e-6} {
+                error "column: the strips of $name overlap or cross the edge at x = $x"
+            }
+            set previous [expr {$x + [dict get [mos::stripPlan $strip] width] + $column::gap}]
+        }
+        if {$previous - $column::gap > $pitch - $edge + 1e-6} {
+            error "column: the strips of $name reach x = [expr {$previous - $column::gap}], past [expr {$pitch - $edge}]"
         }
     }
     set spines [dict get $geometry spines]
     set fixedX [dict filter $spines key {*}$fixed]
-    set reservedX [lmap net $reserved {dict get $spines $net}]
+    set reservedX {}
+    foreach net $reserved {
+        set x [dict get $spines $net]
+        lappend reservedX [expr {$x - $mos::rule(spine_pitch)}] $x [expr {$x + $mos::rule(spine_pitch)}]
+    }
     set lines [dict create VDD [list 0 $pitch] VSS [list 0 $pitch]]
     foreach net $buses {
         dict set lines $net [list 0 $pitch]
     }
     lassign [column::spines $bands $fixedX $reservedX $pitch $lines] spineX extend
-    column::draw $name [dict create width $pitch n [lrange $bands 0 0] p [lrange $bands 1 1] \
+    column::draw $name [dict create width $pitch n $nBands p $pBands \
         spineX $spineX extend $extend through $through ports $ports]
 }
 
+# The drive of DL and of DLB are mirror images about the slice's axis, each
+# centred on its data line, so that both lines carry one wiring load.
 proc column::write_driver {name sizes geometry} {
-    set nStrips [list \
-        [column::strip $sizes XLN {D PCB} {DI VSS PC}] \
+    set spines [dict get $geometry spines]
+    set middle [dict get $geometry middle]
+    set left [dict get $spines DL]
+    set right [dict get $spines DLB]
+    set nand [expr {$middle - 7.92}]
+    set inverter [expr {$middle - 5.42}]
+    set nDrive [list at \
+        [column::strip $sizes XGN {WEN N2} {GLN GM VSS}] $nand \
+        [column::fingers $sizes XWD GL DL VSS] $left \
+        [column::strip $sizes XLN {GLN GLBN} {GL VSS GLB}] $middle \
+        [column::fingers $sizes XWD GLB DLB VSS] $right \
+        [column::strip $sizes XGN {N3 WEN} {VSS HM GLBN}] [expr {2 * $middle - $nand}]]
+    set pDrive [list at \
+        [column::strip $sizes XLP {WEN N2} {GLN VDD GLN}] $nand \
+        [column::fingers $sizes XCP GLN GL VDD] $inverter \
+        [column::fingers $sizes XWP GLBN DL VDD] $left \
+        [column::fingers $sizes XWP GLN DLB VDD] $right \
+        [column::fingers $sizes XCP GLBN GLB VDD] [expr {2 * $middle - $inverter}] \
+        [column::strip $sizes XLP {N3 WEN} {GLBN VDD GLBN}] [expr {2 * $middle - $nand}]]
+    set nLatch [list \
         [column::strip $sizes XLN {CLK ACC} {PCB VSS PCB}] \
-        [column::strip $sizes XLN {PCB} {N2 DI}] \
-        [column::strip $sizes XLN {N2} {N3 VSS}] \
-        [column::strip $sizes XKN {N3 PC} {VSS FN N2}] \
-        [column::strip $sizes XLN {WEN} {WENB VSS}] \
-        [column::strip $sizes XLN {N3 WENB} {GL VSS GL}] \
-        [column::strip $sizes XLN {N2 WENB} {GLB VSS GLB}] \
-        [column::fingers $sizes XWD GL DL VSS] \
-        [column::fingers $sizes XWD GLB DLB VSS]]
-    set pStrips [list \
-        [column::strip $sizes XLP {D PCB} {DI VDD PC}] \
+        [column::strip $sizes XLN {PCB PC} {PC VSS EN}] \
+        [column::stack $sizes XSN D EN N2 S1] \
+        [column::strip $sizes XLN {N3 N2} {N2 VSS N3}] \
+        [column::stack $sizes XSN DI EN N3 S2] \
+        [column::strip $sizes XLN {D} {VSS DI}]]
+    set pLatch [list \
         [column::strip $sizes XLP {CLK ACC} {VDD CM PCB}] \
-        [column::strip $sizes XKP {PC} {N2 DI}] \
-        [column::strip $sizes XLP {N2} {N3 VDD}] \
-        [column::strip $sizes XKP {N3 PCB} {VDD FP N2}] \
-        [column::strip $sizes XLP {WEN} {WENB VDD}] \
-        [column::strip $sizes XLP {WENB N3} {VDD GM GL}] \
-        [column::strip $sizes XLP {WENB N2} {VDD HM GLB}]]
-    column::logic $name $sizes $geometry $nStrips $pStrips {DL DLB VDD VSS} {OUT OUTB} {DL DLB} \
+        [column::fingers $sizes XCP PCB PC VDD] \
+        [column::strip $sizes XLP {PC} {EN VDD}] \
+        [column::stack $sizes XSP D PC N2 T2 VDD] \
+        [column::strip $sizes XKP {N3 N2} {N2 VDD N3}] \
+        [column::stack $sizes XSP DI PC N3 T1 VDD] \
+        [column::fingers $sizes XIP D DI VDD]]
+    column::logic $name $sizes $geometry [list $nDrive $nLatch] [list $pLatch $pDrive] {DL DLB VDD VSS} {DL DLB} {DL DLB} \
         {CLK ACC WEN} {D CLK ACC WEN DL DLB VDD VSS}
 }
 
 proc column::output_latch {name sizes geometry} {
     set nStrips [list \
-        [column::strip $sizes XLN {OUT LE} {SN SM VSS}] \
-        [column::strip $sizes XLN {OUTB LE} {RN RM VSS}] \
-        [column::strip $sizes XLN {SN QBI} {QI QM VSS}] \
-        [column::strip $sizes XLN {RN QI} {QBI PM VSS}] \
+        [column::strip $sizes XQN {OUT LE} {SN SM VSS}] \
+        [column::strip $sizes XQN {OUTB LE} {RN RM VSS}] \
+        [column::strip $sizes XQN {SN QBI} {QI QM VSS}] \
+        [column::strip $sizes XQN {RN QI} {QBI PM VSS}] \
         [column::strip $sizes XBN {QBI} {Q VSS}]]
     set pStrips [list \
         [column::strip $sizes XLP {OUT LE} {SN VDD SN}] \
@@ -507,7 +573,7 @@ proc column::output_latch {name sizes geometry} {
         [column::strip $sizes XLP {SN QBI} {QI VDD QI}] \
         [column::strip $sizes XLP {RN QI} {QBI VDD QBI}] \
         [column::fingers $sizes XBP QBI Q VDD]]
-    column::logic $name $sizes $geometry $nStrips $pStrips {OUT OUTB VDD VSS} {} {OUT OUTB} \
+    column::logic $name $sizes $geometry [list $nStrips] [list $pStrips] {OUT OUTB VDD VSS} {} {OUT OUTB} \
         {LE} {OUT OUTB LE Q VDD VSS}
 }
 
@@ -515,11 +581,13 @@ proc column::output_latch {name sizes geometry} {
 # Slice
 # ----------------------------------------------------------------------------
 
-# Stacks the output latch, write driver, sense amplifier, mux and
-# precharge from the bottom, joins the spines that pass between them and
-# labels the slice's ports. `cells` gives each part's name and the dict
-# that drew it; the amplifier's entry holds its spine x about its axis, its
-# spans and its bounding box.
+# Stacks the output latch, the sense amplifier upside down, the write
+# driver, the mux and the precharge from the bottom, joins the spines that
+# pass between them and labels the slice's ports. The amplifier is turned
+# over so that its input pair sits next to the write driver and its outputs
+# next to the output latch, which keeps the data lines and outputs short.
+# `cells` gives each part's name and the dict that drew it; the amplifier's
+# entry holds its spine x about its axis, its spans and its bounding box.
 proc column::slice {name geometry cells} {
     set gap 0.6
     set pitch [dict get $geometry pitch]
@@ -530,13 +598,12 @@ proc column::slice {name geometry cells} {
         lassign [dict get $cells $part] cellName($part) info($part)
     }
 
-    # Heights of the parts
-    set y(output) 0
-    set y(write) [expr {[dict get $info(output) height] + $gap}]
+    # Heights of the parts. The amplifier's level l lands at y(sense) - l.
     lassign [dict get $info(sense) box] bx1 by1 bx2 by2
-    set senseBottom [expr {$y(write) + [dict get $info(write) height] + $gap}]
-    set y(sense) [mos::ongrid [expr {$senseBottom - $by1}]]
-    set y(mux) [mos::ongrid [expr {$y(sense) + $by2 + $gap}]]
+    set y(output) 0
+    set y(sense) [mos::ongrid [expr {[dict get $info(output) height] + $gap + $by2}]]
+    set y(write) [mos::ongrid [expr {$y(sense) - $by1 + $gap}]]
+    set y(mux) [expr {$y(write) + [dict get $info(write) height] + $gap}]
     set y(precharge) [expr {$y(mux) + [dict get $info(mux) height]}]
     set height [expr {$y(precharge) + [dict get $info(precharge) height]}]
 
@@ -544,24 +611,27 @@ proc column::slice {name geometry cells} {
     foreach part {output write mux precharge} {
         geometry::place $cellName($part) x$part 0 $y($part) $pitch [dict get $info($part) height]
     }
-    magic::getcell $cellName(sense) child 0 0 parent [geometry::snap $middle]um [geometry::snap $y(sense)]um
+    magic::getcell $cellName(sense) v child 0 0 parent [geometry::snap $middle]um [geometry::snap $y(sense)]um
     magic::identify xsense
     magic::select clear
 
-    # Spine joins: data lines from the mux down through the amplifier to
-    # the write driver, amplifier outputs down over the write driver
+    # Spans of a net's spine in the slice, {low high}
     set senseSpans [dict get $info(sense) spans]
-    foreach {net upper lower} {DL mux sense DL sense write DLB mux sense DLB sense write
+    proc span {part net} {
+        upvar y y info info senseSpans senseSpans
+        if {$part eq "sense"} {
+            lassign [dict get $senseSpans $net] low high
+            return [list [expr {$y(sense) - $high}] [expr {$y(sense) - $low}]]
+        }
+        lmap level [dict get $info($part) spans $net] {expr {$y($part) + $level}}
+    }
+
+    # Spine joins: data lines from the mux through the write driver to the
+    # amplifier's pair, amplifier outputs down to the output latch
+    foreach {net upper lower} {DL mux write DL write sense DLB mux write DLB write sense
                                OUT sense output OUTB sense output} {
         set x [dict get $spines $net]
-        foreach part [list $upper $lower] {
-            if {$part eq "sense"} {
-                set span($part) [lmap level [dict get $senseSpans $net] {expr {$y(sense) + $level}}]
-            } else {
-                set span($part) [lmap level [dict get $info($part) spans $net] {expr {$y($part) + $level}}]
-            }
-        }
-        geometry::rect metal2 [expr {$x - $half}] [lindex $span($lower) 1] [expr {$x + $half}] [lindex $span($upper) 0]
+        geometry::rect metal2 [expr {$x - $half}] [lindex [span $lower $net] 1] [expr {$x + $half}] [lindex [span $upper $net] 0]
     }
 
     # Supplies: one line each over the whole slice, tied to the
@@ -572,12 +642,12 @@ proc column::slice {name geometry cells} {
     geometry::rect metal2 [expr {$vddX - $half}] [dict get $info(output) vdd] [expr {$vddX + $half}] $top
     geometry::rect metal2 [expr {$vssX - $half}] [expr {[dict get $info(output) vss]}] \
         [expr {$vssX + $half}] [expr {$y(mux) + [dict get $info(mux) vss]}]
-    lassign [dict get $senseSpans VDD] low high
-    set level [mos::ongrid [expr {$y(sense) + ($low + $high) / 2.0}]]
+    lassign [span sense VDD] low high
+    set level [mos::ongrid [expr {($low + $high) / 2.0}]]
     set senseVdd [expr {$middle + [dict get $info(sense) spineX VDD]}]
     geometry::rect metal2 [expr {$vddX - $half}] [expr {$level - $half}] [expr {$senseVdd + $half}] [expr {$level + $half}]
     set ringX [expr {$middle + [dict get $info(sense) ring]}]
-    set level [mos::ongrid [expr {$y(sense) + ($by1 + $by2) / 2.0}]]
+    set level [mos::ongrid [expr {$y(sense) - ($by1 + $by2) / 2.0}]]
     set reach [expr {$mos::rule(via1) / 2.0 + $mos::rule(via_overhang)}]
     geometry::rect metal1 [expr {$ringX - $half}] [expr {$level - $half}] [expr {$vssX + $reach}] [expr {$level + $half}]
     geometry::contact via1 $vssX $level $mos::rule(via1)
@@ -602,8 +672,7 @@ proc column::slice {name geometry cells} {
             geometry::label $net $layer $x [expr {$y($part) + $level}] 1
         }
     }
-    set se [dict get $senseSpans SE]
-    geometry::label SE metal2 [dict get $spines SE] [geometry::snap [expr {$y(sense) + [lindex $se 0]}]] 1
+    geometry::label SE metal2 [dict get $spines SE] [geometry::snap [lindex [span sense SE] 1]] 1
     foreach net {DL DLB} {
         geometry::label $net metal2 [dict get $spines $net] [geometry::snap [expr {$y(mux) + [lindex [dict get $info(mux) spans $net] 0]}]]
     }

@@ -168,7 +168,8 @@ proc mos::mirrored {centre middle pairs {gap 0.5}} {
 # Options: `extend` ({net {x1 x2}}) stretches a net's tracks over a span,
 # for lines that run through a row of cells, and such a net needs no spine;
 # `symmetric 0` keeps unpaired nets to their own span, for cells that are not
-# drawn about x = 0.
+# drawn about x = 0; `lead` gives nets that take the first rows, one each
+# and in order, with "-" for a row kept empty.
 # Returns {net row x1 x2 ...}.
 proc mos::packTracks {points spineX {mirror {}} {options {}}} {
     variable rule
@@ -226,9 +227,26 @@ proc mos::packTracks {points spineX {mirror {}} {options {}}} {
         }
     }
 
+    # Leading rows, one net each in the given order, "-" for a row left
+    # empty between two of them
     set rows {}
     set occupied {}
+    set lead [expr {[dict exists $options lead] ? [dict get $options lead] : {}}]
+    foreach net $lead {
+        if {$net eq "-"} {
+            lappend occupied [list [list -1e9 1e9]]
+        } elseif {[dict exists $span $net]} {
+            lassign [dict get $span $net] x1 x2
+            lappend occupied [list [list $x1 $x2]]
+            lappend rows $net [expr {[llength $occupied] - 1}] $x1 $x2
+        } else {
+            lappend occupied {}
+        }
+    }
     foreach unit [lsort -real -index 0 $units] {
+        if {[lsearch -exact $lead [lindex $unit 1 0]] >= 0} {
+            continue
+        }
         set nets [lindex $unit 1]
         set row 0
         while 1 {

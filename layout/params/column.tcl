@@ -3,22 +3,32 @@
 # ----------------------------------------------------------------------------
 # Widths and lengths in um, per finger. Read by the layout generators of
 # layout/lib/column.tcl and by schematic/column_write.tcl, which types out
-# the schematics. Every pfet_01v8 that is off in standby is drawn at L of at
-# least 0.20 um (Section 5.3 of the plan); the precharge devices are on in
-# standby, and the mux pfets are off with both ends at VDD.
+# the schematics. At 1.0 V a pfet_01v8 gives 1.4 uA for 0.84/0.15 um at sf
+# and -40 C, against 13 uA for a pfet_01v8_lvt at 0.84/0.35 and 66 uA for a
+# nfet_01v8, so every pfet that drives an edge is lvt. Those on in standby,
+# or off with both ends at VDD, are at L = 0.35 um; the logic pfets, which
+# may be off in standby, are at 0.50 um, where they leak 0.23 nA/um at tt.
+# The latch is written from both sides, so that its keeper (XKP) can be a
+# small standard pfet.
 
 set column_sizes {
-    XPC  {model pfet_01v8  w 0.84  l 0.15  fingers 1}
-    XEQ  {model pfet_01v8  w 0.42  l 0.15  fingers 1}
-    XMN  {model nfet_01v8  w 1.00  l 0.15  fingers 1}
-    XMP  {model pfet_01v8  w 1.00  l 0.15  fingers 1}
-    XDC  {model pfet_01v8  w 0.84  l 0.15  fingers 1}
-    XDE  {model pfet_01v8  w 0.42  l 0.15  fingers 1}
-    XWD  {model nfet_01v8  w 1.00  l 0.15  fingers 2}
-    XLN  {model nfet_01v8  w 0.42  l 0.15  fingers 1}
-    XLP  {model pfet_01v8  w 0.84  l 0.20  fingers 1}
-    XKN  {model nfet_01v8  w 0.42  l 0.15  fingers 1}
-    XKP  {model pfet_01v8  w 0.42  l 0.20  fingers 1}
-    XBN  {model nfet_01v8  w 0.84  l 0.15  fingers 1}
-    XBP  {model pfet_01v8  w 0.84  l 0.20  fingers 2}
+    XPC  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
+    XEQ  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
+    XMN  {model nfet_01v8      w 1.00  l 0.15  fingers 1}
+    XMP  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 1}
+    XDC  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
+    XDE  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
+    XWD  {model nfet_01v8      w 1.00  l 0.15  fingers 2}
+    XWP  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 2}
+    XLN  {model nfet_01v8      w 0.42  l 0.15  fingers 1}
+    XLP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
+    XKP  {model pfet_01v8      w 0.42  l 0.20  fingers 1}
+    XIP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 2}
+    XCP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 2}
+    XGN  {model nfet_01v8      w 0.84  l 0.15  fingers 1}
+    XSN  {model nfet_01v8      w 1.00  l 0.15  fingers 2}
+    XSP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
+    XQN  {model nfet_01v8      w 0.84  l 0.15  fingers 1}
+    XBN  {model nfet_01v8      w 0.84  l 0.15  fingers 1}
+    XBP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 2}
 }

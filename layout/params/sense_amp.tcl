@@ -12,7 +12,7 @@ set sense_amp_sizes {
     XT     {model nfet_01v8      w 1.00  l 0.30  fingers 4}
     XN     {model nfet_01v8_lvt  w 1.00  l 0.30  fingers 2}
     XP     {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 2}
-    XR     {model pfet_01v8      w 0.42  l 0.15  fingers 1}
+    XR     {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
     XON    {model nfet_01v8      w 0.42  l 0.15  fingers 1}
     XOP    {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
 }

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# levels.tcl   named node levels echoed by a deck
+# ----------------------------------------------------------------------------
+
+namespace eval levels {}
+
+# Levels printed as "level name value", as a dict. Every name in `wanted`
+# must be there exactly once, and nothing else.
+proc levels::read {path wanted} {
+    if {![file isfile $path]} {
+        error "log $path does not exist"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set found [dict create]
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {![regexp {^\s*level\M} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "$path:$lineNumber: a level needs a name and a value: [string trim $line]"
+        }
+        lassign $fields - name value
+        if {![curves::number $value]} {
+            error "$path:$lineNumber: not a number: $value"
+        }
+        if {$name ni $wanted} {
+            error "$path:$lineNumber: unknown level $name"
+        }
+        if {[dict exists $found $name]} {
+            error "$path:$lineNumber: level $name given twice"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+    foreach name $wanted {
+        if {![dict exists $found $name]} {
+            error "no level $name in $path"
+        }
+    }
+    return $found
+}
+
+# 1 when a level is wrong for the expected logic value, that is not within
+# the outer fifth of the supply on the expected side
+proc levels::wrong {value expected vdd} {
+    if {$expected} {
+        expr {$value < 0.8 * $vdd}
+    } else {
+        expr {$value > 0.2 * $vdd}
+    }
+}
