@@ -87,8 +87,10 @@ The findings of the first review are listed in the following table.
        replica, and the mux and driver are sized at fs.
      - ``spec:write_trip`` on the extracted bitcell_frame (worst 231.6 mV at fs_hot)
        and ``spec:write_trip_0v8`` (worst 153.5 mV at fs_hot and 0.8 V),
-       ``doc/bitcell.rst``. Write replica and driver not built:
-       ``unbuilt:cell:write_replica``, ``unbuilt:cell:write_driver``.
+       ``doc/bitcell.rst``. The own row ``spec:slice_write`` writes through the
+       extracted column slice at all twelve corners (flip time 4.49 ns at fs_cold and
+       3.47 ns at fs_hot, 12.16 ns at tt_0v8, ``doc/column.rst`` section 6). Write
+       replica not built: ``unbuilt:cell:write_replica``.
    * - DR-7
      - serious
      - One plain deck for all twelve corners makes every window the slowest corner's,
@@ -121,7 +123,12 @@ The findings of the first review are listed in the following table.
        falls mid-access and transparent input latches take a new address.
      - Latch enable is CLK low and wl_en low, and the pattern bench has a short-clock
        access. R2-3 below tightens the enable.
-     - Not built: ``unbuilt:cell:control``.
+     - The write driver's input latch is open only while CLK and ACC (the access in
+       progress) are both low. The own row ``spec:slice_read`` writes with CLK
+       falling 2 ns after it rose and D changing 0.5 ns later while ACC is high, and
+       checks that the earlier data is written, at all twelve corners on the
+       extracted slice (``doc/column.rst`` section 7). The macro's input latches and
+       the pattern bench are not built: ``unbuilt:cell:control``.
    * - DR-11
      - moderate
      - The offset budget counted the input pair only. With minimum latch devices the
@@ -155,7 +162,11 @@ The findings of the first review are listed in the following table.
      - minor
      - SE also fires on writes, so Q changes on a write.
      - SE and the output-latch enable are gated by the read.
-     - Not built: ``unbuilt:cell:output_latch``, ``unbuilt:cell:control``.
+     - The output latch takes the amplifier's decision only while LE is high. The own
+       row ``spec:slice_read`` raises SE through a whole write with LE low and checks
+       that Q keeps the value read before, at all twelve corners on the extracted
+       slice (``doc/column.rst`` section 7). The gating of SE and LE by the read is
+       not built: ``unbuilt:cell:control``.
    * - DR-14
      - minor
      - bitcell_replica, like the bitcell, has no taps and fails the tap rule alone.
@@ -310,4 +321,74 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        before the write at the slow and cold corners.
      - The write replica's cell, mux and driver copies are the column's own standard
        devices, and only its flip detector may be lvt.
-     - Not built: ``unbuilt:cell:write_replica:standard_devices``.
+     - Not built: ``unbuilt:cell:write_replica:standard_devices``. The column's driver
+       now has lvt pfets on every driven edge (C4-1 below), so the copies take the
+       column's own devices from ``layout/params/column.tcl``, lvt pfets included,
+       and the replica stays no faster than the write it stands for.
+
+5. Cases found in the column periphery
+======================================
+
+The cases below were found while the column slice was drawn and run on its extracted
+netlists at every corner. Each is covered by a row of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - C4-1
+     - serious
+     - At 1.0 V a pfet_01v8 of 0.84/0.15 um carries 1.4 uA at sf and -40 C against
+       66 uA for the nfet. A pass-gate input latch with pfets at L = 0.20 um took
+       19.5 ns to take falling data there, and in the extracted slice the NOR of CLK
+       and ACC took 17 ns to reopen the latch after an access, so the next write took
+       the old data.
+     - Every pfet that drives an edge of the slice is pfet_01v8_lvt (13.1 uA at
+       0.84/0.35 um there). Those off in standby with the supply across them are at
+       L = 0.50 um, 0.231 nA/um at tt; the latch is written from both sides.
+     - ``spec:slice_write`` and ``spec:slice_read`` at all twelve corners on the
+       extracted slice; the standby current, 2.34 nA a slice at tt against a hand
+       count of 2.53 nA (``doc/column.rst`` sections 6 to 8).
+   * - C4-2
+     - serious
+     - A write driver that only pulls one data line low leaves the other bitline
+       floating. At ss and -40 C the accessed cell discharged it to 0 V before it
+       flipped, and the cell came out of the write with both nodes low.
+     - The driver holds the other data line high through lvt pfets while WEN is
+       high.
+     - ``spec:slice_write`` and ``spec:slice_read`` at ss_cold and the other corners.
+   * - C4-3
+     - serious
+     - With standard precharge pfets of 0.42/0.15 um the sense amplifier took 82 ns to
+       reset after a decision at sf and -40 C on the extracted slice, because it must
+       also recharge the tail node through the input pair.
+     - The precharge pfets are pfet_01v8_lvt at 0.42/0.35 um, on in standby; the
+       reset takes 3.45 ns there and 6.46 ns at tt and 0.8 V.
+     - ``spec:slice_read`` (reset time printed at every corner), ``spec:offset``
+       on the changed amplifier (3 sigma span -30.77 to 28.97 mV), ``doc/sense_amp.rst``.
+   * - C4-4
+     - moderate
+     - The data lines of the first slice carried 29.8 fF and 25.0 fF of wiring, with
+       4.7 fF between them, which adds to the bitline's load in every read and
+       unbalances the two sides.
+     - The amplifier is turned over under the write driver, the data lines are kept
+       apart on the mux's tracks, and the two drives are mirror images: 19.95 fF and
+       18.81 fF with 3.42 fF between them. The rest comes with a 4:1 mux, so the
+       read-path study takes the data lines' load from the extracted slice.
+     - Extraction of column_slice in the sign-off run (``doc/column.rst`` section 4).
+       The read-path study is not built: ``unbuilt:study:replica_ratio``.
+   * - C4-5
+     - minor
+     - Setup plus hold of the input latch is over the 1 ns stretch row at tt_cold,
+       ss_cold, sf_cold and fs_cold (1.19 to 2.08 ns on the extracted cell), mostly
+       the clock delay to PC.
+     - Four latch designs were tried (``doc/column.rst`` section 5). The row is a
+       stretch row and the miss is listed.
+     - The setup_hold bench in the sign-off run, and
+       ``unbuilt:bench:setup_hold:cold_corners`` in ``signoff/pending``.
+

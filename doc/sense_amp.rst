@@ -47,8 +47,8 @@ Every build checks that the committed schematic is the writer's output.
      - 2 x 1.00 / 0.35 each
    * - XR1 to XR4
      - Precharge of X, ON, OP and Y
-     - pfet_01v8
-     - 1 x 0.42 / 0.15 each
+     - pfet_01v8_lvt
+     - 1 x 0.42 / 0.35 each
    * - XON1, XON2
      - Output inverter nfets
      - nfet_01v8
@@ -60,7 +60,12 @@ Every build checks that the committed schematic is the writer's output.
 
 The output pull-ups are lvt because a standard pfet, driven by a latch output that has
 only fallen halfway, took 5.6 ns to raise OUT at sf and -40 C on the first schematic. At
-L = 0.50 um an lvt pfet leaks 0.23 nA/um, which sets the standby current (section 5).
+L = 0.50 um an lvt pfet leaks 0.23 nA/um, which sets the standby current (section 5). The
+precharge pfets are lvt because, as standard pfets of 0.42/0.15 um, they took 82 ns to reset
+the extracted amplifier at sf and -40 C inside the column slice: after a decision they must
+recharge X and ON or Y and OP, and through the input pair the tail node T as well. As lvt
+pfets at 0.42/0.35 um they reset it in 3.45 ns there (``doc/column.rst``, section 7). They
+are on in standby, so they add no standby current.
 
 2. Ports
 ========
@@ -99,7 +104,7 @@ are given in the following table.
    * - Figure
      - Value
    * - Cell (width x height)
-     - 13.72 um x 27.32 um (374.8 um²), within the 19.44 um of four bitcell columns
+     - 14.30 um x 27.32 um (390.6 um²), within the 19.44 um of four bitcell columns
    * - Wiring capacitance
      - ON 10.1 fF, OP 10.0 fF, X 7.9 fF, Y 7.9 fF (extracted, all neighbours summed)
 
@@ -160,25 +165,27 @@ signoff/sram16x16.toml offset --schematic``.
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - Extracted
-     - -1.12 mV
-     - 10.90 mV
-     - -33.83 mV
-     - 31.58 mV
+     - -0.90 mV
+     - 9.96 mV
+     - -30.77 mV
+     - 28.97 mV
    * - Schematic
-     - 1.25 mV
-     - 7.98 mV
-     - -22.70 mV
-     - 25.20 mV
+     - 1.43 mV
+     - 6.90 mV
+     - -19.27 mV
+     - 22.14 mV
 
-The offset row (mean plus and minus 3 sigma within 50 mV) is met with 16 mV of margin. The
-extracted cell's sigma is 37% above the schematic's. Its wiring loads X, Y, ON and OP, but
+The offset row (mean plus and minus 3 sigma within 50 mV) is met with 19 mV of margin. The
+extracted cell's sigma is 44% above the schematic's. Its wiring loads X, Y, ON and OP, but
 which part of the difference that accounts for was not separated.
 
 The latch was sized from ``tclsh study/sense_sizing.tcl 50`` on the schematic before the
 final layout. The script runs the same bench with the kit's mismatch (seeds 1 to 50) and
 prints each set's sigma and the sigma of the mean threshold difference of the pair's
 fingers. The remainder, taken in quadrature, is the share of the latch and the other
-devices. The following table gives the figures.
+devices. The following table gives the figures of a run with the lvt precharge pfets; the
+run that sized the latch, with standard precharge pfets, gave 7.98 mV for the drawn set and
+a latch share of 4.90 mV.
 
 .. list-table::
    :header-rows: 1
@@ -192,31 +199,31 @@ devices. The following table gives the figures.
    * - Drawn
      - 1.00/0.30, 1.00/0.35
      - 0.50/0.30
-     - 7.98 mV
+     - 6.90 mV
      - 6.30 mV
-     - 4.90 mV
+     - 2.81 mV
    * - Narrow latch
      - 0.50/0.30, 0.50/0.35
      - 0.50/0.30
-     - 9.18 mV
+     - 7.48 mV
      - 6.30 mV
-     - 6.68 mV
+     - 4.03 mV
    * - Long latch
      - 1.00/0.50, 1.00/0.50
      - 0.50/0.30
-     - 8.32 mV
+     - 7.29 mV
      - 6.30 mV
-     - 5.43 mV
+     - 3.68 mV
    * - Long pair
      - 1.00/0.30, 1.00/0.35
      - 0.50/0.50
-     - 7.56 mV
+     - 6.32 mV
      - 4.88 mV
-     - 5.77 mV
+     - 4.02 mV
 
 The latch's share stays under the 10 mV rms that the budget gives it in every set. The drawn
 set was kept over the long latch, which is slower, and over the long pair, which loads the
-data lines with 67% more gate area for 0.4 mV less sigma.
+data lines with 67% more gate area for 0.6 mV less sigma.
 
 The measuring code is checked by ``tests/search.test`` (the threshold of a known set of
 trials in two orders, a bracket at and just past 1 mV, outputs at and just past half the
@@ -234,7 +241,8 @@ polarities, and takes the delay from SE at VDD/2 to the rising output at VDD/2, 
 of the two. A third amplifier holds SE low with both data lines at VDD on its own supply,
 whose current after 9 ns is the standby current. The figures come from ``signoff sim
 signoff/sram16x16.toml sense`` on the extracted cell, with 2 fF on each output, and are
-given in the following table.
+given in the following table. Inside the column slice each output carries about 10 fF of
+wiring to the output latch (``doc/column.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -243,25 +251,25 @@ given in the following table.
      - Delay at 100 mV
      - Standby current
    * - tt
-     - 1.02 ns
+     - 1.00 ns
      - 394 pA
    * - ss_cold
-     - 1.63 ns
+     - 1.58 ns
      - 44 pA
    * - sf_cold
-     - 1.20 ns
+     - 1.18 ns
      - 47 pA
    * - fs_hot
      - 1.05 ns
      - 510 nA
    * - ff_hot
-     - 0.78 ns
+     - 0.77 ns
      - 240 nA
    * - tt_0v8
-     - 2.92 ns
+     - 2.85 ns
      - 335 pA
 
-The delay is longest at tt and 0.8 V, 2.92 ns, which the SE latch of the control block must
+The delay is longest at tt and 0.8 V, 2.85 ns, which the SE latch of the control block must
 hold for (design review DR-9). In standby the leakiest off devices are the two lvt output
 pull-ups, with the full supply across them. At 0.84 um each and 231 pA/um at tt and 27 C
 they sum to 388 pA, against the 394 pA simulated. The four amplifiers of the macro therefore take about
@@ -285,10 +293,10 @@ the figures of the sign-off run of section 4.
      - Caught by lvs: the nfet bodies are on an untied substrate net
    * - sense_pair_shrunk
      - XA at L = 0.15 um instead of 0.30 um
-     - Not caught: mean -0.12 mV, sigma 10.43 mV, 3 sigma span -31.41 to 31.17 mV
+     - Not caught: mean 3.56 mV, sigma 8.20 mV, 3 sigma span -21.03 to 28.15 mV
    * - sense_pair_halved
      - Four of XA's eight fingers with their gates on VSS
-     - Caught by the offset row: mean 85.08 mV, 3 sigma span 52.84 to 117.32 mV
+     - Caught by the offset row: mean 82.33 mV, 3 sigma span 52.51 to 112.16 mV
 
 Shortening XA changes its current in two ways that cancel at the latch's operating point. A
 finger at L = 0.15 um carries 1.37 times the current of one at 0.30 um at Vgs = 0.9 V and

@@ -25,6 +25,7 @@ The following folders hold the sources.
 | layout/lib/     | Magic Tcl generators                                            |
 | layout/params/  | Device sizes shared by a layout and its schematic               |
 | schematic/resize.tcl | Checks the drawn bitcell's sizes against its parameters and types out the range-edge netlists |
+| schematic/column_write.tcl | Types out the column periphery's schematics from their parameter file |
 | layout/build.tcl| Builds every cell into build/mag and build/gds                  |
 | schematic/      | xschem schematics and symbols of the cells                      |
 | bench/          | xschem testbenches, post scripts and the measuring library      |
@@ -40,9 +41,15 @@ The following folders hold the sources.
 | bitcell_array2x2  | Four bitcells mirrored in X and Y, between two tap straps  |
 | bitcell_frame_EDGE, bitcell_array2x2_EDGE | The same at an edge of the generator's size range (least, greatest, skewed, wide_pullup), sized from `layout/params/bitcell_EDGE.tcl` |
 | sense_amplifier   | StrongARM sense amplifier with an interdigitated lvt input pair, inside a well ring and a substrate ring |
+| precharge         | Precharge and equaliser of four columns                    |
+| column_mux        | 4:1 transmission-gate mux onto the data lines, with their precharge |
+| write_driver_latch| Write driver with its input latch                          |
+| output_latch      | Output latch, set only while LE is high                    |
+| column_slice      | Column periphery of one bit, four columns wide: the five cells above stacked and joined |
 
-The datasheets are `doc/bitcell.rst` and `doc/sense_amp.rst`, and the findings of the
-design review with the tests that cover them are in `doc/design_review.rst`. The cell name
-`sense_amplifier` differs from the part's name because the kit's SRAM macros, which are on
-Magic's search path, hold a cell named `sense_amp`. The generators refuse any cell name
-found there.
+The datasheets are `doc/bitcell.rst`, `doc/sense_amp.rst` and `doc/column.rst`, and the
+findings of the design review with the tests that cover them are in
+`doc/design_review.rst`. The cell names `sense_amplifier` and `write_driver_latch` differ
+from the parts' names because the kit's SRAM macros, which are on Magic's search path, hold
+cells named `sense_amp` and `write_driver`. The generators refuse any cell name found
+there.
