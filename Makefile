@@ -68,6 +68,7 @@ build/netlist/sense_amplifier.stamp: schematic/sense_amplifier.sch schematic/sen
 # The committed column periphery schematics must be what their writer types
 # out
 build/netlist/column.stamp: schematic/column_write.tcl layout/params/column.tcl layout/lib/params.tcl \
+                            layout/lib/column.tcl layout/lib/mos.tcl layout/lib/geometry.tcl \
                             $(wildcard schematic/precharge.* schematic/column_mux.* schematic/write_driver_latch.* \
                                        schematic/output_latch.* schematic/column_slice.*)
 	tclsh schematic/column_write.tcl check

@@ -10,10 +10,9 @@
 # which holds one of each and the sense amplifier.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root layout lib params.tcl]
-
-set models {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
-set entries {XPC XEQ XMN XMP XDC XDE XWD XWP XLN XLP XKP XIP XCP XGN XSN XSP XQN XBN XBP}
+foreach library {params geometry mos column} {
+    source [file join $root layout lib $library.tcl]
+}
 
 # ----------------------------------------------------------------------------
 # Circuits
@@ -157,35 +156,12 @@ set slice {
     output_latch       xol  {OUT OUTB LE Q VDD VSS}
 }
 
-# Sizes of the parameter file, each entry a kit model and sizes in um
+# Sizes of the parameter file, refused where the generator would refuse them
 proc sizes {} {
     set path [file join $::root layout params column.tcl]
     set sizes [params::read $path column_sizes]
-    if {[catch {dict size $sizes}]} {
-        error "$path: column_sizes is not a dictionary"
-    }
-    foreach entry $::entries {
-        if {![dict exists $sizes $entry]} {
-            error "$path: no size for $entry"
-        }
-        foreach key {model w l fingers} {
-            if {![dict exists $sizes $entry $key]} {
-                error "$path: $entry has no $key"
-            }
-        }
-        if {[dict get $sizes $entry model] ni $::models} {
-            error "$path: $entry model [dict get $sizes $entry model] is not one of $::models"
-        }
-        foreach key {w l} {
-            set value [dict get $sizes $entry $key]
-            if {![regexp {^[0-9]*\.?[0-9]+$} $value] || $value <= 0} {
-                error "$path: $entry $key is '$value', not a size in um"
-            }
-        }
-        set fingers [dict get $sizes $entry fingers]
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            error "$path: $entry fingers is '$fingers'"
-        }
+    if {[catch {column::check $sizes} message]} {
+        error "$path: $message"
     }
     return $sizes
 }
@@ -337,16 +313,7 @@ proc main {arguments} {
         }
     } elseif {$arguments eq "check"} {
         dict for {name text} [texts] {
-            set path [file join $folder $name]
-            if {![file isfile $path]} {
-                error "$path does not exist"
-            }
-            set channel [open $path r]
-            set committed [read $channel]
-            close $channel
-            if {[string trimright $committed] ne [string trimright $text]} {
-                error "$path differs from what schematic/column_write.tcl writes from layout/params/column.tcl: write it again"
-            }
+            params::typed [file join $folder $name] $text schematic/column_write.tcl layout/params/column.tcl
         }
     } else {
         error "usage: column_write.tcl write|check"

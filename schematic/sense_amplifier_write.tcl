@@ -120,16 +120,7 @@ proc main {arguments} {
     if {[llength $arguments] == 0} {
         puts $text
     } elseif {[lindex $arguments 0] eq "check" && [llength $arguments] == 2} {
-        set path [lindex $arguments 1]
-        if {![file isfile $path]} {
-            error "$path does not exist"
-        }
-        set channel [open $path r]
-        set committed [read $channel]
-        close $channel
-        if {[string trimright $committed] ne [string trimright $text]} {
-            error "$path differs from what schematic/sense_amplifier_write.tcl writes from layout/params/sense_amp.tcl: write it again"
-        }
+        params::typed [lindex $arguments 1] $text schematic/sense_amplifier_write.tcl layout/params/sense_amp.tcl
     } else {
         error "usage: sense_amplifier_write.tcl ?check SCHEMATIC?"
     }

@@ -155,7 +155,9 @@ test column-writer-edited {a schematic edited by hand fails the check} -body {
     file delete -force $folder
     file mkdir [file join $folder schematic] [file join $folder layout lib] [file join $folder layout params]
     file copy [file join $root schematic column_write.tcl] [file join $folder schematic]
-    file copy [file join $root layout lib params.tcl] [file join $folder layout lib]
+    foreach library {params geometry mos column} {
+        file copy [file join $root layout lib $library.tcl] [file join $folder layout lib]
+    }
     file copy [file join $root layout params column.tcl] [file join $folder layout params]
     foreach path [glob [file join $root schematic {{precharge,column_mux,write_driver_latch,output_latch,column_slice}.*}]] {
         file copy $path [file join $folder schematic]

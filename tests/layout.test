@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {geometry mos guard_ring sense_amp} {
+foreach library {geometry mos guard_ring sense_amp params} {
     source [file join $root layout lib $library.tcl]
 }
 source [file join $root layout params sense_amp.tcl]

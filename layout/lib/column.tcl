@@ -35,31 +35,11 @@ namespace eval column {
 
 proc column::check {sizes} {
     variable entries
-    if {[catch {dict size $sizes}]} {
-        error "column: sizes are not a dictionary"
-    }
+    params::devices column $sizes $entries
     foreach entry $entries {
-        if {![dict exists $sizes $entry]} {
-            error "column: no size for $entry"
-        }
-        foreach key {model w l fingers} {
-            if {![dict exists $sizes $entry $key]} {
-                error "column: $entry has no $key"
-            }
-        }
         set model [dict get $sizes $entry model]
         if {![dict exists $mos::layers $model]} {
             error "column: $entry model $model is not drawn here"
-        }
-        foreach key {w l} {
-            set value [dict get $sizes $entry $key]
-            if {![regexp {^[0-9]*\.?[0-9]+$} $value] || $value <= 0} {
-                error "column: $entry $key is '$value', not a size in um"
-            }
-        }
-        set fingers [dict get $sizes $entry fingers]
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            error "column: $entry fingers is '$fingers'"
         }
     }
     return $sizes

@@ -40,29 +40,7 @@ namespace eval sense_amp {
 
 proc sense_amp::check {sizes} {
     variable devices
-    if {[catch {dict size $sizes}]} {
-        error "sense_amp: sizes are not a dictionary"
-    }
-    foreach device $devices {
-        if {![dict exists $sizes $device]} {
-            error "sense_amp: no size for $device"
-        }
-        foreach key {model w l fingers} {
-            if {![dict exists $sizes $device $key]} {
-                error "sense_amp: $device has no $key"
-            }
-        }
-        foreach key {w l} {
-            set value [dict get $sizes $device $key]
-            if {![regexp {^[0-9]*\.?[0-9]+$} $value] || $value <= 0} {
-                error "sense_amp: $device $key is '$value', not a size in um"
-            }
-        }
-        set fingers [dict get $sizes $device fingers]
-        if {![string is integer -strict $fingers] || $fingers < 1} {
-            error "sense_amp: $device fingers is '$fingers'"
-        }
-    }
+    params::devices sense_amp $sizes $devices
     if {[dict get $sizes XA fingers] != [dict get $sizes XB fingers]} {
         error "sense_amp: XA and XB must have one finger count"
     }
