@@ -15,9 +15,11 @@ JOBS     ?= $(shell nproc)
 # frame at an edge of the bitcell generator's range.
 EDGES      := $(patsubst layout/params/bitcell_%.tcl,%,$(wildcard layout/params/bitcell_*.tcl))
 LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:%=bitcell_array2x2_%) \
-              sense_amplifier precharge column_mux write_driver_latch output_latch column_slice
+              sense_amplifier precharge column_mux write_driver_latch output_latch column_slice \
+              row_driver row_nand wordline_header predecoder
 SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier \
-              precharge column_mux write_driver_latch output_latch column_slice
+              precharge column_mux write_driver_latch output_latch column_slice \
+              row_driver row_nand predecoder wordline_header row_periphery
 BENCHES    := snm write offset sense setup_hold slice_write slice_read slice_standby
 
 GENERATORS := $(wildcard layout/lib/*.tcl layout/params/*.tcl) layout/build.tcl
@@ -44,7 +46,7 @@ build/layout.stamp: $(GENERATORS)
 # ----------------------------------------------------------------------------
 
 netlist: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/sizes.stamp build/netlist/sense_amplifier.stamp \
-         build/netlist/column.stamp \
+         build/netlist/column.stamp build/netlist/row.stamp \
          $(EDGES:%=build/netlist/bitcell_frame_%.spice) $(EDGES:%=build/netlist/bitcell_array2x2_%.spice)
 
 # A netlist holds every schematic below it, so each one depends on all sheets
@@ -67,11 +69,20 @@ build/netlist/sense_amplifier.stamp: schematic/sense_amplifier.sch schematic/sen
 
 # The committed column periphery schematics must be what their writer types
 # out
-build/netlist/column.stamp: schematic/column_write.tcl layout/params/column.tcl layout/lib/params.tcl \
+build/netlist/column.stamp: schematic/column_write.tcl schematic/typeout.tcl layout/params/column.tcl layout/lib/params.tcl \
                             layout/lib/column.tcl layout/lib/mos.tcl layout/lib/geometry.tcl \
                             $(wildcard schematic/precharge.* schematic/column_mux.* schematic/write_driver_latch.* \
                                        schematic/output_latch.* schematic/column_slice.*)
 	tclsh schematic/column_write.tcl check
+	@mkdir -p build/netlist
+	@touch $@
+
+# The committed row periphery schematics must be what their writer types out
+build/netlist/row.stamp: schematic/row_write.tcl schematic/typeout.tcl layout/params/row.tcl layout/lib/params.tcl \
+                         layout/lib/row.tcl layout/lib/mos.tcl layout/lib/geometry.tcl \
+                         $(wildcard schematic/row_driver.* schematic/row_nand.* schematic/predecoder.* \
+                                    schematic/wordline_header.* schematic/row_periphery.*)
+	tclsh schematic/row_write.tcl check
 	@mkdir -p build/netlist
 	@touch $@
 

@@ -4,7 +4,7 @@
 # Run from build/ by the Makefile, under Magic with the kit's magicrc.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {geometry bitcell mos guard_ring sense_amp column params} {
+foreach library {geometry bitcell mos guard_ring sense_amp column row params} {
     source [file join $root layout lib $library.tcl]
 }
 
@@ -69,6 +69,20 @@ dict set parts sense [list sense_amplifier $sense]
 column::slice column_slice $geometry $parts
 lappend saved column_slice
 lappend signed column_slice
+
+# Row periphery, a group of four rows and a tap strap wide
+set row_sizes [row::check [params::read [file join $root layout params row.tcl] row_sizes]]
+set row_geometry [row::geometry $cell_plan 1.7]
+foreach {cell procedure} {
+    row_driver      driver
+    row_nand        nand
+    wordline_header header
+    predecoder      predecoder
+} {
+    row::$procedure $cell $row_sizes $row_geometry
+    lappend saved $cell
+    lappend signed $cell
+}
 
 # Write every cell, then one GDS for each signed-off cell
 cd mag

@@ -13,6 +13,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach library {params geometry mos column} {
     source [file join $root layout lib $library.tcl]
 }
+source [file join $root schematic typeout.tcl]
 
 # ----------------------------------------------------------------------------
 # Circuits
@@ -167,16 +168,8 @@ proc sizes {} {
 }
 
 # ----------------------------------------------------------------------------
-# Sheets
+# Sheets and symbols
 # ----------------------------------------------------------------------------
-
-proc banner {name what} {
-    list "v {xschem version=3.4.7 file_version=1.2" \
-        "* ----------------------------------------------------------------------------" \
-        "* $name   $what" \
-        "* ----------------------------------------------------------------------------" \
-        "}" "G {}" "K {}" "V {}" "S {}" "E {}"
-}
 
 set about {
     precharge          "precharge and equalise of four columns"
@@ -186,141 +179,34 @@ set about {
     column_slice       "column periphery of one bit, four columns"
 }
 
-proc portLines {cell} {
-    set lines {}
-    set y 0
-    set index 0
-    foreach {net direction} [dict get $::ports $cell] {
-        set kind [dict get {in ipin out opin inout iopin} $direction]
-        lappend lines "C {devices/$kind.sym} 0 $y 0 0 {name=p[incr index] lab=$net}"
-        incr y 40
-    }
-    return $lines
-}
-
-proc leaf {cell} {
-    set sizes [sizes]
-    set lines [banner $cell.sch [dict get $::about $cell]]
-    lappend lines "T {Written by schematic/column_write.tcl from layout/params/column.tcl.} 0 -120 0 0 0.3 0.3 {}" \
-        "T {One kit device a finger.} 0 -90 0 0 0.3 0.3 {}"
-    lappend lines {*}[portLines $cell]
-    set label 0
-    set column 0
-    foreach {entry name terminals} [circuit $cell] {
-        set size [dict get $sizes $entry]
-        set model [dict get $size model]
-        set count [dict get $size fingers]
-        set body [expr {[string match pfet* $model] ? "VDD" : "VSS"}]
-        lassign $terminals drain gate source
-        if {[string match pfet* $model]} {
-            set pins [list 20 30 $drain -20 0 $gate 20 -30 $source 20 0 $body]
-        } else {
-            set pins [list 20 -30 $drain -20 0 $gate 20 30 $source 20 0 $body]
-        }
-        set x [expr {300 + 200 * ($column % 8)}]
-        set y0 [expr {200 * ($column / 8) * 2}]
-        for {set finger 1} {$finger <= $count} {incr finger} {
-            set y [expr {$y0 + 160 * ($finger - 1)}]
-            set device [expr {[string index $name end] eq "_" ? "$name$finger" : $name}]
-            lappend lines [format "C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s W=%s L=%s nf=1 mult=1 model=%s spiceprefix=\"\"}" \
-                $model $x $y $device [dict get $size w] [dict get $size l] $model]
-            foreach {dx dy net} $pins {
-                set flip [expr {$dx < 0 ? 0 : 1}]
-                lappend lines [format "C {devices/lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" \
-                    [expr {$x + $dx}] [expr {$y + $dy}] $flip [incr label] $net]
-            }
-        }
-        incr column
-    }
-    join $lines \n
-}
-
-proc sliceSheet {} {
-    set lines [banner column_slice.sch [dict get $::about column_slice]]
-    lappend lines "T {Written by schematic/column_write.tcl.} 0 -120 0 0 0.3 0.3 {}"
-    lappend lines {*}[portLines column_slice]
-    set label 0
-    set x 400
-    foreach {symbol name nets} $::slice {
-        lappend lines "C {$symbol.sym} $x 0 0 0 {name=$name}"
-        foreach {dx dy} [pinPlaces $symbol] net $nets {
-            set flip [expr {$dx < 0 ? 0 : 1}]
-            lappend lines [format "C {devices/lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}" \
-                [expr {$x + $dx}] [expr {$dy}] $flip [incr label] $net]
-        }
-        incr x 400
-    }
-    join $lines \n
-}
-
-# ----------------------------------------------------------------------------
-# Symbols
-# ----------------------------------------------------------------------------
-
-# Pin places of a symbol: the sense amplifier's drawn ones, or for a typed
-# symbol every port on the left at a pitch of 20
-proc pinPlaces {symbol} {
-    if {$symbol eq "sense_amplifier"} {
-        return {-90 -30 -90 0 -90 30 90 -20 90 20 0 -80 0 80}
-    }
-    set places {}
-    set count [expr {[llength [dict get $::ports $symbol]] / 2}]
-    for {set i 0} {$i < $count} {incr i} {
-        lappend places -90 [expr {20 * $i - 10 * ($count - 1)}]
+# Pin places of the sense amplifier's drawn symbol and of the typed ones
+proc places {} {
+    set places [dict create sense_amplifier {-90 -30 -90 0 -90 30 90 -20 90 20 0 -80 0 80}]
+    foreach cell {precharge column_mux write_driver_latch output_latch} {
+        dict set places $cell [typeout::places [dict get $::ports $cell]]
     }
     return $places
 }
 
-proc symbol {cell} {
-    set count [expr {[llength [dict get $::ports $cell]] / 2}]
-    set half [expr {10 * ($count - 1) + 20}]
-    set lines [banner $cell.sym [dict get $::about $cell]]
-    lset lines 6 "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
-    lappend lines "L 4 -70 -$half 70 -$half {}" "L 4 70 -$half 70 $half {}" \
-        "L 4 70 $half -70 $half {}" "L 4 -70 $half -70 -$half {}"
-    foreach {net direction} [dict get $::ports $cell] {dx y} [pinPlaces $cell] {
-        lappend lines "L 4 -90 $y -70 $y {}" \
-            [format "B 5 -92.5 %.1f -87.5 %.1f {name=%s dir=%s}" [expr {$y - 2.5}] [expr {$y + 2.5}] $net $direction] \
-            "T {$net} -65 [expr {$y - 6}] 0 0 0.2 0.2 {}"
-    }
-    lappend lines "T {@symname} 0 -[expr {$half + 16}] 0 0 0.2 0.2 {hcenter=true}" \
-        "T {@name} 72 -[expr {$half + 16}] 0 0 0.2 0.2 {}"
-    join $lines \n
-}
-
-# ----------------------------------------------------------------------------
-# Command line
-# ----------------------------------------------------------------------------
-
 proc texts {} {
+    set sizes [sizes]
+    set written "Written by schematic/column_write.tcl from layout/params/column.tcl."
     set texts {}
     foreach cell {precharge column_mux write_driver_latch output_latch} {
-        dict set texts $cell.sch [leaf $cell]
-        dict set texts $cell.sym [symbol $cell]
+        set about [dict get $::about $cell]
+        set ports [dict get $::ports $cell]
+        dict set texts $cell.sch [typeout::leaf $cell $about $written $ports [circuit $cell] $sizes]
+        dict set texts $cell.sym [typeout::symbol $cell $about $ports]
     }
-    dict set texts column_slice.sch [sliceSheet]
-    dict set texts column_slice.sym [symbol column_slice]
+    set about [dict get $::about column_slice]
+    set ports [dict get $::ports column_slice]
+    dict set texts column_slice.sch [typeout::sheet column_slice $about "Written by schematic/column_write.tcl." \
+        $ports $::slice [places]]
+    dict set texts column_slice.sym [typeout::symbol column_slice $about $ports]
     return $texts
 }
 
-proc main {arguments} {
-    set folder [file join $::root schematic]
-    if {$arguments eq "write"} {
-        dict for {name text} [texts] {
-            set channel [open [file join $folder $name] w]
-            puts $channel $text
-            close $channel
-        }
-    } elseif {$arguments eq "check"} {
-        dict for {name text} [texts] {
-            params::typed [file join $folder $name] $text schematic/column_write.tcl layout/params/column.tcl
-        }
-    } else {
-        error "usage: column_write.tcl write|check"
-    }
-}
-
-if {[catch {main $argv} message]} {
+if {[catch {typeout::main $argv [file join $root schematic] [texts] schematic/column_write.tcl layout/params/column.tcl} message]} {
     puts stderr "column_write: $message"
     exit 1
 }

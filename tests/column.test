@@ -154,7 +154,7 @@ test column-writer-edited {a schematic edited by hand fails the check} -body {
     set folder [file join $root build tests column]
     file delete -force $folder
     file mkdir [file join $folder schematic] [file join $folder layout lib] [file join $folder layout params]
-    file copy [file join $root schematic column_write.tcl] [file join $folder schematic]
+    file copy [file join $root schematic column_write.tcl] [file join $root schematic typeout.tcl] [file join $folder schematic]
     foreach library {params geometry mos column} {
         file copy [file join $root layout lib $library.tcl] [file join $folder layout lib]
     }
