@@ -79,10 +79,13 @@ foreach {cell procedure} {
     wordline_header header
     predecoder      predecoder
 } {
-    row::$procedure $cell $row_sizes $row_geometry
+    dict set row_parts $cell [row::$procedure $cell $row_sizes $row_geometry]
     lappend saved $cell
     lappend signed $cell
 }
+row::periphery row_periphery $row_geometry $row_parts
+lappend saved row_periphery
+lappend signed row_periphery
 
 # Write every cell, then one GDS for each signed-off cell
 cd mag

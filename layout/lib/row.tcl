@@ -152,6 +152,150 @@ proc row::predecoder {name sizes geometry} {
             [column::strip $sizes XPP {A0 A1} {G3 VVDD G3}] \
             [column::strip $sizes XPP {G2 G3} {P2 VVDD P3}]]]]
     row::cell $name $sizes $geometry $nBands $pBands \
-        [dict create VSS [dict get $geometry vss] VDD [dict get $geometry vdd]] {} \
+        [dict create VSS [dict get $geometry vss] VDD [dict get $geometry vdd]] {A0 A1 P0 P1 P2 P3 VVDD} \
         {A0 A1 P0 P1 P2 P3 VVDD VDD VSS}
+}
+
+# ----------------------------------------------------------------------------
+# Sixteen rows
+# ----------------------------------------------------------------------------
+
+# The four groups side by side, drivers below their NANDs, the header and
+# both predecoders beyond the last group, and a channel of the predecoded
+# lines and WLEN over the NANDs and predecoders. `cells` gives the dict
+# that drew each of row_driver, row_nand, wordline_header and predecoder.
+proc row::periphery {name geometry cells} {
+    set gap 0.6
+    set pitch [dict get $geometry pitch]
+    set half [expr {$mos::rule(spine_width) / 2.0}]
+    set via $mos::rule(via1)
+    set reach [expr {$via / 2.0 + $mos::rule(via_overhang)}]
+    foreach part {row_driver row_nand wordline_header predecoder} {
+        set info($part) [dict get $cells $part]
+    }
+    set nandY [expr {[dict get $info(row_driver) height] + $gap}]
+    set end [expr {4 * $pitch}]
+    set top [expr {$nandY + max([dict get $info(row_nand) height], [dict get $info(predecoder) height])}]
+    set channel [expr {$top + $gap + $mos::rule(track_width) / 2.0}]
+    set lines {PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN}
+
+    # The cells beyond the groups keep 1.3 um from their neighbours, the
+    # spacing of two wells
+    set side [expr {$end + 1.3}]
+    set far [expr {$side + $pitch + 1.3}]
+    set right [expr {$far + $pitch}]
+
+    geometry::fresh $name
+    for {set group 0} {$group < 4} {incr group} {
+        set x [expr {$group * $pitch}]
+        geometry::place row_driver xdriver$group $x 0 $pitch [dict get $info(row_driver) height]
+        geometry::place row_nand xnand$group $x $nandY $pitch [dict get $info(row_nand) height]
+    }
+    geometry::place wordline_header xheader $side 0 $pitch [dict get $info(wordline_header) height]
+    geometry::place predecoder xpa $side $nandY $pitch [dict get $info(predecoder) height]
+    geometry::place predecoder xpb $far $nandY $pitch [dict get $info(predecoder) height]
+
+    # Channel lines over the whole width
+    foreach net $lines {
+        set level($net) [geometry::snap [expr {$channel + [lsearch $lines $net] * $mos::rule(track_pitch)}]]
+        geometry::rect metal1 0 [expr {$level($net) - $half}] $right [expr {$level($net) + $half}]
+        geometry::label $net metal1 0.1 $level($net) [expr {$net eq "WLEN"}]
+    }
+
+    # A spine of a cell placed at x0, y0, carried up to a channel line
+    proc up {info net x0 y0 line} {
+        upvar level level half half reach reach via via
+        set x [expr {$x0 + [dict get $info spineX $net]}]
+        set low [expr {$y0 + [lindex [dict get $info spans $net] 1]}]
+        geometry::rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] [expr {$level($line) + $reach}]
+        geometry::contact via1 $x $level($line) $via
+    }
+
+    # Groups: drivers joined to their NANDs, NANDs to the channel
+    for {set group 0} {$group < 4} {incr group} {
+        set x0 [expr {$group * $pitch}]
+        foreach r {0 1 2 3} {
+            set x [expr {$x0 + [dict get $info(row_driver) spineX WLB$r]}]
+            set low [expr {[lindex [dict get $info(row_driver) spans WLB$r] 1]}]
+            set high [expr {$nandY + [lindex [dict get $info(row_nand) spans WLB$r] 0]}]
+            geometry::rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+            up $info(row_nand) PB$r $x0 $nandY PB$r
+        }
+        up $info(row_nand) PA $x0 $nandY PA$group
+        up $info(row_nand) WLEN $x0 $nandY WLEN
+    }
+
+    # Predecoders: A[5:4] onto PA, A[3:2] onto PB
+    foreach {instance x0 prefix first second} [list xpa $side PA A4 A5 xpb $far PB A2 A3] {
+        foreach k {0 1 2 3} {
+            up $info(predecoder) P$k $x0 $nandY $prefix$k
+        }
+        foreach {pin port} [list A0 $first A1 $second] {
+            lassign [dict get $info(predecoder) spans $pin] low high
+            geometry::label $port metal2 [expr {$x0 + [dict get $info(predecoder) spineX $pin]}] \
+                [geometry::snap [expr {$nandY + ($low + $high) / 2.0}]] 1
+        }
+    }
+
+    # VVDD: the drivers' line and both predecoders down to the header's
+    set headerLevel [lindex [dict get $info(wordline_header) levels VVDD] 0]
+    set driverLevel [lindex [dict get $info(row_driver) levels VVDD] 0]
+    set joinX [geometry::snap [expr {$side + 2.0}]]
+    geometry::rect metal1 [expr {$end - 0.1}] [expr {$driverLevel - $half}] [expr {$joinX + $reach}] [expr {$driverLevel + $half}]
+    geometry::rect metal2 [expr {$joinX - $half}] [expr {$headerLevel - $reach}] [expr {$joinX + $half}] [expr {$driverLevel + $reach}]
+    geometry::contact via1 $joinX $headerLevel $via
+    geometry::contact via1 $joinX $driverLevel $via
+    foreach x0 [list $side $far] {
+        set x [expr {$x0 + [dict get $info(predecoder) spineX VVDD]}]
+        set low [expr {$nandY + [lindex [dict get $info(predecoder) spans VVDD] 0]}]
+        geometry::rect metal2 [expr {$x - $half}] [expr {$headerLevel - $reach}] [expr {$x + $half}] $low
+        geometry::rect metal1 [expr {$side + $pitch - 0.2}] [expr {$headerLevel - $half}] [expr {$x + $reach}] [expr {$headerLevel + $half}]
+        geometry::contact via1 $x $headerLevel $via
+    }
+
+    # Supplies: the bars of the two rows of cells joined at each end
+    set vddX [dict get $geometry vdd]
+    set vssX [dict get $geometry vss]
+    set driverVdd [dict get $info(row_driver) vdd]
+    set driverVss [dict get $info(row_driver) vss]
+    set nandVdd [expr {$nandY + [dict get $info(row_nand) vdd]}]
+    set nandVss [expr {$nandY + [dict get $info(row_nand) vss]}]
+    geometry::rect metal2 [expr {$vddX - $half}] [expr {$driverVdd - $reach}] [expr {$vddX + $half}] [expr {$nandVdd + $reach}]
+    geometry::contact via1 $vddX $driverVdd $via
+    geometry::contact via1 $vddX $nandVdd $via
+    geometry::rect metal2 [expr {$vssX - $half}] [expr {$driverVss - $reach}] [expr {$vssX + $half}] [expr {$nandVss + $reach}]
+    geometry::contact via1 $vssX $driverVss $via
+    geometry::contact via1 $vssX $nandVss $via
+    set x [expr {$side + $vddX}]
+    set predecoderVdd [expr {$nandY + [dict get $info(predecoder) vdd]}]
+    geometry::rect metal1 [expr {$end - 0.1}] [expr {$driverVdd - $half}] [expr {$x + $reach}] [expr {$driverVdd + $half}]
+    geometry::rect metal2 [expr {$x - $half}] [expr {[dict get $info(wordline_header) vdd] - $reach}] [expr {$x + $half}] [expr {$predecoderVdd + $reach}]
+    foreach bar [list [dict get $info(wordline_header) vdd] $driverVdd $predecoderVdd] {
+        geometry::contact via1 $x $bar $via
+    }
+
+    # Bars carried over the gaps: the substrate bar from the last NANDs to
+    # both predecoders, and the well bar between the predecoders
+    set bar $column::bar(metal)
+    set predecoderVss [expr {$nandY + [dict get $info(predecoder) vss]}]
+    foreach {height x1 x2} [list $predecoderVss [expr {$end - 0.1}] [expr {$far + 0.1}] \
+                                 $predecoderVdd [expr {$side + $pitch - 0.1}] [expr {$far + 0.1}]] {
+        geometry::rect metal1 $x1 [expr {$height - $bar / 2.0}] $x2 [expr {$height + $bar / 2.0}]
+    }
+
+    # Ports: wordlines at the drivers' lower edge, the header's CEB
+    for {set group 0} {$group < 4} {incr group} {
+        foreach r {0 1 2 3} {
+            set x [expr {$group * $pitch + [dict get $info(row_driver) spineX WL$r]}]
+            geometry::label WL[expr {4 * $group + $r}] metal2 $x 0.3 1
+        }
+    }
+    foreach {net layer x y} [dict get $info(wordline_header) labels] {
+        if {$net eq "CEB"} {
+            geometry::label CEB $layer [expr {$side + $x}] $y 1
+        }
+    }
+    geometry::label VDD metal2 $vddX [geometry::snap [expr {($driverVdd + $nandVdd) / 2.0}]] 1
+    geometry::label VSS metal2 $vssX [geometry::snap [expr {($driverVss + $nandVss) / 2.0}]] 1
+    geometry::boundary $right [expr {$channel + 8 * $mos::rule(track_pitch) + $mos::rule(track_width) / 2.0}]
 }
