@@ -15,9 +15,11 @@ JOBS     ?= $(shell nproc)
 # frame at an edge of the bitcell generator's range.
 EDGES      := $(patsubst layout/params/bitcell_%.tcl,%,$(wildcard layout/params/bitcell_*.tcl))
 LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:%=bitcell_array2x2_%) \
+              bitcell_replica_frame bitcell_load_frame bitcell_dummy_frame \
               sense_amplifier precharge column_mux write_driver_latch output_latch column_slice \
-              row_driver row_nand wordline_header predecoder
+              row_driver row_nand wordline_header predecoder row_periphery
 SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier \
+              bitcell_replica bitcell_load bitcell_dummy bitcell_replica_frame bitcell_load_frame bitcell_dummy_frame \
               precharge column_mux write_driver_latch output_latch column_slice \
               row_driver row_nand predecoder wordline_header row_periphery
 BENCHES    := snm write offset sense setup_hold slice_write slice_read slice_standby

@@ -37,6 +37,19 @@ foreach path [lsort [glob -nocomplain [file join $root layout params bitcell_*.t
     lappend signed bitcell_frame_$edge bitcell_array2x2_$edge
 }
 
+# Variants of the replica column and dummy row, each framed with the
+# bitcell's strap. The edge frames above left plan and strap_height at their
+# own sizes.
+set sizes [params::read [file join $root layout params bitcell.tcl] bitcell_sizes]
+load bitcell_strap
+set strap_height [expr {[lindex [property FIXED_BBOX] 3] * [lindex [cif scale out] 0]}]
+foreach variant {replica load dummy} {
+    set plan [bitcell::cell bitcell_$variant $sizes $variant]
+    bitcell::frame bitcell_${variant}_frame bitcell_$variant bitcell_strap $plan $strap_height $variant
+    lappend saved bitcell_$variant bitcell_${variant}_frame
+    lappend signed bitcell_${variant}_frame
+}
+
 # Sense amplifier in its rings
 source [file join $root layout params sense_amp.tcl]
 set sense [sense_amp::cell sense_amplifier $sense_amp_sizes $sense_amp_ring_spacing]

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bitcell.tcl   6T bitcell, tap strap and their sign-off frames
+# bitcell.tcl   6T bitcell, its variants, tap strap and frames
 # ----------------------------------------------------------------------------
 # The cell is drawn with the wells in the middle and the nfets on both sides.
 # Devices are mirror images about the vertical centre line, and only the two
@@ -39,6 +39,10 @@ namespace eval bitcell {
         XPG  {w {0.42 0.84}  l {0.15 1.00}}
         XPU  {w {0.42 0.84}  l {0.15 1.00}}
     }
+
+    # Cells drawn from one plan: the bitcell, the replica column's active
+    # and load cells, and the dummy row's cell
+    variable variants {cell replica load dummy}
 }
 
 # ----------------------------------------------------------------------------
@@ -99,6 +103,15 @@ proc bitcell::check {sizes} {
         }
     }
     return $sizes
+}
+
+# Refuses a variant that the generator does not draw
+proc bitcell::variant {variant} {
+    variable variants
+    if {$variant ni $variants} {
+        error "bitcell: unknown variant '$variant', not one of [join $variants {, }]"
+    }
+    return $variant
 }
 
 # ----------------------------------------------------------------------------
@@ -219,7 +232,7 @@ proc bitcell::side_contact {plan side layer x y {size 0.17}} {
 }
 
 # One inverter with its access device. Side 1 holds Q, side 2 holds QB.
-proc bitcell::half {plan side} {
+proc bitcell::half {plan side {variant cell}} {
     variable rule
     dict with plan {}
     set pd_width  [dict get $pd_w $side]
@@ -270,7 +283,9 @@ proc bitcell::half {plan side} {
 
     # Local interconnect: BL stub, Q band, supplies, wordline stub
     set reach [expr {$half + 0.08}]
-    bitcell::side_rect $plan $side li [expr {$nfet_x - $reach}] 0 [expr {$nfet_x + $reach}] [expr {$bl_y + $half}]
+    if {$variant ne "dummy"} {
+        bitcell::side_rect $plan $side li [expr {$nfet_x - $reach}] 0 [expr {$nfet_x + $reach}] [expr {$bl_y + $half}]
+    }
     bitcell::side_rect $plan $side li [expr {$nfet_x - $reach}] $q_y0 [expr {$vdd_x + $half}] $q_y1
     bitcell::side_rect $plan $side li [expr {$nfet_x - $reach}] $vss_level [expr {$vss_x + $half}] [expr {$vss_level + $rule(contact)}]
     bitcell::side_rect $plan $side li [expr {$vdd_x - $reach}] $vdd_level [expr {$vdd_x + $reach}] $height
@@ -285,43 +300,73 @@ proc bitcell::half {plan side} {
         set climb [expr {$qb_target_y + $rule(contact)}]
         bitcell::side_rect $plan $side li [expr {$vdd_x - $half}] [expr {$q_y0 - 0.08}] [expr {$vdd_x + $half}] $climb
         bitcell::side_rect $plan $side li [expr {$vdd_x + $half}] $qb_target_y [expr {$width - $target_x + $half + 0.08}] $climb
+
+        # The replica ties QB to VDD by carrying the climb on up to the VDD
+        # contact, over its own pull-up. All six devices stay as drawn, so
+        # the replica loads its bitline and RWL as a bitcell does and LVS
+        # compares device for device. XPU2 is shorted and XPD2 stays off.
+        if {$variant eq "replica"} {
+            bitcell::side_rect $plan $side li [expr {$vdd_x - $half}] $climb [expr {$vdd_x + $half}] $vdd_level
+        }
     }
 
     # Metal 1: bitline, VSS and VDD lines through the cell, wordline pad
     # over both its via at the rail and its contact at the poly pad
     set enclosure [expr {$half + $rule(m1_enclosure) + 0.005}]
+    set pad_bottom [expr {min(0.08, $wl_contact_y - $enclosure)}]
+    set pad_top [expr {max(0.42, $wl_contact_y + $enclosure)}]
     bitcell::side_rect $plan $side metal1 [expr {$nfet_x - $bl_half}] 0 [expr {$nfet_x + $bl_half}] $height
     bitcell::side_rect $plan $side metal1 [expr {$vss_x - 0.13}] 0 [expr {$vss_x + 0.13}] $height
     bitcell::side_rect $plan $side metal1 [expr {$vdd_x - 0.13}] 0 [expr {$vdd_x + 0.13}] $height
-    bitcell::side_rect $plan $side metal1 [expr {$wl_x - 0.13}] [expr {min(0.08, $wl_contact_y - $enclosure)}] \
-        [expr {$wl_x + 0.13}] [expr {max(0.42, $wl_contact_y + $enclosure)}]
+    bitcell::side_rect $plan $side metal1 [expr {$wl_x - 0.13}] $pad_bottom [expr {$wl_x + 0.13}] $pad_top
+
+    # The load cell joins the wordline pad to the VSS line and leaves out
+    # the via to the rail, so its access gates sit on VSS and the wordline
+    # passes over it
+    if {$variant eq "load"} {
+        bitcell::side_rect $plan $side metal1 $vss_x $pad_bottom $wl_x $pad_top
+    }
 
     # Contacts last, so that they overwrite the layers under them
-    bitcell::side_contact $plan $side ndc $nfet_x $bl_y
+    if {$variant ne "dummy"} {
+        bitcell::side_contact $plan $side ndc $nfet_x $bl_y
+        bitcell::side_contact $plan $side mcon $nfet_x $bl_y
+    }
     bitcell::side_contact $plan $side ndc $nfet_x [expr {$q_y0 + $half}]
     bitcell::side_contact $plan $side ndc $nfet_x [expr {$vss_level + $half}]
     bitcell::side_contact $plan $side pdc $vdd_x [expr {$q_y0 + $half}]
     bitcell::side_contact $plan $side pdc $vdd_x [expr {$vdd_level + $half}]
     bitcell::side_contact $plan $side pc $wl_poly_x $wl_contact_y
     bitcell::side_contact $plan $side pc $target_x $target_y
-    bitcell::side_contact $plan $side mcon $nfet_x $bl_y
     bitcell::side_contact $plan $side mcon $vss_x [expr {$vss_level + $half}]
     bitcell::side_contact $plan $side mcon $vdd_x [expr {$vdd_level + $half}]
     bitcell::side_contact $plan $side mcon $wl_x $wl_contact_y
-    bitcell::side_contact $plan $side via1 $wl_x 0.24 $rule(via1)
+    if {$variant ne "load"} {
+        bitcell::side_contact $plan $side via1 $wl_x 0.24 $rule(via1)
+    }
     bitcell::side_contact $plan $side via1 $vdd_x [expr {$height - 0.16}] $rule(via1)
     bitcell::side_contact $plan $side via1 $vss_x [expr {$height - 0.60}] $rule(via1)
 }
 
-# The 6T cell. Labels Q and QB mark the storage nodes for the benches.
-proc bitcell::cell {name sizes} {
+# The 6T cell or one of its variants, on the bitcell's plan. Labels Q and
+# QB mark the storage nodes for the benches.
+#   replica: QB tied to VDD, so that Q holds 0
+#   load:    access gates on VSS
+#   dummy:   no bitline contacts, access gates on the rail named RWL
+#
+# The dummy's access diffusion still reaches the BL edge. A dummy row
+# mirrored onto the BL edge of a bitcell row would share that row's BL
+# contacts, so the dummy row must be placed with its BL edge at the edge of
+# the array.
+proc bitcell::cell {name sizes {variant cell}} {
+    bitcell::variant $variant
     set plan [bitcell::plan $sizes]
     dict with plan {}
     geometry::fresh $name
 
     geometry::rect nwell $well_left 0 [expr {$width - $well_left}] $height
-    bitcell::half $plan 1
-    bitcell::half $plan 2
+    bitcell::half $plan 1 $variant
+    bitcell::half $plan 2 $variant
 
     # Metal 2 rails: wordline at the BL edge, supplies at the far edge
     geometry::rect metal2 0 0.10 $width 0.38
@@ -331,14 +376,24 @@ proc bitcell::cell {name sizes} {
     set middle [expr {$width / 2.0}]
     geometry::label BL  metal1 $nfet_x [expr {$height / 2.0}] 1
     geometry::label BLB metal1 [expr {$width - $nfet_x}] [expr {$height / 2.0}] 1
-    geometry::label WL  metal2 $middle 0.24 1
+    geometry::label [bitcell::wordline $variant] metal2 $middle 0.24 1
     geometry::label VDD metal2 $middle [expr {$height - 0.16}] 1
     geometry::label VSS metal2 $middle [expr {$height - 0.60}] 1
     set band [expr {($q_y0 + $q_y1) / 2.0}]
     geometry::label Q  li [expr {($nfet_x + $vss_x) / 2.0}] $band
-    geometry::label QB li [expr {$width - ($nfet_x + $vss_x) / 2.0}] $band
+    if {$variant ne "replica"} {
+        geometry::label QB li [expr {$width - ($nfet_x + $vss_x) / 2.0}] $band
+    }
     geometry::boundary $width $height
     return $plan
+}
+
+# Name of the wordline rail's port
+proc bitcell::wordline {variant} {
+    if {[bitcell::variant $variant] eq "dummy"} {
+        return RWL
+    }
+    return WL
 }
 
 # ----------------------------------------------------------------------------
@@ -383,7 +438,8 @@ proc bitcell::strap {name plan {strap_height 1.7}} {
 # ----------------------------------------------------------------------------
 
 # One cell with the strap on its supply edge
-proc bitcell::frame {name cell strap plan strap_height} {
+proc bitcell::frame {name cell strap plan strap_height {variant cell}} {
+    set wordline [bitcell::wordline $variant]
     dict with plan {}
     geometry::fresh $name
     geometry::place $cell x1 0 0 $width $height
@@ -391,7 +447,7 @@ proc bitcell::frame {name cell strap plan strap_height} {
 
     geometry::label BL  metal1 $nfet_x [expr {$height / 2.0}] 1
     geometry::label BLB metal1 [expr {$width - $nfet_x}] [expr {$height / 2.0}] 1
-    geometry::label WL  metal2 [expr {$width / 2.0}] 0.24 1
+    geometry::label $wordline metal2 [expr {$width / 2.0}] 0.24 1
     geometry::label VDD metal2 [expr {$width / 2.0}] [expr {$height - 0.16}] 1
     geometry::label VSS metal2 [expr {$width / 2.0}] [expr {$height - 0.60}] 1
 }

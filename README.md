@@ -40,6 +40,7 @@ The following folders hold the sources.
 | bitcell_frame     | One 6T bitcell with the tap strap on its supply edge       |
 | bitcell_array2x2  | Four bitcells mirrored in X and Y, between two tap straps  |
 | bitcell_frame_EDGE, bitcell_array2x2_EDGE | The same at an edge of the generator's size range (least, greatest, skewed, wide_pullup), sized from `layout/params/bitcell_EDGE.tcl` |
+| bitcell_replica_frame, bitcell_load_frame, bitcell_dummy_frame | A variant of the bitcell with the tap strap: QB tied to VDD (replica column), access gates on VSS (load cells), no bitline contacts and gates on RWL (dummy row) |
 | sense_amplifier   | StrongARM sense amplifier with an interdigitated lvt input pair, inside a well ring and a substrate ring |
 | precharge         | Precharge and equaliser of four columns                    |
 | column_mux        | 4:1 transmission-gate mux onto the data lines, with their precharge |
