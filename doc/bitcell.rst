@@ -577,3 +577,43 @@ The following table lists each check, with the figures of the last run of the un
 
 The piecewise-linear cases with known lobes, and the limits of the measuring code, are
 covered by ``tests/measure.test``.
+
+9. Variants of the replica column and dummy row
+===============================================
+
+The generator draws three variants from the bitcell's plan and sizes, with the bitcell's
+outline, rails and strap, so that a change of ``layout/params/bitcell.tcl`` moves them too.
+Each is signed off in its own frame with the strap (DR-14), and each keeps all six devices,
+so that it loads its bitline and wordline like a bitcell and LVS compares it device for
+device. The variants are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - How it is drawn
+   * - bitcell_replica
+     - Active cells of the replica column (DR-4)
+     - The QB band is carried up to the VDD contact over its own pull-up, so QB is VDD
+       and Q holds 0, and a read discharges the bitline through the access device and
+       the pull-down in series
+   * - bitcell_load
+     - Load cells of the replica column
+     - The wordline pad is joined to VSS and its via to the wordline rail is left out, so
+       the access gates sit on VSS
+   * - bitcell_dummy
+     - Dummy row carrying RWL (DR-2, DR-5)
+     - The bitline contacts and their stubs are left out, and the rail is named RWL
+
+The dummy's access diffusion still reaches its bitline edge, because the diffusion past the
+gate cannot be pulled back, so the dummy row must sit with that edge at the array's edge or
+against another dummy row, never on a bitcell row's bitline edge. The variant schematics
+carry the parameter file's sizes, which ``tests/variants.test`` checks, with the outline of
+each variant against the bitcell's at the nominal and the least sizes.
+
+``tclsh study/variants.tcl``, on the extracted frames outside CI, gives the read current of
+bitcell_replica (bitline and wordline at VDD) equal to that of a bitcell_frame storing 0
+within 0.01% at every 1.0 V corner (10.68 uA at tt, 6.27 to 15.41 uA over the corners). A
+bitcell_load leaks 0.107 pA into a bitline at VDD when it stores 0 and 0.002 pA when it
+stores 1 at tt, and 12 to 53 pA at the hot corners.

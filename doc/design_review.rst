@@ -70,13 +70,18 @@ The findings of the first review are listed in the following table.
        26.4 uA against 14.2 uA at tt, so the hand r/h was off by 1.86.
      - bitcell_replica ties QB to VDD, keeping the access device and pull-down in
        series as in a real read.
-     - Not built: ``unbuilt:cell:replica_column``.
+     - bitcell_replica is signed off in its frame, and its read current equals that of
+       a bitcell storing 0 within 0.01% at every 1.0 V corner on the extracted frames
+       (``tclsh study/variants.tcl``, ``doc/bitcell.rst`` section 9). The replica
+       column is not built: ``unbuilt:cell:replica_column``.
    * - DR-5
      - serious
      - A dummy row of ordinary cells puts a second open cell on every main bitline when
        RWL fires, so a read after a write of the opposite value to row 15 sees no split.
      - bitcell_dummy has no bitline contacts. The pattern bench holds that sequence.
-     - Not built: ``unbuilt:cell:dummy_row``.
+     - bitcell_dummy, without bitline contacts and with its rail on RWL, is signed off
+       in its frame (``doc/bitcell.rst`` section 9). The dummy row and the pattern
+       bench are not built: ``unbuilt:cell:dummy_row``.
    * - DR-6
      - serious
      - A write pulse from a delay chain lasts 1.2 ns at fs and 125 C, under the 2.07 ns
@@ -172,8 +177,9 @@ The findings of the first review are listed in the following table.
      - bitcell_replica, like the bitcell, has no taps and fails the tap rule alone.
      - Every bitcell variant is signed off in a tapped frame.
      - The bitcell: cells bitcell_frame and bitcell_array2x2, and the frames and tiles
-       at the edges of the generator's range, in the sign-off run. Variants not built:
-       ``unbuilt:cell:replica_column``, ``unbuilt:cell:dummy_row``.
+       at the edges of the generator's range, in the sign-off run. The variants
+       bitcell_replica, bitcell_load and bitcell_dummy are each signed off in a tapped
+       frame (``doc/bitcell.rst`` section 9).
 
 3. Cases of the second review
 =============================
