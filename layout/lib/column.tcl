@@ -35,13 +35,7 @@ namespace eval column {
 
 proc column::check {sizes} {
     variable entries
-    params::devices column $sizes $entries
-    foreach entry $entries {
-        set model [dict get $sizes $entry model]
-        if {![dict exists $mos::layers $model]} {
-            error "column: $entry model $model is not drawn here"
-        }
-    }
+    params::devices column $sizes $entries [dict keys $mos::layers]
     return $sizes
 }
 

@@ -31,9 +31,10 @@ proc params::read {path variable} {
 }
 
 # Refuses a size set that lacks a device of `devices`, or gives one without
-# its model, a width or length that is not a positive size in um, or a
-# finger count that is not a whole number. Errors start with `owner`.
-proc params::devices {owner sizes devices} {
+# its model, a width or length that is not a positive size in um, a finger
+# count that is not a whole number, or a model outside `models` where that
+# list is given. Errors start with `owner`.
+proc params::devices {owner sizes devices {models {}}} {
     if {[catch {dict size $sizes}]} {
         error "$owner: sizes are not a dictionary"
     }
@@ -55,6 +56,10 @@ proc params::devices {owner sizes devices} {
         set fingers [dict get $sizes $device fingers]
         if {![string is integer -strict $fingers] || $fingers < 1} {
             error "$owner: $device fingers is '$fingers'"
+        }
+        set model [dict get $sizes $device model]
+        if {[llength $models] > 0 && $model ni $models} {
+            error "$owner: $device model $model is not drawn here"
         }
     }
 }

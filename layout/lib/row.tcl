@@ -12,13 +12,7 @@ namespace eval row {
 
 proc row::check {sizes} {
     variable entries
-    params::devices row $sizes $entries
-    foreach entry $entries {
-        set model [dict get $sizes $entry model]
-        if {![dict exists $mos::layers $model]} {
-            error "row: $entry model $model is not drawn here"
-        }
-    }
+    params::devices row $sizes $entries [dict keys $mos::layers]
     return $sizes
 }
 
