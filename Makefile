@@ -22,7 +22,7 @@ SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier \
               bitcell_replica bitcell_load bitcell_dummy bitcell_replica_frame bitcell_load_frame bitcell_dummy_frame \
               precharge column_mux write_driver_latch output_latch column_slice \
               row_driver row_nand predecoder wordline_header row_periphery
-BENCHES    := snm write offset sense setup_hold slice_write slice_read slice_standby
+BENCHES    := snm write offset sense setup_hold slice_write slice_read slice_standby wordline wakeup row_standby
 
 GENERATORS := $(wildcard layout/lib/*.tcl layout/params/*.tcl) layout/build.tcl
 SYMBOLS    := $(wildcard schematic/*.sym)

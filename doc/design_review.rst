@@ -256,7 +256,10 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
      - The read's timing path is drawn in nfet_01v8_lvt and pfet_01v8_lvt, and SE is
        enabled only after the main wordline enable, so the order is held by the
        circuit.
-     - Not built: ``unbuilt:cell:control:lvt_timing_path``.
+     - The row NANDs and wordline drivers are lvt, and the wordline bench measures
+       the spread of two drivers' delays in 50 mismatch samples
+       (``doc/row_periphery.rst`` section 6). The detector, delay copy and RWL path
+       are not built: ``unbuilt:cell:control:lvt_timing_path``.
    * - T2-2
      - serious
      - The access device at 0.42/0.15 gives a read-current sigma of 29%, because a
@@ -312,7 +315,11 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
      - lvt stages whose output is low in standby sit on a rail switched off by a
        pfet_01v8 header with CE low. Wake-up becomes a CE-to-CLK setup, and the pattern
        bench reads straight out of standby.
-     - Not built: ``unbuilt:cell:wordline_driver:standby_header``.
+     - The wordline drivers' pull-ups and the predecoders sit on VVDD behind the
+       header; the row periphery takes 4.17 pA in standby at tt on its extracted
+       netlist, and wakes in 4.96 ns at tt (``doc/row_periphery.rst`` sections 7
+       and 8). The read out of standby is held by the pattern bench, not built:
+       ``sram16x16:spec:pattern``.
    * - T2-8
      - serious
      - RWL fires on every access, so the replica detector ends a write after one read
@@ -398,3 +405,53 @@ netlists at every corner. Each is covered by a row of the sign-off run.
      - The setup_hold bench in the sign-off run, and
        ``unbuilt:bench:setup_hold:cold_corners`` in ``signoff/pending``.
 
+
+6. Cases found in the row periphery
+===================================
+
+The cases below were found while the row periphery was drawn and its benches run on the
+extracted cells. The benches hold no row of the sign-off; their figures are in
+``doc/row_periphery.rst`` with the runs that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - R6-1
+     - serious
+     - The header, a standard pfet, cannot supply a wordline's charge at 1.0 V at sf
+       and -40 C: VVDD sagged to 0.71 V on the schematic, and the extracted wordline
+       reached only 0.80 V in 20 ns.
+     - Each group of drivers carries 100 fF of nfet_01v8 gate capacitance on VVDD, from
+       which the rising wordline draws its charge, and the header is 12 um wide. The
+       extracted rise at sf and -40 C is 1.28 ns to half supply and 4.61 ns from 10
+       to 90%.
+     - The wordline bench at the twelve corners (``doc/row_periphery.rst`` section 5).
+   * - R6-2
+     - moderate
+     - Waking VVDD and its gate capacitance through the header takes 33.5 ns at sf and
+       -40 C and 35.5 ns at tt and 0.8 V.
+     - The wake-up is a CE-to-CLK setup of the macro at those corners, which the
+       control block and the pattern bench's read out of standby must honour.
+     - The wakeup bench (``doc/row_periphery.rst`` section 7). The pattern bench is
+       not built: ``sram16x16:spec:pattern``.
+   * - R6-3
+     - moderate
+     - Two drivers' rise delays differ by 34.2 ps (one sigma) at tt and 85.4 ps at sf
+       and -40 C on the extracted cells, against 25 to 38 ps for three lvt stages in
+       the plan.
+     - The spread enters the read's timing budget as measured.
+     - The wordline bench with 50 samples at tt and sf_cold. The read-path study is
+       not built: ``unbuilt:study:replica_ratio``.
+   * - R6-4
+     - minor
+     - WLEN carries 47.4 fF of wiring along the predecoded-line channel of the extracted
+       row periphery, besides the sixteen NANDs' gates.
+     - The control block's WLEN driver is sized for it.
+     - Extraction of row_periphery in the sign-off run. The control block is not
+       built: ``unbuilt:cell:control``.

@@ -81,3 +81,33 @@ C {devices/lab_pin.sym} 1720 30 0 1 {name=l45 lab=WL3}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l46 lab=WLB3}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l47 lab=VVDD}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=XC_1 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l49 lab=VSS}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l50 lab=VVDD}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 560 0 0 {name=XC_2 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 530 0 1 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 280 560 0 0 {name=l54 lab=VVDD}
+C {devices/lab_pin.sym} 320 590 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 320 560 0 1 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 720 0 0 {name=XC_3 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 690 0 1 {name=l57 lab=VSS}
+C {devices/lab_pin.sym} 280 720 0 0 {name=l58 lab=VVDD}
+C {devices/lab_pin.sym} 320 750 0 1 {name=l59 lab=VSS}
+C {devices/lab_pin.sym} 320 720 0 1 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 880 0 0 {name=XC_4 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 850 0 1 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 280 880 0 0 {name=l62 lab=VVDD}
+C {devices/lab_pin.sym} 320 910 0 1 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 320 880 0 1 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=XC_5 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1010 0 1 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l66 lab=VVDD}
+C {devices/lab_pin.sym} 320 1070 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 320 1040 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=XC_6 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1170 0 1 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l70 lab=VVDD}
+C {devices/lab_pin.sym} 320 1230 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 320 1200 0 1 {name=l72 lab=VSS}

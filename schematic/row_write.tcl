@@ -59,6 +59,7 @@ proc circuit {cell} {
                 lappend devices XDN XDN${r}_ [list WL$r WLB$r VSS] \
                                 XDP XDP${r}_ [list WL$r WLB$r VVDD]
             }
+            lappend devices XC XC_ {VSS VVDD VSS}
         }
         row_nand {
             # WLEN, the last input to arrive, is nearest the output

@@ -53,3 +53,23 @@ C {devices/lab_pin.sym} 320 1150 0 1 {name=l29 lab=VVDD}
 C {devices/lab_pin.sym} 280 1120 0 0 {name=l30 lab=CEB}
 C {devices/lab_pin.sym} 320 1090 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 320 1120 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1280 0 0 {name=XH_9 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1310 0 1 {name=l33 lab=VVDD}
+C {devices/lab_pin.sym} 280 1280 0 0 {name=l34 lab=CEB}
+C {devices/lab_pin.sym} 320 1250 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 320 1280 0 1 {name=l36 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1440 0 0 {name=XH_10 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l37 lab=VVDD}
+C {devices/lab_pin.sym} 280 1440 0 0 {name=l38 lab=CEB}
+C {devices/lab_pin.sym} 320 1410 0 1 {name=l39 lab=VDD}
+C {devices/lab_pin.sym} 320 1440 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1600 0 0 {name=XH_11 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1630 0 1 {name=l41 lab=VVDD}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=l42 lab=CEB}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l43 lab=VDD}
+C {devices/lab_pin.sym} 320 1600 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1760 0 0 {name=XH_12 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1790 0 1 {name=l45 lab=VVDD}
+C {devices/lab_pin.sym} 280 1760 0 0 {name=l46 lab=CEB}
+C {devices/lab_pin.sym} 320 1730 0 1 {name=l47 lab=VDD}
+C {devices/lab_pin.sym} 320 1760 0 1 {name=l48 lab=VDD}

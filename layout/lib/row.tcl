@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval row {
-    variable entries {XDN XDP XAN XAP XPN XPP XH}
+    variable entries {XDN XDP XAN XAP XPN XPP XH XC}
 }
 
 # ----------------------------------------------------------------------------
@@ -71,7 +71,8 @@ proc row::cell {name sizes geometry nBands pBands fixed through ports} {
         spineX $spineX extend $extend through $through ports $ports]
 }
 
-# Four wordline drivers, each centred on its row, the pull-ups on VVDD
+# Four wordline drivers, each centred on its row, the pull-ups on VVDD, and
+# the gate capacitance on VVDD under them
 proc row::driver {name sizes geometry} {
     set n {}
     set p {}
@@ -83,7 +84,8 @@ proc row::driver {name sizes geometry} {
         dict set fixed WL$r $line
     }
     set pitch [dict get $geometry pitch]
-    row::cell $name $sizes $geometry [list [row::centred $n $pitch]] [list [row::centred $p $pitch]] $fixed \
+    set decap [column::row $column::edge [list [column::fingers $sizes XC VVDD VSS VSS]]]
+    row::cell $name $sizes $geometry [list $decap [row::centred $n $pitch]] [list [row::centred $p $pitch]] $fixed \
         {WLB0 WLB1 WLB2 WLB3 WL0 WL1 WL2 WL3} \
         {WLB0 WLB1 WLB2 WLB3 WL0 WL1 WL2 WL3 VVDD VDD VSS}
 }

@@ -5,7 +5,9 @@
 # schematic/row_write.tcl. The row NANDs and the wordline drivers carry the
 # rising wordline, an edge of the read's timing path, so they are lvt. The
 # drivers' pfets and the predecoders sit on VVDD, which the header XH cuts
-# off from VDD while CEB is high in standby.
+# off from VDD while CEB is high in standby. XC, gate capacitance on VVDD in
+# each group of drivers, supplies a wordline's charge, because the header,
+# a standard pfet, carries little current at sf and -40 C.
 
 set row_sizes {
     XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
@@ -14,5 +16,6 @@ set row_sizes {
     XAP  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
     XPN  {model nfet_01v8      w 0.42  l 0.15  fingers 1}
     XPP  {model pfet_01v8      w 0.84  l 0.15  fingers 1}
-    XH   {model pfet_01v8      w 1.00  l 0.20  fingers 8}
+    XH   {model pfet_01v8      w 1.00  l 0.20  fingers 12}
+    XC   {model nfet_01v8      w 2.00  l 1.00  fingers 6}
 }

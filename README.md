@@ -25,7 +25,7 @@ The following folders hold the sources.
 | layout/lib/     | Magic Tcl generators                                            |
 | layout/params/  | Device sizes shared by a layout and its schematic               |
 | schematic/resize.tcl | Checks the drawn bitcell's sizes against its parameters and types out the range-edge netlists |
-| schematic/column_write.tcl | Types out the column periphery's schematics from their parameter file |
+| schematic/column_write.tcl, row_write.tcl | Type out the column and row periphery's schematics from their parameter files |
 | layout/build.tcl| Builds every cell into build/mag and build/gds                  |
 | schematic/      | xschem schematics and symbols of the cells                      |
 | bench/          | xschem testbenches, post scripts and the measuring library      |
@@ -47,10 +47,15 @@ The following folders hold the sources.
 | write_driver_latch| Write driver with its input latch                          |
 | output_latch      | Output latch, set only while LE is high                    |
 | column_slice      | Column periphery of one bit, four columns wide: the five cells above stacked and joined |
+| row_driver        | Wordline drivers of a group of four rows, pull-ups on the switched rail VVDD |
+| row_nand          | Row NAND3s of a group of four rows                         |
+| predecoder        | 2-to-4 predecoder on VVDD                                  |
+| wordline_header   | Header that cuts VVDD off in standby                       |
+| row_periphery     | Row decoder and wordline drivers of sixteen rows           |
 
-The datasheets are `doc/bitcell.rst`, `doc/sense_amp.rst` and `doc/column.rst`, and the
-findings of the design review with the tests that cover them are in
-`doc/design_review.rst`. The cell names `sense_amplifier` and `write_driver_latch` differ
-from the parts' names because the kit's SRAM macros, which are on Magic's search path, hold
-cells named `sense_amp` and `write_driver`. The generators refuse any cell name found
-there.
+The datasheets are `doc/bitcell.rst`, `doc/sense_amp.rst`, `doc/column.rst` and
+`doc/row_periphery.rst`, and the findings of the design review with the tests that cover
+them are in `doc/design_review.rst`. The cell names `sense_amplifier`, `write_driver_latch`
+and `row_driver` differ from the parts' names because the kit's SRAM macros, which are on
+Magic's search path, hold cells named `sense_amp`, `write_driver` and `wordline_driver`. The
+generators refuse any cell name found there.
