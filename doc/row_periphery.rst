@@ -336,9 +336,10 @@ on the extracted cells.
    * - fs_hot
      - 8,967
 
-The row periphery takes 4.17 pA at tt and 27 C, far under the 5 nA that T2-7 allows it,
-because the header, a standard pfet at L = 0.20 um, is the only path from VDD to the lvt
-pull-ups and the predecoders.
+The row periphery takes 4.17 pA at tt and 27 C, about 0.26 pA a row, far under the 5 nA
+that T2-7 allows it, because the header, a standard pfet at L = 0.20 um, is the only path
+from VDD to the lvt pull-ups and the predecoders. Most of the rest is the NAND stacks,
+0.115 to 0.986 pA each (section 9).
 
 9. Cross-checks
 ===============
