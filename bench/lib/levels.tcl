@@ -54,3 +54,27 @@ proc levels::wrong {value expected vdd} {
         expr {$value > 0.2 * $vdd}
     }
 }
+
+# Fails where ngspice fell back to a transient because gmin and source
+# stepping failed, since that point need not have settled
+proc levels::settled {path} {
+    if {![file isfile $path]} {
+        error "log $path does not exist"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {[regexp -line {^.*(stepping failed|Transient op started).*$} $text line]} {
+        error "the operating point did not converge: [string trim $line]"
+    }
+}
+
+# The largest of supply currents, none of which may be negative
+proc levels::largest {currents} {
+    foreach value $currents {
+        if {$value < 0} {
+            error "a supply takes a negative current, [format %.3f $value] pA"
+        }
+    }
+    tcl::mathfunc::max {*}$currents
+}

@@ -8,15 +8,11 @@ source [file join $library levels.tcl]
 
 proc main {arguments} {
     set folder [curves::folder $arguments]
+    levels::settled [file join $folder run.log]
     set levels [levels::read [file join $folder run.log] {standby_low_pa standby_high_pa}]
     set low [dict get $levels standby_low_pa]
     set high [dict get $levels standby_high_pa]
-    foreach value [list $low $high] {
-        if {$value < 0} {
-            error "a supply takes a negative current, [format %.3f $value] pA"
-        }
-    }
-    puts [format "standby_pa = %.3f" [expr {max($low, $high)}]]
+    puts [format "standby_pa = %.3f" [levels::largest [list $low $high]]]
     puts [format "standby: D low %.3f pA, D high %.3f pA" $low $high]
 }
 

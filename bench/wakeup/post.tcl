@@ -5,6 +5,7 @@
 set library [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 source [file join $library curves.tcl]
 source [file join $library edges.tcl]
+source [file join $library levels.tcl]
 
 # Row that the bench's address selects, and the VVDD level that ends the
 # wake-up, as a fraction of VDD
@@ -63,20 +64,6 @@ proc fired {wlen wordlines vdd} {
     list $fired $stray
 }
 
-# ngspice falls back to a transient where gmin and source stepping fail,
-# and then VVDD need not start at its standby level
-proc settled {path} {
-    if {![file isfile $path]} {
-        error "log $path does not exist"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(stepping failed|Transient op started).*$} $text line]} {
-        error "the operating point did not converge: [string trim $line]"
-    }
-}
-
 proc main {arguments} {
     set folder [curves::folder $arguments]
     set vdd [curves::supply $arguments]
@@ -87,7 +74,7 @@ proc main {arguments} {
         error "supply must be a positive voltage, not $vdd"
     }
 
-    settled [file join $folder run.log]
+    levels::settled [file join $folder run.log]
     foreach node {ceb vvdd wlen} {
         set wave($node) [curves::read [file join $folder $node.txt]]
     }
