@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] waves.tcl]
 
 # Times in ns here, written in s
 set dataEdge   1.0
@@ -15,37 +16,6 @@ set swing      0.4
 # Waveforms
 # ----------------------------------------------------------------------------
 
-# Piecewise-linear wave through corners {t v t v ...}, sampled at every
-# corner and every whole ns
-proc wave {corners} {
-    set times {}
-    for {set t 0} {$t <= $::finish} {incr t} {
-        lappend times [expr {double($t)}]
-    }
-    foreach {t v} $corners {
-        lappend times [expr {double($t)}]
-    }
-    set points {}
-    foreach time [lsort -real -unique $times] {
-        lappend points [list $time [level $corners $time]]
-    }
-    return $points
-}
-
-proc level {corners time} {
-    set previous {}
-    foreach {t v} $corners {
-        if {$time <= $t} {
-            if {$previous eq ""} {
-                return $v
-            }
-            lassign $previous t0 v0
-            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
-        }
-        set previous [list $t $v]
-    }
-    lindex $previous 1
-}
 
 # Step from one level to another over the given time
 proc step {from to start length} {
@@ -83,7 +53,7 @@ proc writeWave {folder name corners} {
     set path [file join $::here $folder $name.txt]
     file mkdir [file dirname $path]
     set channel [open $path w]
-    foreach point [wave $corners] {
+    foreach point [waves::sample $corners $::finish] {
         lassign $point time value
         puts $channel [format " %.8e  %.8e" [expr {1e-9 * $time}] $value]
     }

@@ -5,6 +5,7 @@
 #   tclsh tests/cases/wakeup/make_cases.tcl
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] waves.tcl]
 
 # Times in ns here, written in s. CEB crosses half the supply at 1.025 ns,
 # WLEN at 11.025 ns and 15.025 ns. In good, VVDD climbs 0.4 V/ns from 0.6 V
@@ -16,46 +17,7 @@ set finish 20.0
 # Waveforms
 # ----------------------------------------------------------------------------
 
-# Piecewise-linear wave through corners {t v t v ...}, sampled at every
-# corner and every whole ns
-proc wave {corners} {
-    set times {}
-    for {set t 0} {$t <= $::finish} {incr t} {
-        lappend times [expr {double($t)}]
-    }
-    foreach {t v} $corners {
-        lappend times [expr {double($t)}]
-    }
-    set points {}
-    foreach time [lsort -real -unique $times] {
-        lappend points [list $time [level $corners $time]]
-    }
-    return $points
-}
 
-proc level {corners time} {
-    set previous {}
-    foreach {t v} $corners {
-        if {$time <= $t} {
-            if {$previous eq ""} {
-                return $v
-            }
-            lassign $previous t0 v0
-            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
-        }
-        set previous [list $t $v]
-    }
-    lindex $previous 1
-}
-
-proc write {path points} {
-    set channel [open $path w]
-    foreach point $points {
-        lassign $point time value
-        puts $channel [format "%.12g %.12g" [expr {1e-9 * $time}] $value]
-    }
-    close $channel
-}
 
 # VVDD from `start` up to `top` at 0.4 V/ns, from the end of the CEB edge
 proc vvdd {start top} {
@@ -129,7 +91,7 @@ foreach {name changed} $cases {
     file delete -force $folder
     file mkdir $folder
     dict for {node corners} [dict merge $nominal $changed] {
-        write [file join $folder $node.txt] [wave $corners]
+        waves::write [file join $folder $node.txt] [waves::sample $corners $::finish]
     }
     log $folder $settled
 }
@@ -141,7 +103,7 @@ foreach {name lines} [list unsettled $unsettled no_log {}] {
     file delete -force $folder
     file mkdir $folder
     dict for {node corners} $nominal {
-        write [file join $folder $node.txt] [wave $corners]
+        waves::write [file join $folder $node.txt] [waves::sample $corners $::finish]
     }
     if {$name eq "unsettled"} {
         log $folder $lines
@@ -155,7 +117,7 @@ file delete -force $folder
 file mkdir $folder
 dict for {node corners} $nominal {
     if {$node ne "wl7"} {
-        write [file join $folder $node.txt] [wave $corners]
+        waves::write [file join $folder $node.txt] [waves::sample $corners $::finish]
     }
 }
 log $folder $settled
@@ -164,7 +126,7 @@ set folder [file join $here garbled]
 file delete -force $folder
 file mkdir $folder
 dict for {node corners} $nominal {
-    write [file join $folder $node.txt] [wave $corners]
+    waves::write [file join $folder $node.txt] [waves::sample $corners $::finish]
 }
 set channel [open [file join $folder vvdd.txt] a]
 puts $channel "2.1e-08 0.9x"

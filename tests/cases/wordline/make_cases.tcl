@@ -5,6 +5,7 @@
 #   tclsh tests/cases/wordline/make_cases.tcl
 
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] waves.tcl]
 
 # Times in ns here, written in s. WLEN crosses half the supply at 1.025 ns
 # and 5.025 ns.
@@ -16,37 +17,6 @@ set low    {0 0 1.0 0 1.05 0.8 5.0 0.8 5.05 0 8.0 0}
 # Waveforms
 # ----------------------------------------------------------------------------
 
-# Piecewise-linear wave through corners {t v t v ...}, sampled at every
-# corner and every whole ns
-proc wave {corners} {
-    set times {}
-    for {set t 0} {$t <= $::finish} {incr t} {
-        lappend times [expr {double($t)}]
-    }
-    foreach {t v} $corners {
-        lappend times [expr {double($t)}]
-    }
-    set points {}
-    foreach time [lsort -real -unique $times] {
-        lappend points [list $time [level $corners $time]]
-    }
-    return $points
-}
-
-proc level {corners time} {
-    set previous {}
-    foreach {t v} $corners {
-        if {$time <= $t} {
-            if {$previous eq ""} {
-                return $v
-            }
-            lassign $previous t0 v0
-            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
-        }
-        set previous [list $t $v]
-    }
-    lindex $previous 1
-}
 
 # A wordline that rises linearly from `start` to `top` over `rise` ns and
 # falls linearly from `drop` to 0 over `fall` ns
@@ -54,14 +24,6 @@ proc wordline {start rise drop fall {top 1.0}} {
     list 0 0 $start 0 [expr {$start + $rise}] $top $drop $top [expr {$drop + $fall}] 0 $::finish 0
 }
 
-proc write {path points} {
-    set channel [open $path w]
-    foreach point $points {
-        lassign $point time value
-        puts $channel [format "%.12g %.12g" [expr {1e-9 * $time}] $value]
-    }
-    close $channel
-}
 
 # ----------------------------------------------------------------------------
 # Cases
@@ -89,9 +51,9 @@ foreach {name wlenCorners corners(a) corners(b)} $cases {
     set folder [file join $here $name]
     file delete -force $folder
     file mkdir $folder
-    write [file join $folder wlen.txt] [wave $wlenCorners]
+    waves::write [file join $folder wlen.txt] [waves::sample $wlenCorners $::finish]
     foreach copy {a b} {
-        write [file join $folder wl_$copy.txt] [wave $corners($copy)]
+        waves::write [file join $folder wl_$copy.txt] [waves::sample $corners($copy) $::finish]
     }
 }
 
@@ -100,15 +62,15 @@ foreach {name wlenCorners corners(a) corners(b)} $cases {
 set folder [file join $here missing]
 file delete -force $folder
 file mkdir $folder
-write [file join $folder wlen.txt] [wave $wlen]
-write [file join $folder wl_a.txt] [wave [wordline 1.1 1.0 5.2 0.5]]
+waves::write [file join $folder wlen.txt] [waves::sample $wlen $::finish]
+waves::write [file join $folder wl_a.txt] [waves::sample [wordline 1.1 1.0 5.2 0.5] $::finish]
 
 set folder [file join $here garbled]
 file delete -force $folder
 file mkdir $folder
-write [file join $folder wlen.txt] [wave $wlen]
-write [file join $folder wl_b.txt] [wave [wordline 1.1 1.0 5.2 0.5]]
-write [file join $folder wl_a.txt] [wave [wordline 1.1 1.0 5.2 0.5]]
+waves::write [file join $folder wlen.txt] [waves::sample $wlen $::finish]
+waves::write [file join $folder wl_b.txt] [waves::sample [wordline 1.1 1.0 5.2 0.5] $::finish]
+waves::write [file join $folder wl_a.txt] [waves::sample [wordline 1.1 1.0 5.2 0.5] $::finish]
 set channel [open [file join $folder wl_a.txt] a]
 puts $channel "8.1e-09 0.5x"
 close $channel
