@@ -78,3 +78,14 @@ proc levels::largest {currents} {
     }
     tcl::mathfunc::max {*}$currents
 }
+
+# Standby figures of a bench that echoes standby_low_pa and standby_high_pa
+# from a DC operating point: the larger, then both under their labels
+proc levels::standby {folder low high} {
+    set path [file join $folder run.log]
+    levels::settled $path
+    set levels [levels::read $path {standby_low_pa standby_high_pa}]
+    set currents [list [dict get $levels standby_low_pa] [dict get $levels standby_high_pa]]
+    puts [format "standby_pa = %.3f" [levels::largest $currents]]
+    puts [format "standby: %s %.3f pA, %s %.3f pA" $low [lindex $currents 0] $high [lindex $currents 1]]
+}
