@@ -33,6 +33,21 @@ proc typeout::leaf {cell about written ports devices sizes} {
     lappend lines "T {$written} 0 -120 0 0 0.3 0.3 {}" \
         "T {One kit device a finger.} 0 -90 0 0 0.3 0.3 {}"
     lappend lines {*}[typeout::portLines $ports]
+    # Rows of eight devices, each row as tall as its most fingers need
+    set tops {}
+    set top 0
+    set index 0
+    foreach {entry name terminals} $devices {
+        if {$index % 8 == 0} {
+            if {$index > 0} {
+                set top [expr {$top + max(400, 160 * $most + 80)}]
+            }
+            set most 0
+            lappend tops $top
+        }
+        set most [expr {max($most, [dict get $sizes $entry fingers])}]
+        incr index
+    }
     set label 0
     set column 0
     foreach {entry name terminals} $devices {
@@ -47,7 +62,7 @@ proc typeout::leaf {cell about written ports devices sizes} {
             set pins [list 20 -30 $drain -20 0 $gate 20 30 $source 20 0 $body]
         }
         set x [expr {300 + 200 * ($column % 8)}]
-        set y0 [expr {200 * ($column / 8) * 2}]
+        set y0 [lindex $tops [expr {$column / 8}]]
         for {set finger 1} {$finger <= $count} {incr finger} {
             set y [expr {$y0 + 160 * ($finger - 1)}]
             set device [expr {[string index $name end] eq "_" ? "$name$finger" : $name}]
@@ -127,4 +142,21 @@ proc typeout::main {arguments folder texts writer source} {
     } else {
         error "usage: [file tail $writer] write|check"
     }
+}
+
+# Pin places of a drawn symbol, in its pin order: the centre of each pin box
+proc typeout::drawn {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set places {}
+    foreach line [split $text \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=} $line -> x0 y0 x1 y1]} {
+            lappend places [expr {round(($x0 + $x1) / 2.0)}] [expr {round(($y0 + $y1) / 2.0)}]
+        }
+    }
+    if {[llength $places] == 0} {
+        error "$path has no pins"
+    }
+    return $places
 }

@@ -1,0 +1,413 @@
+# ----------------------------------------------------------------------------
+# control_write.tcl   types out the schematics of the read and write timing
+# ----------------------------------------------------------------------------
+#
+#   tclsh schematic/control_write.tcl write       writes every sheet and symbol
+#   tclsh schematic/control_write.tcl check       fails where a committed one differs
+#
+# Cells, all from layout/params/control.tcl with the bitcell's, column's and
+# row's parameter files where a copy must match them:
+#   control_logic        input latches, SR flip-flop, precharge and select
+#                        timing, RWL path, detector and delay copy, SE gate,
+#                        latch and buffer, output-latch enable, write pulse,
+#                        standby header
+#   replica_column       replica bitline RBL cut at r of h rows, the dead
+#                        segment above the cut, and the delay copy's segment
+#   dummy_row            sixteen bitcell_dummy on one line
+#   write_replica_cell   a bitcell of the array's devices, its data latch and
+#                        its flip detector
+#   write_replica        that cell on a column of load cells, written through
+#                        a column_slice, the column's own periphery
+#   control              all of the above and the sense amplifier that times
+#                        the end of SE
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {params geometry mos row column} {
+    source [file join $root layout lib $library.tcl]
+}
+source [file join $root schematic typeout.tcl]
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+set controlPath [file join $root layout params control.tcl]
+
+# Replica geometry: h, r, n, c, m as whole numbers with 1 <= n <= r <= h and
+# 1 <= m <= c
+proc replica {} {
+    set replica [params::read $::controlPath replica]
+    foreach key {h r n c m} {
+        if {![dict exists $replica $key]} {
+            error "$::controlPath: replica has no $key"
+        }
+        set value [dict get $replica $key]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "$::controlPath: replica $key is '$value', not a count"
+        }
+    }
+    dict with replica {
+        if {$n > $r || $r > $h} {
+            error "$::controlPath: replica needs n <= r <= h, not n $n r $r h $h"
+        }
+        if {$m > $c} {
+            error "$::controlPath: replica needs m <= c, not m $m c $c"
+        }
+    }
+    return $replica
+}
+
+# Every entry of the control block, and the copies that must carry the size
+# of the row periphery's or the column's devices
+set entries {XLN XLP XKN XKP XFN XFP XTN XTP XUN XUP XDN XDP XBN XBP XGN XGP XAN XAP XRN XRP XPC XRL XRK XH XVC}
+set copies {
+    XAN {row XAN} XAP {row XAP} XRN {row XDN} XRP {row XDP} XPC {column XPC}
+}
+
+proc sizes {} {
+    set sizes [params::read $::controlPath control_sizes]
+    params::devices $::controlPath $sizes $::entries \
+        {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}
+    set others [dict create \
+        row [params::read [file join $::root layout params row.tcl] row_sizes] \
+        column [params::read [file join $::root layout params column.tcl] column_sizes]]
+    dict for {entry source} $::copies {
+        lassign $source block original
+        if {[dict get $sizes $entry] ne [dict get $others $block $original]} {
+            error "$::controlPath: $entry must be the $block's $original, [dict get $others $block $original]"
+        }
+    }
+    # The write replica's cell is the bitcell, in its kit models
+    set cell [params::read [file join $::root layout params bitcell.tcl] bitcell_sizes]
+    foreach device {XPD1 XPD2 XPG1 XPG2 XPU1 XPU2} {
+        set model [expr {[string match XPU* $device] ? "pfet_01v8" : "nfet_01v8"}]
+        dict set sizes $device [dict merge [dict get $cell $device] [list model $model fingers 1]]
+    }
+    return $sizes
+}
+
+# ----------------------------------------------------------------------------
+# Gates
+# ----------------------------------------------------------------------------
+# Each returns devices as {entry name {drain gate source} ...}. The first
+# input of a stack is nearest the output.
+
+proc inv {name in out n p {supply VDD}} {
+    list $n ${name}N [list $out $in VSS] $p ${name}P [list $out $in $supply]
+}
+
+proc nand {name ins out n p {supply VDD}} {
+    set devices {}
+    set node $out
+    set count [llength $ins]
+    foreach in $ins index [lrange {1 2 3 4} 0 [expr {$count - 1}]] {
+        set next [expr {$index == $count ? "VSS" : "${name}_$index"}]
+        lappend devices $n ${name}N$index [list $node $in $next]
+        set node $next
+    }
+    foreach in $ins index [lrange {1 2 3 4} 0 [expr {$count - 1}]] {
+        lappend devices $p ${name}P$index [list $out $in $supply]
+    }
+    return $devices
+}
+
+proc nor {name ins out n p {supply VDD}} {
+    set devices {}
+    foreach in $ins index [lrange {1 2 3 4} 0 [expr {[llength $ins] - 1}]] {
+        lappend devices $n ${name}N$index [list $out $in VSS]
+    }
+    set node $out
+    set count [llength $ins]
+    foreach in $ins index [lrange {1 2 3 4} 0 [expr {$count - 1}]] {
+        set next [expr {$index == $count ? $supply : "${name}_$index"}]
+        lappend devices $p ${name}P$index [list $node $in $next]
+        set node $next
+    }
+    return $devices
+}
+
+# D latch open while OPEN is high: a clocked inverter into XB, an inverter
+# to X, and a clocked inverter from X back to XB while closed
+proc latch {name d x xb} {
+    list XKP ${name}IP1 [list ${name}_a $d VDD] XKP ${name}IP2 [list $xb OPENB ${name}_a] \
+         XKN ${name}IN1 [list $xb OPEN ${name}_b] XKN ${name}IN2 [list ${name}_b $d VSS] \
+         XKN ${name}ON [list $x $xb VSS] XKP ${name}OP [list $x $xb VDD] \
+         XKP ${name}FP1 [list ${name}_c $x VDD] XKP ${name}FP2 [list $xb OPEN ${name}_c] \
+         XKN ${name}FN1 [list $xb OPENB ${name}_d] XKN ${name}FN2 [list ${name}_d $x VSS]
+}
+
+# ----------------------------------------------------------------------------
+# Circuits
+# ----------------------------------------------------------------------------
+
+set ports {
+    control_logic {
+        CLK in CE in WE in A0 in A1 in A2 in A3 in A4 in A5 in
+        RBL inout CBL inout OC in OCB in WDONE in
+        AL2 out AL3 out AL4 out AL5 out
+        SEL0 out SEL1 out SEL2 out SEL3 out SELB0 out SELB1 out SELB2 out SELB3 out
+        SELW out SELWB out PRE out ACC out WEN out WEL out OPEN out OPENB out
+        WLEN out WLX out RWL out CWL out SE out LE out CEB out VVDD inout VDD inout VSS inout
+    }
+    write_replica_cell {
+        BL inout BLB inout WL in OPEN in OPENB in WEL in QB out WDONE out
+        VDD inout VSS inout
+    }
+    replica_column {
+        RBL inout CBL inout RWL in CWL in VDD inout VSS inout
+    }
+    dummy_row {
+        RWL in VDD inout VSS inout
+    }
+    write_replica {
+        WL in PRE in SELW in SELWB in CLK in ACC in WEN in OPEN in OPENB in WEL in WDONE out
+        VDD inout VSS inout
+    }
+    control {
+        CLK in CE in WE in A0 in A1 in A2 in A3 in A4 in A5 in
+        AL2 out AL3 out AL4 out AL5 out
+        SEL0 out SEL1 out SEL2 out SEL3 out SELB0 out SELB1 out SELB2 out SELB3 out
+        PRE out ACC out WEN out WLEN out SE out LE out CEB out RBL inout
+        VDD inout VSS inout
+    }
+}
+
+set about {
+    control_logic      "input latches, SR flip-flop, read and write timing, standby header"
+    write_replica_cell "bitcell copy of the write replica, its data latch and flip detector"
+    replica_column     "replica bitline cut at r of h rows, dead segment, delay copy segment"
+    dummy_row          "sixteen dummy cells carrying one line"
+    write_replica      "write replica: bitcell copy on a loaded column, written through a column slice"
+    control            "control block of the macro with its replica column, dummy rows and write replica"
+}
+
+proc circuit {cell} {
+    set d {}
+    switch -- $cell {
+        control_logic {
+            # Input latches, open while CLK is low and no access is in
+            # progress (ACC covers wl_en, SE, RWL and the wordline copy)
+            lappend d {*}[nor LO {CLK ACC} OPEN XLN XLP]
+            lappend d {*}[inv LOB OPEN OPENB XLN XLP]
+            lappend d {*}[latch LCE CE CEL CELB]
+            lappend d {*}[latch LWE WE WEL WELB]
+            foreach k {0 1 2 3 4 5} {
+                lappend d {*}[latch LA$k A$k AL$k ALB$k]
+            }
+            # SR flip-flop: set by CLK with CE, reset by the replica detector
+            # on a read and by the write replica on a write. DN keeps a
+            # second access out of one high phase of CLK, and takes the set
+            # away as soon as a reset arrives.
+            lappend d {*}[inv CK CLK CLKB XLN XLP]
+            lappend d {*}[nor DN {CLKB DX} DN XLN XLP]
+            lappend d {*}[nor DX {DET WDONE DN} DX XLN XLP]
+            lappend d {*}[nand SS {CLK CEL DX} SB XTN XTP]
+            lappend d {*}[nor RS {DET WDONE} RB XTN XTP]
+            lappend d {*}[nand FA {SB QR} WL_EN XFN XFP]
+            lappend d {*}[nand FB {RB WL_EN} QR XTN XTP]
+            # Precharge off from wl_en until SE, RWL and the wordline copy
+            # have fallen; ACC, the same signal, closes the input latches
+            lappend d {*}[nor PR {WL_EN SE RWL WLX} PREB XBN XTP]
+            lappend d {*}[inv PD PREB PRE XGN XGP]
+            lappend d {*}[inv AD PREB ACC XBN XBP]
+            lappend d {*}[nor CB {CE ACC} CEB XLN XLP]
+            # RWL: a copy of a row's NAND and driver, on a read only, the
+            # driver on VVDD as in the row periphery. RWL reaches no main
+            # bitline, so it waits only for the replica bitlines' own
+            # precharge, which wl_en turns off; the main wordline waits for
+            # PRE.
+            lappend d {*}[nand RN {WL_EN WELB} RWLB XAN XAP]
+            lappend d {*}[inv RD RWLB RWL XRN XRP VVDD]
+            # CWL, the copy segment's wordline, from wl_en through the same
+            # NAND and driver but without a row's load, so that the copy
+            # starts before RWL by the time that the row NAND and driver
+            # take after WLEN
+            lappend d {*}[nand CN {WL_EN WELB} CWLB XAN XAP]
+            lappend d {*}[inv CW CWLB CWL XRN XRP VVDD]
+            # Replica and copy bitlines, precharged while wl_en is low, and
+            # their detectors
+            lappend d XPC XPR {RBL WL_EN VDD} XPC XPK {CBL WL_EN VDD}
+            # The main bitline's off lvt pfets leak into it at hot corners;
+            # XRK gives the replica bitline a like leakage, so that both
+            # slow down together
+            lappend d XRL XRL_ {VSS RBL VSS} XRK XRK_ {RBL VDD VDD}
+            # Each detector is three inverters, the first loaded by the
+            # second alone, so that the slow ramp of its bitline meets a
+            # light load. The first stays on VDD, because its current
+            # through the slow ramp would sag VVDD and move its trip.
+            lappend d {*}[inv DT1 RBL DT_1 XDN XDP]
+            lappend d {*}[inv DT2 DT_1 DT_2 XTN XTP]
+            lappend d {*}[inv DT3 DT_2 DET XUN XUP]
+            lappend d {*}[inv DC1 CBL DC_1 XDN XDP]
+            lappend d {*}[inv DC2 DC_1 DC_2 XTN XTP]
+            lappend d {*}[inv DC3 DC_2 DETC XUN XUP]
+            # Main wordline enable: the copy's detector on a read, at once
+            # on a write, and only while wl_en and PRE are high
+            lappend d XBN WEN1 {WLENB WL_EN WE_a} XBN WEN2 {WE_a PRE WE_b} \
+                      XBN WEN3 {WE_b DETC VSS} XBN WEN4 {WE_b WEL VSS} \
+                      XTP WEP1 {WLENB WL_EN VDD} XTP WEP2 {WLENB PRE VDD} \
+                      XTP WEP3 {WLENB DETC WE_c} XTP WEP4 {WE_c WEL VDD}
+            lappend d {*}[inv WD WLENB WLEN XGN XGP]
+            # Wordline copy WLX: a row's NAND and driver
+            lappend d {*}[nand XN {WLEN VDD VDD} WLXB XAN XAP]
+            lappend d {*}[inv XD WLXB WLX XRN XRP VVDD]
+            # SE: set by the detector once the wordline copy is up, on a
+            # read only, held until the timing amplifier has decided. The
+            # latch's set side is SE's driver, so that SE follows the gate
+            # by one stage.
+            lappend d {*}[nand SG {DET WLX WELB} SESB XBN XTP]
+            lappend d {*}[nand SL {SESB SEIB} SE XGN XGP]
+            lappend d {*}[nand SM {DONEB SE} SEIB XTN XTP]
+            # End of SE: the timing amplifier's decision and the time of the
+            # output latch
+            lappend d {*}[nor DO {OC OCB} DONE0 XLN XLP]
+            lappend d {*}[inv DO1 DONE0 DONE1 XLN XLP]
+            lappend d {*}[inv DO2 DONE1 DONE2 XLN XLP]
+            lappend d {*}[inv DO3 DONE2 DONE3 XLN XLP]
+            lappend d {*}[inv DO4 DONE3 DONEB XLN XLP]
+            # Output latch enable, on a read only
+            lappend d {*}[nand LG {SE WELB} LEB XTN XTP]
+            lappend d {*}[inv LD LEB LE XBN XBP]
+            # Write pulse
+            lappend d {*}[nand WG {WL_EN PRE WEL} WENB XTN XTP]
+            lappend d {*}[inv WP WENB WEN XBN XBP]
+            # Column selects of the four columns, and of the write replica
+            foreach c {0 1 2 3} a1 {ALB1 ALB1 AL1 AL1} a0 {ALB0 AL0 ALB0 AL0} {
+                lappend d {*}[nand CS$c [list PRE $a1 $a0] SELB$c XTN XTP]
+                lappend d {*}[inv CD$c SELB$c SEL$c XBN XBP]
+            }
+            lappend d {*}[nand CSW {PRE VDD VDD} SELWB XTN XTP]
+            lappend d {*}[inv CDW SELWB SELW XBN XBP]
+            # Standby header and gate capacitance of VVDD
+            lappend d XH XH_ {VVDD CEB VDD} XVC XVC_ {VSS VVDD VSS}
+        }
+        write_replica_cell {
+            lappend d XPD1 XPD1 {Q QB VSS} XPU1 XPU1 {Q QB VDD} XPG1 XPG1 {BL WL Q} \
+                      XPD2 XPD2 {QB Q VSS} XPU2 XPU2 {QB Q VDD} XPG2 XPG2 {BLB WL QB}
+            # P holds QB, the data of the next write, from before the write
+            lappend d {*}[latch LP QB P PB]
+            # Flip detector: WDONE once Q equals P on a write
+            lappend d XTN FN1 {WDB WEL F_a} XTN FN2 {F_a Q F_b} XTN FN3 {F_b P VSS} \
+                      XTN FN4 {F_a QB F_c} XTN FN5 {F_c PB VSS} \
+                      XTP FP1 {WDB WEL VDD} XTP FP2 {F_d Q VDD} XTP FP3 {F_d P VDD} \
+                      XTP FP4 {WDB QB F_d} XTP FP5 {WDB PB F_d}
+            lappend d {*}[inv FD WDB WDONE XUN XUP]
+        }
+        default {
+            error "no circuit for $cell"
+        }
+    }
+    # Kit devices are subcircuits, so every name starts with X; a name of
+    # several fingers ends in _, so that each finger is numbered
+    set sizes [sizes]
+    set devices {}
+    foreach {entry name terminals} $d {
+        if {![string match X* $name]} {
+            set name X$name
+        }
+        if {[dict get $sizes $entry fingers] > 1 && [string index $name end] ne "_"} {
+            append name _
+        }
+        lappend devices $entry $name $terminals
+    }
+    return $devices
+}
+
+# Instances of the sheets: symbol, name, nets
+proc instances {cell} {
+    set replica [replica]
+    set i {}
+    switch -- $cell {
+        replica_column {
+            dict with replica {
+                for {set k 0} {$k < $h} {incr k} {
+                    if {$k < $n} {
+                        lappend i bitcell_replica xr$k {RBL VDD RWL VDD VSS}
+                    } elseif {$k < $r} {
+                        lappend i bitcell_load xr$k {RBL VDD VSS VDD VSS}
+                    } else {
+                        lappend i bitcell_load xr$k {VDD VDD VSS VDD VSS}
+                    }
+                }
+                for {set k 0} {$k < $c} {incr k} {
+                    if {$k < $m} {
+                        lappend i bitcell_replica xc$k {CBL VDD CWL VDD VSS}
+                    } else {
+                        lappend i bitcell_load xc$k {CBL VDD VSS VDD VSS}
+                    }
+                }
+            }
+        }
+        dummy_row {
+            for {set k 0} {$k < 16} {incr k} {
+                lappend i bitcell_dummy xd$k {VDD VDD RWL VDD VSS}
+            }
+        }
+        write_replica {
+            lappend i write_replica_cell xcell {BL BLB WL OPEN OPENB WEL QB WDONE VDD VSS}
+            for {set k 1} {$k < [dict get $replica h]} {incr k} {
+                lappend i bitcell_load xl$k {BL BLB VSS VDD VSS}
+            }
+            lappend i column_slice xslice {BL BLB BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE
+                SELW VSS VSS VSS SELWB VDD VDD VDD VSS QB CLK ACC WEN VSS WQ VDD VSS}
+        }
+        control {
+            lappend i control_logic xlogic {CLK CE WE A0 A1 A2 A3 A4 A5 RBL CBL OC OCB WDONE
+                AL2 AL3 AL4 AL5 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SELW SELWB
+                PRE ACC WEN WEL OPEN OPENB WLEN WLX RWL CWL SE LE CEB VVDD VDD VSS}
+            lappend i sense_amplifier xtiming {VDD VSS SE OC OCB VDD VSS}
+            lappend i replica_column xreplica {RBL CBL RWL CWL VDD VSS}
+            lappend i dummy_row xrwl {RWL VDD VSS}
+            lappend i dummy_row xwlx {WLX VDD VSS}
+            lappend i write_replica xwrite {WLX PRE SELW SELWB CLK ACC WEN OPEN OPENB WEL WDONE VDD VSS}
+        }
+        default {
+            error "no instances for $cell"
+        }
+    }
+    return $i
+}
+
+# ----------------------------------------------------------------------------
+# Sheets and symbols
+# ----------------------------------------------------------------------------
+
+proc places {} {
+    set places {}
+    foreach symbol {bitcell_replica bitcell_load bitcell_dummy sense_amplifier column_slice} {
+        dict set places $symbol [typeout::drawn [file join $::root schematic $symbol.sym]]
+    }
+    foreach cell {control_logic write_replica_cell replica_column dummy_row write_replica} {
+        dict set places $cell [typeout::places [dict get $::ports $cell]]
+    }
+    return $places
+}
+
+proc texts {} {
+    set sizes [sizes]
+    set source "layout/params/control.tcl"
+    set texts {}
+    foreach cell {control_logic write_replica_cell} {
+        set written "Written by schematic/control_write.tcl from $source."
+        dict set texts $cell.sch [typeout::leaf $cell [dict get $::about $cell] $written \
+            [dict get $::ports $cell] [circuit $cell] $sizes]
+    }
+    set places [places]
+    foreach cell {replica_column dummy_row write_replica control} {
+        set written "Written by schematic/control_write.tcl from $source."
+        dict set texts $cell.sch [typeout::sheet $cell [dict get $::about $cell] $written \
+            [dict get $::ports $cell] [instances $cell] $places]
+    }
+    foreach cell {control_logic write_replica_cell replica_column dummy_row write_replica control} {
+        dict set texts $cell.sym [typeout::symbol $cell [dict get $::about $cell] [dict get $::ports $cell]]
+    }
+    return $texts
+}
+
+# Run as a script; sourced, it gives its procedures to the read-path study
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {typeout::main $argv [file join $root schematic] [texts] schematic/control_write.tcl layout/params/control.tcl} message]} {
+        puts stderr "control_write: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,546 @@
+# ----------------------------------------------------------------------------
+# replica_ratio.tcl   r/h of the replica bitline: hand analysis, then the
+#                     self-timed read and write of one bit on schematics
+# ----------------------------------------------------------------------------
+#
+#   tclsh study/replica_ratio.tcl ?-samples N? ?-corners {C ...}? ?-jobs J?
+#                                 ?-report PATH?
+#
+# Needs `make netlist` and build/gds. Runs in build/study/replica_ratio:
+#   1. extracts the cells that have a layout (`signoff extract`);
+#   2. measures, per corner, the inputs of the hand analysis on small decks:
+#      the control block's standby current (CE and CLK low, operating
+#      point), C_bl and C_rbl (the imaginary part of each line's admittance at
+#      1 MHz, the line held at VDD - 0.1 V and VDD - 0.2 V, the middle of
+#      its swing in a read), I_cell and I_replica (operating point of the
+#      extracted frames with the wordline up), and V_trip (the detector's
+#      input where its output crosses VDD / 2, DC sweep);
+#   3. gives r by hand (Section 2.2 of the plan) before the bench runs;
+#   4. runs the bench of one bit (bench/lib/readpath.tcl) at every corner,
+#      read, write of the opposite data, read, as drawn and with the replica
+#      cut 30% short;
+#   5. with -samples N, N mismatch samples (seeds 1 to N) at every 1.0 V
+#      corner and at tt_0v8, each a read and a write;
+#   6. writes the report (default study/replica_ratio.md) and the cycle-time
+#      table bench/lib/cycle_time.tcl.
+# Every ngspice run is one thread in a folder of its own.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root study runs.tcl]
+source [file join $root bench lib readpath.tcl]
+source [file join $root schematic control_write.tcl]
+
+set folder [file join $root build study replica_ratio]
+set cornersAll {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot tt_0v8}
+set corners1v0 [lrange $cornersAll 0 10]
+
+# Bench periods (CLK high, period) of the runs that find the cycle time:
+# long enough for the slowest access seen at each supply
+set generous {1.0 {10e-9 24e-9} 0.8 {30e-9 70e-9}}
+
+proc fail {message} {
+    puts stderr "replica_ratio: $message"
+    exit 1
+}
+
+# ----------------------------------------------------------------------------
+# Small decks: capacitances, currents, detector trip
+# ----------------------------------------------------------------------------
+
+# Devices of the detector inverter and the replica precharge, as drawn
+proc detectorLines {sizes in out} {
+    set lines {}
+    foreach {entry name d g s} [list XDN xdn $out $in 0 XDP xdp $out $in vdd] {
+        set size [dict get $sizes $entry]
+        set body [expr {[string match pfet* [dict get $size model]] ? "vdd" : "0"}]
+        for {set f 1} {$f <= [dict get $size fingers]} {incr f} {
+            lappend lines [format "%s_%d_%s %s %s %s %s sky130_fd_pr__%s w=%s l=%s" $name $f $in $d $g $s $body \
+                [dict get $size model] [dict get $size w] [dict get $size l]]
+        }
+    }
+    return $lines
+}
+
+proc measureDeck {corner} {
+    lassign [readpath::corner $corner] process vdd temp
+    set sizes [sizes]
+    set lines [readpath::header $corner 0]
+    lappend lines ".include cells.spice" ".option gmin=1e-15" "VVDD vdd 0 $vdd"
+    # Main bitline: sixteen cells holding Q = 1 on BL, the slice with the
+    # precharge off and column 0 joined to the data lines
+    lappend lines "xs0 bl blb s1 s2 s3 s4 s5 s6 vdd vdd 0 0 0 0 vdd vdd vdd 0 0 0 vdd 0 0 q vdd 0 column_slice"
+    for {set r 0} {$r < 16} {incr r} {
+        lappend lines "xcell$r bl blb 0 vdd 0 bitcell_frame"
+    }
+    lappend lines "VBL bl 0 dc [expr {$vdd - 0.1}] ac 1"
+    # Replica bitline: the replica column, its precharge off, the detector
+    # and the control block's load on RBL
+    lappend lines "xrep rbl cbl 0 0 vdd 0 replica_column" \
+        "xpr rbl vdd vdd vdd sky130_fd_pr__[dict get $sizes XPC model] w=[dict get $sizes XPC w] l=[dict get $sizes XPC l]"
+    for {set f 1} {$f <= [dict get $sizes XRL fingers]} {incr f} {
+        lappend lines "xrl$f 0 rbl 0 0 sky130_fd_pr__[dict get $sizes XRL model] w=[dict get $sizes XRL w] l=[dict get $sizes XRL l]"
+    }
+    lappend lines {*}[detectorLines $sizes rbl det]
+    lappend lines "VRBL rbl 0 dc [expr {$vdd - 0.2}] ac 1"
+    set sets {}
+    for {set r 0} {$r < 16} {incr r} {
+        lappend sets "v(xcell$r.x1_q)=$vdd" "v(xcell$r.x1_qb)=0"
+    }
+    lappend lines ".nodeset [join $sets]"
+    # Read currents of a cell and of a replica cell
+    lappend lines "VRB rb 0 $vdd" "VRBB rbb 0 $vdd" "xread rb rbb vdd vdd 0 bitcell_frame" \
+        ".nodeset v(xread.x1_q)=0 v(xread.x1_qb)=$vdd" \
+        "VPB pb 0 $vdd" "xrepc pb vdd vdd vdd 0 bitcell_replica_frame"
+    # Standby current of the control block on a supply of its own: CE and
+    # CLK low
+    lappend lines "VCTL vctl 0 $vdd" \
+        "xctl 0 0 0 0 0 0 0 0 0 cal2 cal3 cal4 cal5 csel0 csel1 csel2 csel3 cselb0 cselb1 cselb2 cselb3 cpre cacc cwen cwlen cse cle cceb crbl vctl 0 control" \
+        ".nodeset v(xctl.xlogic.wl_en)=0 v(xctl.xlogic.qr)=$vdd v(cse)=0 v(xctl.xlogic.seib)=$vdd v(xctl.xlogic.dn)=0"
+    # Detector trip: the inverter alone, input swept
+    lappend lines "VTR tin 0 $vdd" {*}[detectorLines $sizes tin tout]
+    lappend lines ".control" \
+        "op" "let icell = -i(VRB)" "let irep = -i(VPB)" "let istandby = -i(VCTL)" "print icell irep istandby" \
+        "dc VTR $vdd 0 -0.002" \
+        "meas dc vtrip find v(tin) when v(tout)=[expr {$vdd / 2}]" \
+        "ac lin 1 1meg 1meg" \
+        "let cbl = -imag(i(VBL)) / (2 * pi * 1e6)" \
+        "let crbl = -imag(i(VRBL)) / (2 * pi * 1e6)" \
+        "print cbl crbl" ".endc" ".end" ""
+    join $lines \n
+}
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# The control block's netlist with replica_column cut to `r` rows, as a
+# patch to its parameter file would give it
+proc cutNetlist {path r} {
+    set text [slurp $path]
+    set replica [replica]
+    dict set replica r $r
+    set lines {}
+    foreach {symbol name nets} [instancesOf $replica] {
+        lappend lines "$name [join $nets] $symbol"
+    }
+    set out {}
+    set found 0
+    set skip 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+replica_column\s} $line]} {
+            lappend out ".subckt replica_column RBL CBL RWL CWL VDD VSS" {*}$lines ".ends"
+            set found 1
+            set skip 1
+        } elseif {$skip} {
+            if {[regexp -nocase {^\.ends} $line]} {
+                set skip 0
+            }
+        } else {
+            lappend out $line
+        }
+    }
+    if {!$found} {
+        error "no replica_column in $path"
+    }
+    return [join $out \n]
+}
+
+proc instancesOf {replica} {
+    rename replica replicaFile
+    proc replica {} [list return $replica]
+    set failed [catch {instances replica_column} result]
+    rename replica {}
+    rename replicaFile replica
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+proc runFolder {name corner sample netlist accesses high period stored} {
+    set run [file join $::folder $name]
+    file mkdir $run
+    file copy -force [file join $::root .spiceinit] $run
+    spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
+    spit [file join $run deck.spice] [readpath::deck $corner $sample $accesses $high $period $stored]
+    return $run
+}
+
+# Figures of a run's log: every `name = value` line
+proc figures {run} {
+    set log [slurp [file join $run run.log]]
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc need {values name run} {
+    if {![dict exists $values $name]} {
+        error "no $name in [file join $run run.log]"
+    }
+    return [dict get $values $name]
+}
+
+# ----------------------------------------------------------------------------
+# Steps
+# ----------------------------------------------------------------------------
+
+proc extract {} {
+    set to [file join $::folder extracted]
+    if {[file isdirectory $to]} {
+        return
+    }
+    cd $::root
+    exec signoff extract signoff/sram16x16.toml column_slice row_periphery sense_amplifier bitcell_frame \
+        bitcell_replica_frame bitcell_load_frame bitcell_dummy_frame --to $to --out [file join $::folder extract] 2>@1
+}
+
+# Inputs of the hand analysis at each corner
+proc measureInputs {corners jobs} {
+    set netlist [file join $::root build netlist control.spice]
+    set runs {}
+    foreach corner $corners {
+        set run [file join $::folder measure $corner]
+        file mkdir $run
+        file copy -force [file join $::root .spiceinit] $run
+        spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
+        spit [file join $run deck.spice] [measureDeck $corner]
+        lappend runs $run
+    }
+    simulate $runs $jobs
+    set inputs [dict create]
+    foreach corner $corners run $runs {
+        set values [figures $run]
+        foreach name {icell irep istandby vtrip cbl crbl} {
+            dict set inputs $corner $name [need $values $name $run]
+        }
+    }
+    return $inputs
+}
+
+# Hand value of the split at one corner (Section 2.2 of the plan), from the
+# measured inputs and a residual t_res in seconds
+proc handSplit {input n tres vdd} {
+    dict with input {
+        set ratio [expr {$crbl / $cbl}]
+        set term [expr {$ratio * ($vdd - $vtrip) / $n * ($icell / $irep)}]
+        return [expr {$term + $icell * $tres / $cbl}]
+    }
+}
+
+# Accesses of the runs: a read of row 15 holding 1, a write of 0 into it,
+# and a read of the 0; the other rows hold 0
+set stored [lrepeat 16 0]
+lset stored 15 1
+set nominalAccesses {{read 15} {write 15 0} {read 15}}
+set sampleAccesses {{read 15} {write 15 0}}
+
+proc benchRuns {tag corners netlist accesses sample periods} {
+    set runs {}
+    foreach corner $corners {
+        lassign [readpath::corner $corner] process vdd temp
+        lassign [dict get $periods $corner] high period
+        lappend runs [runFolder $tag/$corner[expr {$sample > 0 ? "_$sample" : ""}] $corner $sample $netlist \
+            $accesses $high $period $::stored]
+    }
+    return $runs
+}
+
+# Times of an access relative to its CLK edge, in ns, and its figures
+proc accessFigures {values k run} {
+    set tclk [need $values tclk_$k $run]
+    set result [dict create]
+    foreach name {twl tse trwl tdet twlx tpre trec twlf tflip} {
+        if {[dict exists $values ${name}_$k]} {
+            dict set result $name [expr {([dict get $values ${name}_$k] - $tclk) * 1e9}]
+        }
+    }
+    foreach name {split q cell} {
+        if {[dict exists $values ${name}_$k]} {
+            dict set result $name [dict get $values ${name}_$k]
+        }
+    }
+    return $result
+}
+
+# Cycle time of a corner from its nominal run: CLK high until the
+# precharge is back (the later of the read and the write), and CLK low
+# until the replica bitline is back at 0.9 VDD after the read, each with a
+# quarter more and rounded up to 0.5 ns
+proc cycleTime {read write} {
+    set busy [expr {max([dict get $read tpre], [dict get $write tpre])}]
+    set recovery [expr {[dict get $read trec] - [dict get $read tpre]}]
+    set high [expr {ceil(2.5 * $busy) / 2.0}]
+    set low [expr {ceil(2.5 * max($recovery, 0.4 * $busy)) / 2.0}]
+    list $high $low
+}
+
+proc fmt {value {digits 1}} {
+    format "%.${digits}f" $value
+}
+
+proc main {arguments} {
+    set samples 0
+    set corners $::cornersAll
+    set jobs 8
+    set report [file join $::root study replica_ratio.md]
+    foreach {key value} $arguments {
+        switch -- $key {
+            -samples {set samples $value}
+            -corners {set corners $value}
+            -jobs {set jobs $value}
+            -report {set report $value}
+            default {error "unknown option $key"}
+        }
+    }
+    foreach corner $corners {
+        readpath::corner $corner
+    }
+    set netlist [file join $::root build netlist control.spice]
+    if {![file isfile $netlist]} {
+        error "no $netlist: run make netlist"
+    }
+    file mkdir $::folder
+    extract
+    set replica [replica]
+    set n [dict get $replica n]
+    set r [dict get $replica r]
+    set rShort [expr {int(round(0.7 * $r))}]
+
+    # Inputs and the hand value before any bench run, with t_res = 0
+    set inputs [measureInputs $corners $jobs]
+
+    # Nominal runs, as drawn and with the replica cut 30% short
+    set periods {}
+    foreach corner $corners {
+        lassign [readpath::corner $corner] process vdd temp
+        dict set periods $corner [dict get $::generous $vdd]
+    }
+    file delete -force [file join $::folder nominal] [file join $::folder short]
+    set cut [file join $::folder control_short.spice]
+    spit $cut [cutNetlist $netlist $rShort]
+    set runs [concat [benchRuns nominal $corners $netlist $::nominalAccesses 0 $periods] \
+                     [benchRuns short $corners $cut $::nominalAccesses 0 $periods]]
+    simulate $runs $jobs
+    set nominal [dict create]
+    set cycle [dict create]
+    foreach corner $corners {
+        set run [file join $::folder nominal $corner]
+        set values [figures $run]
+        set read [accessFigures $values 0 $run]
+        set write [accessFigures $values 1 $run]
+        set again [accessFigures $values 2 $run]
+        set short [accessFigures [figures [file join $::folder short $corner]] 0 [file join $::folder short $corner]]
+        dict set nominal $corner [dict create read $read write $write again $again short $short]
+        dict set cycle $corner [cycleTime $read $write]
+    }
+
+    # Mismatch samples, each a read and a write, at the cycle time found
+    set mc [dict create]
+    if {$samples > 0} {
+        file delete -force [file join $::folder samples]
+        set runs {}
+        set mcPeriods {}
+        foreach corner $corners {
+            lassign [dict get $cycle $corner] high low
+            dict set mcPeriods $corner [list [expr {$high * 1e-9}] [expr {($high + $low) * 1e-9}]]
+        }
+        for {set s 1} {$s <= $samples} {incr s} {
+            lappend runs {*}[benchRuns samples $corners $netlist $::sampleAccesses $s $mcPeriods]
+        }
+        simulate $runs $jobs
+        foreach corner $corners {
+            for {set s 1} {$s <= $samples} {incr s} {
+                set run [file join $::folder samples ${corner}_$s]
+                set values [figures $run]
+                dict set mc $corner $s [dict create read [accessFigures $values 0 $run] \
+                    write [accessFigures $values 1 $run]]
+            }
+        }
+    }
+    writeReport $report $corners $inputs $nominal $cycle $mc $samples $r $rShort $n
+    writeCycleTable [file join $::root bench lib cycle_time.tcl] $cycle
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc sigma {values} {
+    set m [mean $values]
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + ($v - $m) ** 2}]
+    }
+    expr {[llength $values] > 1 ? sqrt($sum / ([llength $values] - 1)) : 0.0}
+}
+
+proc least {values} {
+    tcl::mathfunc::min {*}$values
+}
+
+# Figures of one corner's mismatch samples ({sample {read .. write ..}}):
+# least, least of the first ten, mean and sigma of the split (mV); early,
+# the samples whose SE is not after the wordline; gapMean and gapSigma of
+# t_SE - t_WL (ns); margin, the least time from the cell's flip to the
+# wordline's fall (ns); written, the samples whose cell ends below 0.2 VDD
+# after the write of 0
+proc summarise {samples vdd} {
+    if {[dict size $samples] == 0} {
+        error "no samples"
+    }
+    set splits {}
+    set gaps {}
+    set margins {}
+    set early 0
+    set written 0
+    foreach s [lsort -integer [dict keys $samples]] {
+        set read [dict get $samples $s read]
+        set write [dict get $samples $s write]
+        lappend splits [expr {[dict get $read split] * 1e3}]
+        set gap [expr {[dict get $read tse] - [dict get $read twl]}]
+        lappend gaps $gap
+        if {$gap <= 0} {
+            incr early
+        }
+        lappend margins [expr {[dict get $write twlf] - [dict get $write tflip]}]
+        if {[dict get $write cell] < 0.2 * $vdd} {
+            incr written
+        }
+    }
+    dict create least [least $splits] first [least [lrange $splits 0 9]] mean [mean $splits] \
+        sigma [sigma $splits] early $early gapMean [mean $gaps] gapSigma [sigma $gaps] \
+        margin [least $margins] written $written count [llength $splits]
+}
+
+# Corner whose least split is smallest
+proc worstCorner {summaries} {
+    set worst {}
+    dict for {corner summary} $summaries {
+        if {$worst eq "" || [dict get $summary least] < [dict get $summaries $worst least]} {
+            set worst $corner
+        }
+    }
+    if {$worst eq ""} {
+        error "no corner to choose from"
+    }
+    return $worst
+}
+
+proc writeCycleTable {path cycle} {
+    set lines [list \
+        "# ----------------------------------------------------------------------------" \
+        "# cycle_time.tcl   CLK high and low phases of each corner, in ns" \
+        "# ----------------------------------------------------------------------------" \
+        "# Written by study/replica_ratio.tcl from its nominal runs of one bit on" \
+        "# schematics: high is the time from CLK rising until the precharge is back" \
+        "# after a read or a write, low the time until the replica bitline is back" \
+        "# at 0.9 VDD (at least 0.4 of high), each with a quarter more, rounded up" \
+        "# to 0.5 ns. Read by the macro's command benches." \
+        "" "set cycle_time \{"]
+    dict for {corner phases} $cycle {
+        lassign $phases high low
+        lappend lines [format "    %-8s {high %5.1f  low %5.1f}" $corner $high $low]
+    }
+    lappend lines "\}" ""
+    spit $path [join $lines \n]
+}
+
+proc writeReport {path corners inputs nominal cycle mc samples r rShort n} {
+    set L [list "# Replica ratio of the read path: hand analysis and runs on schematics" "" \
+        "Written by \`tclsh study/replica_ratio.tcl[expr {$samples > 0 ? " -samples $samples" : ""}]\`." \
+        "One bit of the macro: the control block, replica column, dummy rows and write replica" \
+        "as schematics; the column slice, row periphery, bitcell and its variants as extracted" \
+        "cells (bench/lib/readpath.tcl). h = 16, r = $r, n = $n; the replica cut 30% short has" \
+        "r = $rShort." ""]
+    lappend L "## Inputs of the hand analysis, measured on small decks" "" \
+        "| Corner | I_cell (uA) | I_replica (uA) | V_trip (mV) | C_bl (fF) | C_rbl (fF) | Slope I_cell / C_bl (mV/ps) |" \
+        "|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        dict with inputs $corner {}
+        set in [dict get $inputs $corner]
+        lappend L [format "| %s | %.2f | %.2f | %.0f | %.1f | %.1f | %.3f |" $corner \
+            [expr {[dict get $in icell] * 1e6}] [expr {[dict get $in irep] * 1e6}] [expr {[dict get $in vtrip] * 1e3}] \
+            [expr {[dict get $in cbl] * 1e15}] [expr {[dict get $in crbl] * 1e15}] \
+            [expr {[dict get $in icell] / [dict get $in cbl] * 1e-9}]]
+    }
+    lappend L "" "## Split at SE: hand value and simulation" "" \
+        "The hand value with t_res = 0 is the first term of the formula of Section 2.2. t_res is" \
+        "then taken from the run as (t_SE - t_WL) - C_rbl (VDD - V_trip) / (n I_replica), and the" \
+        "hand value with it is I_cell (t_SE - t_WL) / C_bl, the split of a linear discharge from" \
+        "the wordline's 0.5 VDD crossing to SE's." "" \
+        "| Corner | Hand, t_res = 0 (mV) | t_SE - t_WL (ns) | t_res (ns) | Hand with t_res (mV) | Simulated (mV) | 30% short (mV) | Second read (mV) |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        lassign [readpath::corner $corner] process vdd temp
+        set in [dict get $inputs $corner]
+        set read [dict get $nominal $corner read]
+        set term [handSplit $in $n 0 $vdd]
+        set gap [expr {[dict get $read tse] - [dict get $read twl]}]
+        set trbl [expr {[dict get $in crbl] * ($vdd - [dict get $in vtrip]) / ($n * [dict get $in irep]) * 1e9}]
+        set tres [expr {$gap - $trbl}]
+        set hand [handSplit $in $n [expr {$tres * 1e-9}] $vdd]
+        lappend L [format "| %s | %.0f | %.2f | %.2f | %.0f | %.0f | %.0f | %.0f |" $corner [expr {$term * 1e3}] \
+            $gap $tres [expr {$hand * 1e3}] [expr {[dict get $read split] * 1e3}] \
+            [expr {[dict get $nominal $corner short split] * 1e3}] \
+            [expr {[dict get $nominal $corner again split] * 1e3}]]
+    }
+    lappend L "" "## Timing of the nominal runs (ns from CLK rising)" "" \
+        "| Corner | RWL | Detector | Wordline | Wordline copy | SE | Q | Precharge back | Write: wordline up | flip | wordline down | pulse - flip |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set read [dict get $nominal $corner read]
+        set write [dict get $nominal $corner write]
+        set tq [expr {[dict exists $read tq] ? [fmt [dict get $read tq] 2] : "-"}]
+        lappend L [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %.2f | %.2f | %.2f |" $corner \
+            [dict get $read trwl] [dict get $read tdet] [dict get $read twl] [dict get $read twlx] \
+            [dict get $read tse] $tq [dict get $read tpre] [dict get $write twl] [dict get $write tflip] \
+            [dict get $write twlf] [expr {[dict get $write twlf] - [dict get $write tflip]}]]
+    }
+    lappend L "" "Levels at the end of each access (V): the read of 1 leaves Q, the write leaves the cell, the" \
+        "read of 0 leaves Q." "" "| Corner | Q after read of 1 | Cell after write of 0 | Q after read of 0 |" "|---|---|---|---|"
+    foreach corner $corners {
+        lappend L [format "| %s | %.3f | %.3f | %.3f |" $corner [dict get $nominal $corner read q] \
+            [dict get $nominal $corner write cell] [dict get $nominal $corner again q]]
+    }
+    lappend L "" "## Cycle time (ns), written to bench/lib/cycle_time.tcl" "" "| Corner | CLK high | CLK low |" "|---|---|---|"
+    dict for {corner phases} $cycle {
+        lappend L [format "| %s | %.1f | %.1f |" $corner {*}$phases]
+    }
+    if {$samples > 0} {
+        lappend L "" "## Mismatch, $samples samples a corner (seeds 1 to $samples), each a read and a write" "" \
+            "SE before the wordline counts samples with t_SE < t_WL. Pulse - flip is the time from the" \
+            "cell's flip (Q at 0.5 VDD) to the wordline's fall at 0.5 VDD; written counts samples whose" \
+            "cell holds the new data at the end of the access." "" \
+            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Written |" \
+            "|---|---|---|---|---|---|---|---|---|"
+        set summaries {}
+        foreach corner $corners {
+            lassign [readpath::corner $corner] process vdd temp
+            set summary [summarise [dict get $mc $corner] $vdd]
+            dict set summaries $corner $summary
+            dict with summary {
+                lappend L [format "| %s | %.1f | %.1f | %.1f | %.1f | %d | %.2f, %.3f | %.2f | %d of %d |" $corner \
+                    $least $first $mean $sigma $early $gapMean $gapSigma $margin $written $count]
+            }
+        }
+        set worst [worstCorner [dict filter $summaries script {corner summary} {
+            expr {[lindex [readpath::corner $corner] 1] == 1.0}
+        }]]
+        set worst [list $worst [dict get $summaries $worst least] [dict get $summaries $worst first]]
+        lappend L "" "Corner of least split at 1.0 V: [lindex $worst 0], [fmt [lindex $worst 1]] mV" \
+            "(first ten samples: [fmt [lindex $worst 2]] mV)."
+    }
+    lappend L ""
+    spit $path [join $L \n]
+}
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        fail $message
+    }
+}

@@ -1,0 +1,170 @@
+# ----------------------------------------------------------------------------
+# readpath.test   read-path decks and the replica ratio study's figures
+# ----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases readpath]
+set argv0 [file join $root tests readpath.test]
+source [file join $root study replica_ratio.tcl]
+
+proc caseRun {name} {
+    return [file join $::cases $name]
+}
+
+proc message {script} {
+    if {[catch {uplevel 1 $script} text]} {
+        return [lindex [split $text \n] 0]
+    }
+    return "passed: $text"
+}
+
+# Reads and writes of the study's sample format
+proc sample {split tse twl twlf tflip cell} {
+    dict create read [dict create split $split tse $tse twl $twl] \
+        write [dict create twlf $twlf tflip $tflip cell $cell]
+}
+
+# ----------------------------------------------------------------------------
+# Logs
+# ----------------------------------------------------------------------------
+
+test readpath-figures {every name = value line of a log is a figure} -body {
+    set values [figures [caseRun good]]
+    list [dict get $values tclk_0] [dict get $values split_0] [dict get $values twl_0]
+} -result {1.025000e-09 2.134000e-01 4.500000e-09}
+
+test readpath-garbled {a figure that is not a number is missing} -body {
+    message {need [figures [caseRun garbled]] split_0 [caseRun garbled]}
+} -match glob -result {no split_0 in */garbled/run.log}
+
+test readpath-no-log {a run without its log fails} -body {
+    message {figures [caseRun no_such_run]}
+} -match glob -result {couldn't open *}
+
+test readpath-access {times are taken from the access's CLK edge, in ns} -body {
+    set access [accessFigures [figures [caseRun good]] 0 [caseRun good]]
+    list [format %.3f [dict get $access twl]] [format %.3f [dict get $access tse]] [format %.4f [dict get $access split]]
+} -result {3.475 5.475 0.2134}
+
+test readpath-access-no-clock {an access without its CLK edge fails} -body {
+    message {accessFigures [figures [caseRun good]] 1 [caseRun good]}
+} -match glob -result {no tclk_1 in *}
+
+# ----------------------------------------------------------------------------
+# Cycle time
+# ----------------------------------------------------------------------------
+
+test readpath-cycle-read-later {the read's later precharge sets the high phase} -body {
+    cycleTime {tpre 8.1 trec 9.0} {tpre 6.0}
+} -result {10.5 4.5}
+
+test readpath-cycle-write-later {the write's later precharge sets the high phase} -body {
+    cycleTime {tpre 6.0 trec 9.0} {tpre 8.1}
+} -result {10.5 4.5}
+
+test readpath-cycle-recovery {a long recovery sets the low phase} -body {
+    cycleTime {tpre 4.0 trec 10.0} {tpre 3.0}
+} -result {5.0 7.5}
+
+test readpath-cycle-missing {a read without its recovery time fails} -body {
+    message {cycleTime {tpre 4.0} {tpre 3.0}}
+} -match glob -result {key "trec" not known in dictionary}
+
+# ----------------------------------------------------------------------------
+# Hand value of the split
+# ----------------------------------------------------------------------------
+
+# 40 fF / 50 fF * (1.0 V - 0.5 V) / 1 = 400 mV, and 10 uA * 0.5 ns / 50 fF
+# = 100 mV more
+test readpath-hand {the hand value adds the residual's term} -body {
+    set input {icell 10e-6 irep 10e-6 vtrip 0.5 cbl 50e-15 crbl 40e-15}
+    list [format %.4f [handSplit $input 1 0 1.0]] [format %.4f [handSplit $input 1 0.5e-9 1.0]] \
+        [format %.4f [handSplit $input 2 0 1.0]]
+} -result {0.4000 0.5000 0.2000}
+
+test readpath-hand-weak-replica {a weaker replica cell raises the split} -body {
+    format %.4f [handSplit {icell 10e-6 irep 5e-6 vtrip 0.5 cbl 50e-15 crbl 40e-15} 1 0 1.0]
+} -result 0.8000
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+
+test readpath-least-first {the least split is found in the first sample} -body {
+    set samples [dict create 1 [sample 0.150 6.0 5.0 7.0 6.0 0.0] 2 [sample 0.180 6.0 5.0 7.0 6.0 0.0]]
+    dict get [summarise $samples 1.0] least
+} -result 150.0
+
+test readpath-least-last {the least split is found in the last sample} -body {
+    set samples [dict create 1 [sample 0.180 6.0 5.0 7.0 6.0 0.0] 2 [sample 0.150 6.0 5.0 7.0 6.0 0.0]]
+    dict get [summarise $samples 1.0] least
+} -result 150.0
+
+test readpath-first-ten {the least of the first ten leaves out the eleventh} -body {
+    set samples {}
+    for {set s 1} {$s <= 11} {incr s} {
+        dict set samples $s [sample [expr {$s == 11 ? 0.090 : 0.120 + $s * 0.001}] 6.0 5.0 7.0 6.0 0.0]
+    }
+    set summary [summarise $samples 1.0]
+    list [dict get $summary least] [format %.1f [dict get $summary first]]
+} -result {90.0 121.0}
+
+test readpath-early {SE at the wordline's time counts as early, SE just after does not} -body {
+    set samples [dict create 1 [sample 0.150 5.0 5.0 7.0 6.0 0.0] 2 [sample 0.150 5.001 5.0 7.0 6.0 0.0]]
+    dict get [summarise $samples 1.0] early
+} -result 1
+
+test readpath-written {a cell just above 0.2 VDD after the write of 0 is not written} -body {
+    set samples [dict create 1 [sample 0.150 6.0 5.0 7.0 6.0 0.199] 2 [sample 0.150 6.0 5.0 7.0 6.0 0.201]]
+    dict get [summarise $samples 1.0] written
+} -result 1
+
+test readpath-margin {the least time from flip to wordline fall is taken, in both orders} -body {
+    set a [dict create 1 [sample 0.150 6.0 5.0 7.0 6.5 0.0] 2 [sample 0.150 6.0 5.0 7.0 6.0 0.0]]
+    set b [dict create 1 [sample 0.150 6.0 5.0 7.0 6.0 0.0] 2 [sample 0.150 6.0 5.0 7.0 6.5 0.0]]
+    list [dict get [summarise $a 1.0] margin] [dict get [summarise $b 1.0] margin]
+} -result {0.5 0.5}
+
+test readpath-worst-corner {the corner of least split is named, in both orders} -body {
+    list [worstCorner {tt {least 150} fs_hot {least 120}}] [worstCorner {fs_hot {least 120} tt {least 150}}]
+} -result {fs_hot fs_hot}
+
+test readpath-worst-none {no corner to choose from fails} -body {
+    message {worstCorner {}}
+} -result {no corner to choose from}
+
+test readpath-summary-empty {no samples fail} -body {
+    message {summarise {} 1.0}
+} -result {no samples}
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+test readpath-cut {the cut replica column keeps n replica cells and r - n loads on RBL} -body {
+    set text [cutNetlist [file join $cases control_stub.spice] 11]
+    set lines [regexp -all -inline -line {^x\S+ RBL .*$} $text]
+    list [llength $lines] [llength [lsearch -all $lines *bitcell_replica]]
+} -result {11 1}
+
+test readpath-cut-missing {a netlist without the replica column fails} -body {
+    message {cutNetlist [file join $cases garbled run.log] 11}
+} -match glob -result {no replica_column in *}
+
+test readpath-corner-unknown {an unknown corner fails} -body {
+    message {readpath::corner nokit_tt}
+} -match glob -result {unknown corner nokit_tt, *}
+
+test readpath-access-bad {an access that is not a read or a write fails} -body {
+    message {readpath::circuit 1.0 {{erase 3}} 5e-9 10e-9 [lrepeat 16 0]}
+} -result {access 'erase 3' is not {read ROW} or {write ROW DATA}}
+
+test readpath-sense {a read of a stored 0 measures BLB minus BL} -body {
+    set lines [readpath::measures 1.0 {{read 2}} 5e-9 10e-9 [lrepeat 16 0]]
+    lsearch -inline $lines {let split_0*}
+} -result {let split_0 = (-1) * (bl_0 - blb_0)}
+
+cleanupTests
