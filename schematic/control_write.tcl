@@ -59,7 +59,7 @@ proc replica {} {
 
 # Every entry of the control block, and the copies that must carry the size
 # of the row periphery's or the column's devices
-set entries {XLN XLP XKN XKP XFN XFP XTN XTP XUN XUP XDN XDP XBN XBP XGN XGP XAN XAP XRN XRP XPC XRL XRK XH XVC}
+set entries {XLN XLP XKN XKP XFN XFP XTN XTP XEP XUN XUP XDN XDP XBN XBP XGN XGP XAN XAP XRN XRP XPC XRL XRK XH XVC}
 set copies {
     XAN {row XAN} XAP {row XAP} XRN {row XDN} XRP {row XDP} XPC {column XPC}
 }
@@ -146,11 +146,11 @@ set ports {
         RBL inout CBL inout OC in OCB in WDONE in
         AL2 out AL3 out AL4 out AL5 out
         SEL0 out SEL1 out SEL2 out SEL3 out SELB0 out SELB1 out SELB2 out SELB3 out
-        SELW out SELWB out PRE out ACC out WEN out WEL out OPEN out OPENB out
+        SELW out SELWB out PRE out ACC out WEN out WELB out OPEN out OPENB out
         WLEN out WLX out RWL out CWL out SE out LE out CEB out VVDD inout VDD inout VSS inout
     }
     write_replica_cell {
-        BL inout BLB inout WL in OPEN in OPENB in WEL in QB out WDONE out
+        BL inout BLB inout WL in OPEN in OPENB in WELB in D out WDONE out
         VDD inout VSS inout
     }
     replica_column {
@@ -160,7 +160,7 @@ set ports {
         RWL in VDD inout VSS inout
     }
     write_replica {
-        WL in PRE in SELW in SELWB in CLK in ACC in WEN in OPEN in OPENB in WEL in WDONE out
+        WL in PRE in SELW in SELWB in CLK in ACC in WEN in OPEN in OPENB in WELB in WDONE out
         VDD inout VSS inout
     }
     control {
@@ -201,10 +201,13 @@ proc circuit {cell} {
             lappend d {*}[inv CK CLK CLKB XLN XLP]
             lappend d {*}[nor DN {CLKB DX} DN XLN XLP]
             lappend d {*}[nor DX {DET WDONE DN} DX XLN XLP]
-            lappend d {*}[nand SS {CLK CEL DX} SB XTN XTP]
+            # The pull-ups that a reset turns on are wide, the others small
+            lappend d XTN SSN1 {SB CLK SS_1} XTN SSN2 {SS_1 CEL SS_2} XTN SSN3 {SS_2 DX VSS} \
+                      XTP SSP1 {SB CLK VDD} XTP SSP2 {SB CEL VDD} XEP SSP3 {SB DX VDD}
             lappend d {*}[nor RS {DET WDONE} RB XTN XTP]
             lappend d {*}[nand FA {SB QR} WL_EN XFN XFP]
-            lappend d {*}[nand FB {RB WL_EN} QR XTN XTP]
+            lappend d XTN FBN1 {QR RB FB_1} XTN FBN2 {FB_1 WL_EN VSS} \
+                      XEP FBP1 {QR RB VDD} XTP FBP2 {QR WL_EN VDD}
             # Precharge off from wl_en until SE, RWL and the wordline copy
             # have fallen; ACC, the same signal, closes the input latches
             lappend d {*}[nor PR {WL_EN SE RWL WLX} PREB XBN XTP]
@@ -245,7 +248,7 @@ proc circuit {cell} {
             # on a write, and only while wl_en and PRE are high
             lappend d XBN WEN1 {WLENB WL_EN WE_a} XBN WEN2 {WE_a PRE WE_b} \
                       XBN WEN3 {WE_b DETC VSS} XBN WEN4 {WE_b WEL VSS} \
-                      XTP WEP1 {WLENB WL_EN VDD} XTP WEP2 {WLENB PRE VDD} \
+                      XEP WEP1 {WLENB WL_EN VDD} XEP WEP2 {WLENB PRE VDD} \
                       XTP WEP3 {WLENB DETC WE_c} XTP WEP4 {WE_c WEL VDD}
             lappend d {*}[inv WD WLENB WLEN XGN XGP]
             # Wordline copy WLX: a row's NAND and driver
@@ -284,14 +287,17 @@ proc circuit {cell} {
         write_replica_cell {
             lappend d XPD1 XPD1 {Q QB VSS} XPU1 XPU1 {Q QB VDD} XPG1 XPG1 {BL WL Q} \
                       XPD2 XPD2 {QB Q VSS} XPU2 XPU2 {QB Q VDD} XPG2 XPG2 {BLB WL QB}
-            # P holds QB, the data of the next write, from before the write
-            lappend d {*}[latch LP QB P PB]
-            # Flip detector: WDONE once Q equals P on a write
-            lappend d XTN FN1 {WDB WEL F_a} XTN FN2 {F_a Q F_b} XTN FN3 {F_b P VSS} \
-                      XTN FN4 {F_a QB F_c} XTN FN5 {F_c PB VSS} \
-                      XTP FP1 {WDB WEL VDD} XTP FP2 {F_d Q VDD} XTP FP3 {F_d P VDD} \
-                      XTP FP4 {WDB QB F_d} XTP FP5 {WDB PB F_d}
-            lappend d {*}[inv FD WDB WDONE XUN XUP]
+            # QB, the data of the next write, through a small buffer, so
+            # that the slice's input and the data latch do not load the cell
+            lappend d {*}[inv BA QB QBB XKN XKP]
+            lappend d {*}[inv BB QBB D XKN XKP]
+            lappend d {*}[latch LP D P PB]
+            # Flip detector: WDONE once the node that the write pulls down
+            # has fallen, QB for P high and Q for P low, on a write
+            lappend d XTP FP1 {WDONE WELB F_a} XTP FP2 {F_a PB F_b} XTP FP3 {F_b QB VDD} \
+                      XTP FP4 {F_a P F_c} XTP FP5 {F_c Q VDD} \
+                      XTN FN1 {WDONE WELB VSS} XTN FN2 {WDONE QB F_d} XTN FN3 {WDONE PB F_d} \
+                      XTN FN4 {F_d Q VSS} XTN FN5 {F_d P VSS}
         }
         default {
             error "no circuit for $cell"
@@ -344,22 +350,22 @@ proc instances {cell} {
             }
         }
         write_replica {
-            lappend i write_replica_cell xcell {BL BLB WL OPEN OPENB WEL QB WDONE VDD VSS}
+            lappend i write_replica_cell xcell {BL BLB WL OPEN OPENB WELB D WDONE VDD VSS}
             for {set k 1} {$k < [dict get $replica h]} {incr k} {
                 lappend i bitcell_load xl$k {BL BLB VSS VDD VSS}
             }
             lappend i column_slice xslice {BL BLB BL1 BLB1 BL2 BLB2 BL3 BLB3 PRE
-                SELW VSS VSS VSS SELWB VDD VDD VDD VSS QB CLK ACC WEN VSS WQ VDD VSS}
+                SELW VSS VSS VSS SELWB VDD VDD VDD VSS D CLK ACC WEN VSS WQ VDD VSS}
         }
         control {
             lappend i control_logic xlogic {CLK CE WE A0 A1 A2 A3 A4 A5 RBL CBL OC OCB WDONE
                 AL2 AL3 AL4 AL5 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SELW SELWB
-                PRE ACC WEN WEL OPEN OPENB WLEN WLX RWL CWL SE LE CEB VVDD VDD VSS}
+                PRE ACC WEN WELB OPEN OPENB WLEN WLX RWL CWL SE LE CEB VVDD VDD VSS}
             lappend i sense_amplifier xtiming {VDD VSS SE OC OCB VDD VSS}
             lappend i replica_column xreplica {RBL CBL RWL CWL VDD VSS}
             lappend i dummy_row xrwl {RWL VDD VSS}
             lappend i dummy_row xwlx {WLX VDD VSS}
-            lappend i write_replica xwrite {WLX PRE SELW SELWB CLK ACC WEN OPEN OPENB WEL WDONE VDD VSS}
+            lappend i write_replica xwrite {WLX PRE SELW SELWB CLK ACC WEN OPEN OPENB WELB WDONE VDD VSS}
         }
         default {
             error "no instances for $cell"

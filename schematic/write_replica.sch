@@ -18,7 +18,7 @@ C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=ACC}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=WEN}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=OPEN}
 C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=OPENB}
-C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=WEL}
+C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=WELB}
 C {devices/opin.sym} 0 400 0 0 {name=p11 lab=WDONE}
 C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} 0 480 0 0 {name=p13 lab=VSS}
@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 310 -70 0 0 {name=l2 lab=BLB}
 C {devices/lab_pin.sym} 310 -50 0 0 {name=l3 lab=WL}
 C {devices/lab_pin.sym} 310 -30 0 0 {name=l4 lab=OPEN}
 C {devices/lab_pin.sym} 310 -10 0 0 {name=l5 lab=OPENB}
-C {devices/lab_pin.sym} 310 10 0 0 {name=l6 lab=WEL}
-C {devices/lab_pin.sym} 310 30 0 0 {name=l7 lab=QB}
+C {devices/lab_pin.sym} 310 10 0 0 {name=l6 lab=WELB}
+C {devices/lab_pin.sym} 310 30 0 0 {name=l7 lab=D}
 C {devices/lab_pin.sym} 310 50 0 0 {name=l8 lab=WDONE}
 C {devices/lab_pin.sym} 310 70 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 310 90 0 0 {name=l10 lab=VSS}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 6710 30 0 0 {name=l100 lab=VDD}
 C {devices/lab_pin.sym} 6710 50 0 0 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 6710 70 0 0 {name=l102 lab=VDD}
 C {devices/lab_pin.sym} 6710 90 0 0 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 6710 110 0 0 {name=l104 lab=QB}
+C {devices/lab_pin.sym} 6710 110 0 0 {name=l104 lab=D}
 C {devices/lab_pin.sym} 6710 130 0 0 {name=l105 lab=CLK}
 C {devices/lab_pin.sym} 6710 150 0 0 {name=l106 lab=ACC}
 C {devices/lab_pin.sym} 6710 170 0 0 {name=l107 lab=WEN}

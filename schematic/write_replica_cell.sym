@@ -31,11 +31,11 @@ L 4 -90 -10 -70 -10 {}
 B 5 -92.5 -12.5 -87.5 -7.5 {name=OPENB dir=in}
 T {OPENB} -65 -16 0 0 0.2 0.2 {}
 L 4 -90 10 -70 10 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=WEL dir=in}
-T {WEL} -65 4 0 0 0.2 0.2 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=WELB dir=in}
+T {WELB} -65 4 0 0 0.2 0.2 {}
 L 4 -90 30 -70 30 {}
-B 5 -92.5 27.5 -87.5 32.5 {name=QB dir=out}
-T {QB} -65 24 0 0 0.2 0.2 {}
+B 5 -92.5 27.5 -87.5 32.5 {name=D dir=out}
+T {D} -65 24 0 0 0.2 0.2 {}
 L 4 -90 50 -70 50 {}
 B 5 -92.5 47.5 -87.5 52.5 {name=WDONE dir=out}
 T {WDONE} -65 44 0 0 0.2 0.2 {}

@@ -9,8 +9,7 @@
 # Needs `make netlist` and build/gds. Runs in build/study/replica_ratio:
 #   1. extracts the cells that have a layout (`signoff extract`);
 #   2. measures, per corner, the inputs of the hand analysis on small decks:
-#      the control block's standby current (CE and CLK low, operating
-#      point), C_bl and C_rbl (the imaginary part of each line's admittance at
+#      C_bl and C_rbl (the imaginary part of each line's admittance at
 #      1 MHz, the line held at VDD - 0.1 V and VDD - 0.2 V, the middle of
 #      its swing in a read), I_cell and I_replica (operating point of the
 #      extracted frames with the wordline up), and V_trip (the detector's
@@ -91,21 +90,31 @@ proc measureDeck {corner} {
     lappend lines "VRB rb 0 $vdd" "VRBB rbb 0 $vdd" "xread rb rbb vdd vdd 0 bitcell_frame" \
         ".nodeset v(xread.x1_q)=0 v(xread.x1_qb)=$vdd" \
         "VPB pb 0 $vdd" "xrepc pb vdd vdd vdd 0 bitcell_replica_frame"
-    # Standby current of the control block on a supply of its own: CE and
-    # CLK low
-    lappend lines "VCTL vctl 0 $vdd" \
-        "xctl 0 0 0 0 0 0 0 0 0 cal2 cal3 cal4 cal5 csel0 csel1 csel2 csel3 cselb0 cselb1 cselb2 cselb3 cpre cacc cwen cwlen cse cle cceb crbl vctl 0 control" \
-        ".nodeset v(xctl.xlogic.wl_en)=0 v(xctl.xlogic.qr)=$vdd v(cse)=0 v(xctl.xlogic.seib)=$vdd v(xctl.xlogic.dn)=0"
     # Detector trip: the inverter alone, input swept
     lappend lines "VTR tin 0 $vdd" {*}[detectorLines $sizes tin tout]
     lappend lines ".control" \
-        "op" "let icell = -i(VRB)" "let irep = -i(VPB)" "let istandby = -i(VCTL)" "print icell irep istandby" \
+        "op" "let icell = -i(VRB)" "let irep = -i(VPB)" "print icell irep" \
         "dc VTR $vdd 0 -0.002" \
         "meas dc vtrip find v(tin) when v(tout)=[expr {$vdd / 2}]" \
         "ac lin 1 1meg 1meg" \
         "let cbl = -imag(i(VBL)) / (2 * pi * 1e6)" \
         "let crbl = -imag(i(VRBL)) / (2 * pi * 1e6)" \
         "print cbl crbl" ".endc" ".end" ""
+    join $lines \n
+}
+
+# Standby current of the control block on a supply of its own, CE and CLK
+# low: the mean over the last 50 ns of 200 ns, from an idle start
+proc standbyDeck {corner} {
+    lassign [readpath::corner $corner] process vdd temp
+    set lines [readpath::header $corner 0]
+    lappend lines ".include cells.spice" ".option gmin=1e-15" "VCTL vctl 0 $vdd" \
+        "xctl 0 0 0 0 0 0 0 0 0 al2 al3 al4 al5 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 pre acc wen wlen se len ceb rbl vctl 0 control" \
+        ".ic v(xctl.xlogic.wl_en)=0 v(xctl.xlogic.qr)=$vdd v(se)=0 v(xctl.xlogic.seib)=$vdd v(xctl.xlogic.dn)=0" \
+        ".ic [join [readpath::cellStates xctl [replica] $vdd]]" \
+        ".save i(VCTL)" ".tran 1n 200n" ".control" "run" \
+        "meas tran icontrol avg i(VCTL) from=150n to=200n" "let istandby = -icontrol" "print istandby" \
+        ".endc" ".end" ""
     join $lines \n
 }
 
@@ -162,7 +171,7 @@ proc runFolder {name corner sample netlist accesses high period stored} {
     file mkdir $run
     file copy -force [file join $::root .spiceinit] $run
     spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
-    spit [file join $run deck.spice] [readpath::deck $corner $sample $accesses $high $period $stored]
+    spit [file join $run deck.spice] [readpath::deck $corner $sample $accesses $high $period $stored [replica]]
     return $run
 }
 
@@ -211,11 +220,17 @@ proc measureInputs {corners jobs} {
         spit [file join $run deck.spice] [measureDeck $corner]
         lappend runs $run
     }
-    simulate $runs $jobs
+    set standby [file join $::folder measure standby_tt]
+    file mkdir $standby
+    file copy -force [file join $::root .spiceinit] $standby
+    spit [file join $standby cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
+    spit [file join $standby deck.spice] [standbyDeck tt]
+    simulate [concat $runs [list $standby]] $jobs
     set inputs [dict create]
+    dict set inputs standby [need [figures $standby] istandby $standby]
     foreach corner $corners run $runs {
         set values [figures $run]
-        foreach name {icell irep istandby vtrip cbl crbl} {
+        foreach name {icell irep vtrip cbl crbl} {
             dict set inputs $corner $name [need $values $name $run]
         }
     }
@@ -467,6 +482,10 @@ proc writeReport {path corners inputs nominal cycle mc samples r rShort n} {
             [expr {[dict get $in icell] * 1e6}] [expr {[dict get $in irep] * 1e6}] [expr {[dict get $in vtrip] * 1e3}] \
             [expr {[dict get $in cbl] * 1e15}] [expr {[dict get $in crbl] * 1e15}] \
             [expr {[dict get $in icell] / [dict get $in cbl] * 1e-9}]]
+    }
+    if {[dict exists $inputs standby]} {
+        lappend L "" [format "Standby current of the control block at tt, with CE and CLK low: %.2f nA (mean over the last 50 ns of 200 ns)." \
+            [expr {[dict get $inputs standby] * 1e9}]]
     }
     lappend L "" "## Split at SE: hand value and simulation" "" \
         "The hand value with t_res = 0 is the first term of the formula of Section 2.2. t_res is" \

@@ -159,7 +159,7 @@ test readpath-corner-unknown {an unknown corner fails} -body {
 } -match glob -result {unknown corner nokit_tt, *}
 
 test readpath-access-bad {an access that is not a read or a write fails} -body {
-    message {readpath::circuit 1.0 {{erase 3}} 5e-9 10e-9 [lrepeat 16 0]}
+    message {readpath::circuit 1.0 {{erase 3}} 5e-9 10e-9 [lrepeat 16 0] [replica]}
 } -result {access 'erase 3' is not {read ROW} or {write ROW DATA}}
 
 test readpath-sense {a read of a stored 0 measures BLB minus BL} -body {

@@ -106,6 +106,38 @@ proc readpath::cells {schematic {extracted {}}} {
     return [join $lines \n]
 }
 
+# Initial levels of the control block's cells that hold data nobody writes:
+# the dummy rows, the load cells of the replica column and its copy
+# segment, and the write replica's column. Left to the operating point, a
+# symmetric cell can sit at its metastable point and draw nanoamperes. The
+# bitcell variants are wrapped extracted frames (x1.x1_q); the write
+# replica's own cell starts at Q = 0. `replica` holds h, r, n, c and m.
+proc readpath::cellStates {prefix replica vdd} {
+    set cells {}
+    foreach row {xrwl xwlx} {
+        for {set k 0} {$k < 16} {incr k} {
+            lappend cells $prefix.$row.xd$k
+        }
+    }
+    dict with replica {
+        for {set k $n} {$k < $h} {incr k} {
+            lappend cells $prefix.xreplica.xr$k
+        }
+        for {set k $m} {$k < $c} {incr k} {
+            lappend cells $prefix.xreplica.xc$k
+        }
+        for {set k 1} {$k < $h} {incr k} {
+            lappend cells $prefix.xwrite.xl$k
+        }
+    }
+    set ics {}
+    foreach cell $cells {
+        lappend ics "v($cell.x1.x1_q)=0" "v($cell.x1.x1_qb)=$vdd"
+    }
+    lappend ics "v($prefix.xwrite.xcell.q)=0" "v($prefix.xwrite.xcell.qb)=$vdd"
+    return $ics
+}
+
 # Piecewise-linear source from {time value ...} with steps of `edge`
 proc readpath::pwl {name net points} {
     variable edge
@@ -124,7 +156,7 @@ proc readpath::pwl {name net points} {
 # Sources and circuit of the bench for `accesses`, CLK high for `high` and
 # a period of `period` (seconds); `stored` gives the data of each of the
 # sixteen cells of column 0 before the first access
-proc readpath::circuit {vdd accesses high period stored} {
+proc readpath::circuit {vdd accesses high period stored replica} {
     variable t0
     set clk [list 0 0]
     set we {}
@@ -182,6 +214,12 @@ proc readpath::circuit {vdd accesses high period stored} {
         set q [expr {$value ? $vdd : 0}]
         set qb [expr {$value ? 0 : $vdd}]
         lappend ics "v(xcell$r.x1_q)=$q" "v(xcell$r.x1_qb)=$qb"
+    }
+    lappend ics {*}[cellStates xctl $replica $vdd]
+    foreach r $accessed {
+        for {set j 1} {$j < 16} {incr j} {
+            lappend ics "v(xrowload${r}_$j.x1.x1_q)=0" "v(xrowload${r}_$j.x1.x1_qb)=$vdd"
+        }
     }
     # Q of the first slice starts at 0, so that every read changes it
     lappend ics "v(xs0.xol_qbi)=$vdd" "v(xs0.xol_qi)=0"
@@ -245,12 +283,12 @@ proc readpath::measures {vdd accesses high period stored} {
 }
 
 # A whole deck
-proc readpath::deck {corner sample accesses high period stored {step 20e-12}} {
+proc readpath::deck {corner sample accesses high period stored replica {step 20e-12}} {
     lassign [corner $corner] process vdd temp
     set stop [expr {$::readpath::t0 + [llength $accesses] * $period}]
     set lines [header $corner $sample]
     lappend lines ".include cells.spice"
-    lappend lines {*}[circuit $vdd $accesses $high $period $stored]
+    lappend lines {*}[circuit $vdd $accesses $high $period $stored $replica]
     set saved {v(clk) v(wlen) v(se) v(pre) v(bl) v(blb) v(rbl) v(q0) v(len) v(wen) v(acc)
                v(xctl.rwl) v(xctl.xlogic.det) v(xctl.wlx)}
     foreach access $accesses {

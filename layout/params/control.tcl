@@ -31,6 +31,7 @@ set replica {
 #   XL  logic before wl_en          XK  input latches
 #   XF  wl_en, the SR flip-flop's   XT  timing gates, output high in standby
 #       output                      XU  timing gates, output low in standby
+#   XEP pull-ups of the gates that end wl_en and WLEN
 #   XD  detectors                   XB  drivers of ACC, SEL, LE, WEN, SEB
 #   XG  drivers of PRE, SE, WLEN    XPC replica bitline precharge
 #   XRL gate capacitance on RBL     XRK off pfets on RBL, leakage load
@@ -45,6 +46,7 @@ set control_sizes {
     XFP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
     XTN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XTP  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
+    XEP  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 4}
     XUN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XUP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
     XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
