@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 310 110 0 0 {name=l28 lab=SELWB}
 C {devices/lab_pin.sym} 310 130 0 0 {name=l29 lab=PRE}
 C {devices/lab_pin.sym} 310 150 0 0 {name=l30 lab=ACC}
 C {devices/lab_pin.sym} 310 170 0 0 {name=l31 lab=WEN}
-C {devices/lab_pin.sym} 310 190 0 0 {name=l32 lab=WELB}
+C {devices/lab_pin.sym} 310 190 0 0 {name=l32 lab=WENB}
 C {devices/lab_pin.sym} 310 210 0 0 {name=l33 lab=OPEN}
 C {devices/lab_pin.sym} 310 230 0 0 {name=l34 lab=OPENB}
 C {devices/lab_pin.sym} 310 250 0 0 {name=l35 lab=WLEN}
@@ -116,9 +116,9 @@ C {devices/lab_pin.sym} 2310 -60 0 0 {name=l67 lab=SELWB}
 C {devices/lab_pin.sym} 2310 -40 0 0 {name=l68 lab=CLK}
 C {devices/lab_pin.sym} 2310 -20 0 0 {name=l69 lab=ACC}
 C {devices/lab_pin.sym} 2310 0 0 0 {name=l70 lab=WEN}
-C {devices/lab_pin.sym} 2310 20 0 0 {name=l71 lab=OPEN}
-C {devices/lab_pin.sym} 2310 40 0 0 {name=l72 lab=OPENB}
-C {devices/lab_pin.sym} 2310 60 0 0 {name=l73 lab=WELB}
+C {devices/lab_pin.sym} 2310 20 0 0 {name=l71 lab=WENB}
+C {devices/lab_pin.sym} 2310 40 0 0 {name=l72 lab=OPEN}
+C {devices/lab_pin.sym} 2310 60 0 0 {name=l73 lab=OPENB}
 C {devices/lab_pin.sym} 2310 80 0 0 {name=l74 lab=WDONE}
 C {devices/lab_pin.sym} 2310 100 0 0 {name=l75 lab=VDD}
 C {devices/lab_pin.sym} 2310 120 0 0 {name=l76 lab=VSS}

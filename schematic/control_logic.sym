@@ -109,8 +109,8 @@ L 4 -90 170 -70 170 {}
 B 5 -92.5 167.5 -87.5 172.5 {name=WEN dir=out}
 T {WEN} -65 164 0 0 0.2 0.2 {}
 L 4 -90 190 -70 190 {}
-B 5 -92.5 187.5 -87.5 192.5 {name=WELB dir=out}
-T {WELB} -65 184 0 0 0.2 0.2 {}
+B 5 -92.5 187.5 -87.5 192.5 {name=WENB dir=out}
+T {WENB} -65 184 0 0 0.2 0.2 {}
 L 4 -90 210 -70 210 {}
 B 5 -92.5 207.5 -87.5 212.5 {name=OPEN dir=out}
 T {OPEN} -65 204 0 0 0.2 0.2 {}

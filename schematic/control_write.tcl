@@ -128,10 +128,10 @@ proc nor {name ins out n p {supply VDD}} {
 
 # D latch open while OPEN is high: a clocked inverter into XB, an inverter
 # to X, and a clocked inverter from X back to XB while closed
-proc latch {name d x xb} {
-    list XKP ${name}IP1 [list ${name}_a $d VDD] XKP ${name}IP2 [list $xb OPENB ${name}_a] \
-         XKN ${name}IN1 [list $xb OPEN ${name}_b] XKN ${name}IN2 [list ${name}_b $d VSS] \
-         XKN ${name}ON [list $x $xb VSS] XKP ${name}OP [list $x $xb VDD] \
+proc latch {name d x xb {n XKN} {p XKP}} {
+    list $p ${name}IP1 [list ${name}_a $d VDD] $p ${name}IP2 [list $xb OPENB ${name}_a] \
+         $n ${name}IN1 [list $xb OPEN ${name}_b] $n ${name}IN2 [list ${name}_b $d VSS] \
+         $n ${name}ON [list $x $xb VSS] $p ${name}OP [list $x $xb VDD] \
          XKP ${name}FP1 [list ${name}_c $x VDD] XKP ${name}FP2 [list $xb OPEN ${name}_c] \
          XKN ${name}FN1 [list $xb OPENB ${name}_d] XKN ${name}FN2 [list ${name}_d $x VSS]
 }
@@ -146,11 +146,11 @@ set ports {
         RBL inout CBL inout OC in OCB in WDONE in
         AL2 out AL3 out AL4 out AL5 out
         SEL0 out SEL1 out SEL2 out SEL3 out SELB0 out SELB1 out SELB2 out SELB3 out
-        SELW out SELWB out PRE out ACC out WEN out WELB out OPEN out OPENB out
+        SELW out SELWB out PRE out ACC out WEN out WENB out OPEN out OPENB out
         WLEN out WLX out RWL out CWL out SE out LE out CEB out VVDD inout VDD inout VSS inout
     }
     write_replica_cell {
-        BL inout BLB inout WL in OPEN in OPENB in WELB in D out WDONE out
+        BL inout BLB inout WL in OPEN in OPENB in WENB in D out WDONE out
         VDD inout VSS inout
     }
     replica_column {
@@ -160,7 +160,7 @@ set ports {
         RWL in VDD inout VSS inout
     }
     write_replica {
-        WL in PRE in SELW in SELWB in CLK in ACC in WEN in OPEN in OPENB in WELB in WDONE out
+        WL in PRE in SELW in SELWB in CLK in ACC in WEN in WENB in OPEN in OPENB in WDONE out
         VDD inout VSS inout
     }
     control {
@@ -210,7 +210,7 @@ proc circuit {cell} {
                       XEP FBP1 {QR RB VDD} XTP FBP2 {QR WL_EN VDD}
             # Precharge off from wl_en until SE, RWL and the wordline copy
             # have fallen; ACC, the same signal, closes the input latches
-            lappend d {*}[nor PR {WL_EN SE RWL WLX} PREB XBN XTP]
+            lappend d {*}[nor PR {WL_EN SE RWL WLX} PREB XBN XEP]
             lappend d {*}[inv PD PREB PRE XGN XGP]
             lappend d {*}[inv AD PREB ACC XBN XBP]
             lappend d {*}[nor CB {CE ACC} CEB XLN XLP]
@@ -289,14 +289,17 @@ proc circuit {cell} {
                       XPD2 XPD2 {QB Q VSS} XPU2 XPU2 {QB Q VDD} XPG2 XPG2 {BLB WL QB}
             # QB, the data of the next write, through a small buffer, so
             # that the slice's input and the data latch do not load the cell
-            lappend d {*}[inv BA QB QBB XKN XKP]
-            lappend d {*}[inv BB QBB D XKN XKP]
-            lappend d {*}[latch LP D P PB]
+            lappend d {*}[inv BA QB QBB XLN XLP]
+            lappend d {*}[inv BB QBB D XLN XLP]
+            # P must be settled before the next write, so its forward path
+            # uses lvt pull-ups
+            lappend d {*}[latch LP D P PB XLN XLP]
             # Flip detector: WDONE once the node that the write pulls down
-            # has fallen, QB for P high and Q for P low, on a write
-            lappend d XTP FP1 {WDONE WELB F_a} XTP FP2 {F_a PB F_b} XTP FP3 {F_b QB VDD} \
+            # has fallen, QB for P high and Q for P low, only during the
+            # write pulse, so that it clears as soon as the pulse ends
+            lappend d XTP FP1 {WDONE WENB F_a} XTP FP2 {F_a PB F_b} XTP FP3 {F_b QB VDD} \
                       XTP FP4 {F_a P F_c} XTP FP5 {F_c Q VDD} \
-                      XTN FN1 {WDONE WELB VSS} XTN FN2 {WDONE QB F_d} XTN FN3 {WDONE PB F_d} \
+                      XTN FN1 {WDONE WENB VSS} XTN FN2 {WDONE QB F_d} XTN FN3 {WDONE PB F_d} \
                       XTN FN4 {F_d Q VSS} XTN FN5 {F_d P VSS}
         }
         default {
@@ -350,7 +353,7 @@ proc instances {cell} {
             }
         }
         write_replica {
-            lappend i write_replica_cell xcell {BL BLB WL OPEN OPENB WELB D WDONE VDD VSS}
+            lappend i write_replica_cell xcell {BL BLB WL OPEN OPENB WENB D WDONE VDD VSS}
             for {set k 1} {$k < [dict get $replica h]} {incr k} {
                 lappend i bitcell_load xl$k {BL BLB VSS VDD VSS}
             }
@@ -360,12 +363,12 @@ proc instances {cell} {
         control {
             lappend i control_logic xlogic {CLK CE WE A0 A1 A2 A3 A4 A5 RBL CBL OC OCB WDONE
                 AL2 AL3 AL4 AL5 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SELW SELWB
-                PRE ACC WEN WELB OPEN OPENB WLEN WLX RWL CWL SE LE CEB VVDD VDD VSS}
+                PRE ACC WEN WENB OPEN OPENB WLEN WLX RWL CWL SE LE CEB VVDD VDD VSS}
             lappend i sense_amplifier xtiming {VDD VSS SE OC OCB VDD VSS}
             lappend i replica_column xreplica {RBL CBL RWL CWL VDD VSS}
             lappend i dummy_row xrwl {RWL VDD VSS}
             lappend i dummy_row xwlx {WLX VDD VSS}
-            lappend i write_replica xwrite {WLX PRE SELW SELWB CLK ACC WEN OPEN OPENB WELB WDONE VDD VSS}
+            lappend i write_replica xwrite {WLX PRE SELW SELWB CLK ACC WEN WENB OPEN OPENB WDONE VDD VSS}
         }
         default {
             error "no instances for $cell"

@@ -16,9 +16,9 @@ C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=SELWB}
 C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=CLK}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=ACC}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=WEN}
-C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=OPEN}
-C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=OPENB}
-C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=WELB}
+C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=WENB}
+C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=OPEN}
+C {devices/ipin.sym} 0 360 0 0 {name=p10 lab=OPENB}
 C {devices/opin.sym} 0 400 0 0 {name=p11 lab=WDONE}
 C {devices/iopin.sym} 0 440 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} 0 480 0 0 {name=p13 lab=VSS}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 310 -70 0 0 {name=l2 lab=BLB}
 C {devices/lab_pin.sym} 310 -50 0 0 {name=l3 lab=WL}
 C {devices/lab_pin.sym} 310 -30 0 0 {name=l4 lab=OPEN}
 C {devices/lab_pin.sym} 310 -10 0 0 {name=l5 lab=OPENB}
-C {devices/lab_pin.sym} 310 10 0 0 {name=l6 lab=WELB}
+C {devices/lab_pin.sym} 310 10 0 0 {name=l6 lab=WENB}
 C {devices/lab_pin.sym} 310 30 0 0 {name=l7 lab=D}
 C {devices/lab_pin.sym} 310 50 0 0 {name=l8 lab=WDONE}
 C {devices/lab_pin.sym} 310 70 0 0 {name=l9 lab=VDD}

@@ -37,14 +37,14 @@ L 4 -90 0 -70 0 {}
 B 5 -92.5 -2.5 -87.5 2.5 {name=WEN dir=in}
 T {WEN} -65 -6 0 0 0.2 0.2 {}
 L 4 -90 20 -70 20 {}
-B 5 -92.5 17.5 -87.5 22.5 {name=OPEN dir=in}
-T {OPEN} -65 14 0 0 0.2 0.2 {}
+B 5 -92.5 17.5 -87.5 22.5 {name=WENB dir=in}
+T {WENB} -65 14 0 0 0.2 0.2 {}
 L 4 -90 40 -70 40 {}
-B 5 -92.5 37.5 -87.5 42.5 {name=OPENB dir=in}
-T {OPENB} -65 34 0 0 0.2 0.2 {}
+B 5 -92.5 37.5 -87.5 42.5 {name=OPEN dir=in}
+T {OPEN} -65 34 0 0 0.2 0.2 {}
 L 4 -90 60 -70 60 {}
-B 5 -92.5 57.5 -87.5 62.5 {name=WELB dir=in}
-T {WELB} -65 54 0 0 0.2 0.2 {}
+B 5 -92.5 57.5 -87.5 62.5 {name=OPENB dir=in}
+T {OPENB} -65 54 0 0 0.2 0.2 {}
 L 4 -90 80 -70 80 {}
 B 5 -92.5 77.5 -87.5 82.5 {name=WDONE dir=out}
 T {WDONE} -65 74 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=BLB}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=WL}
 C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=OPEN}
 C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=OPENB}
-C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=WELB}
+C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=WENB}
 C {devices/opin.sym} 0 240 0 0 {name=p7 lab=D}
 C {devices/opin.sym} 0 280 0 0 {name=p8 lab=WDONE}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VDD}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1520 -30 0 1 {name=l25 lab=QBB}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l26 lab=QB}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=XBAP W=0.84 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=XBAP W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l29 lab=QBB}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l30 lab=QB}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l31 lab=VDD}
@@ -65,17 +65,17 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l33 lab=D}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l34 lab=QBB}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=XBBP W=0.84 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 400 0 0 {name=XBBP W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l37 lab=D}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l38 lab=QBB}
 C {devices/lab_pin.sym} 520 370 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=XLPIP1 W=0.84 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=XLPIP1 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l41 lab=LP_a}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l42 lab=D}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=XLPIP2 W=0.84 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=XLPIP2 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l45 lab=PB}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l46 lab=OPENB}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l47 lab=LP_a}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 1520 370 0 1 {name=l57 lab=P}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l58 lab=PB}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 400 0 0 {name=XLPOP W=0.84 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 400 0 0 {name=XLPOP W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1720 430 0 1 {name=l61 lab=P}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l62 lab=PB}
 C {devices/lab_pin.sym} 1720 370 0 1 {name=l63 lab=VDD}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 920 830 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 800 0 0 {name=XFP1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1120 830 0 1 {name=l81 lab=WDONE}
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l82 lab=WELB}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l82 lab=WENB}
 C {devices/lab_pin.sym} 1120 770 0 1 {name=l83 lab=F_a}
 C {devices/lab_pin.sym} 1120 800 0 1 {name=l84 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 800 0 0 {name=XFP2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 320 1170 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l100 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1200 0 0 {name=XFN1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l101 lab=WDONE}
-C {devices/lab_pin.sym} 480 1200 0 0 {name=l102 lab=WELB}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l102 lab=WENB}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 520 1200 0 1 {name=l104 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1200 0 0 {name=XFN2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=""}

@@ -31,8 +31,8 @@ L 4 -90 -10 -70 -10 {}
 B 5 -92.5 -12.5 -87.5 -7.5 {name=OPENB dir=in}
 T {OPENB} -65 -16 0 0 0.2 0.2 {}
 L 4 -90 10 -70 10 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=WELB dir=in}
-T {WELB} -65 4 0 0 0.2 0.2 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=WENB dir=in}
+T {WENB} -65 4 0 0 0.2 0.2 {}
 L 4 -90 30 -70 30 {}
 B 5 -92.5 27.5 -87.5 32.5 {name=D dir=out}
 T {D} -65 24 0 0 0.2 0.2 {}

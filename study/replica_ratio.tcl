@@ -35,7 +35,7 @@ set corners1v0 [lrange $cornersAll 0 10]
 
 # Bench periods (CLK high, period) of the runs that find the cycle time:
 # long enough for the slowest access seen at each supply
-set generous {1.0 {10e-9 24e-9} 0.8 {30e-9 70e-9}}
+set generous {1.0 {12e-9 40e-9} 0.8 {30e-9 100e-9}}
 
 proc fail {message} {
     puts stderr "replica_ratio: $message"
@@ -166,13 +166,34 @@ proc instancesOf {replica} {
     return $result
 }
 
-proc runFolder {name corner sample netlist accesses high period stored} {
+proc runFolder {name corner sample netlist accesses high period stored {step 20e-12}} {
     set run [file join $::folder $name]
     file mkdir $run
     file copy -force [file join $::root .spiceinit] $run
     spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
-    spit [file join $run deck.spice] [readpath::deck $corner $sample $accesses $high $period $stored [replica]]
+    spit [file join $run deck.spice] [readpath::deck $corner $sample $accesses $high $period $stored [replica] $step]
     return $run
+}
+
+# Runs every folder, `parallel` at a time, and returns those whose ngspice
+# failed or whose log holds an error, with the first such line
+proc simulateAll {runs parallel} {
+    set failed {}
+    for {set first 0} {$first < [llength $runs]} {incr first $parallel} {
+        set batch [lrange $runs $first [expr {$first + $parallel - 1}]]
+        set pipes {}
+        foreach run $batch {
+            lappend pipes [open "|sh -c {cd $run && exec ngspice -b -o run.log deck.spice >console.log 2>&1}" r]
+        }
+        foreach pipe $pipes run $batch {
+            if {[catch {close $pipe} message]} {
+                dict set failed $run $message
+            } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
+                dict set failed $run $line
+            }
+        }
+    }
+    return $failed
 }
 
 # Figures of a run's log: every `name = value` line
@@ -254,13 +275,13 @@ lset stored 15 1
 set nominalAccesses {{read 15} {write 15 0} {read 15}}
 set sampleAccesses {{read 15} {write 15 0}}
 
-proc benchRuns {tag corners netlist accesses sample periods} {
+proc benchRuns {tag corners netlist accesses sample periods {step 20e-12}} {
     set runs {}
     foreach corner $corners {
         lassign [readpath::corner $corner] process vdd temp
         lassign [dict get $periods $corner] high period
         lappend runs [runFolder $tag/$corner[expr {$sample > 0 ? "_$sample" : ""}] $corner $sample $netlist \
-            $accesses $high $period $::stored]
+            $accesses $high $period $::stored $step]
     }
     return $runs
 }
@@ -284,8 +305,8 @@ proc accessFigures {values k run} {
 
 # Cycle time of a corner from its nominal run: CLK high until the
 # precharge is back (the later of the read and the write), and CLK low
-# until the replica bitline is back at 0.9 VDD after the read, each with a
-# quarter more and rounded up to 0.5 ns
+# until the read's low bitline is back at 0.9 VDD, each with a quarter more
+# and rounded up to 0.5 ns
 proc cycleTime {read write} {
     set busy [expr {max([dict get $read tpre], [dict get $write tpre])}]
     set recovery [expr {[dict get $read trec] - [dict get $read tpre]}]
@@ -356,6 +377,7 @@ proc main {arguments} {
 
     # Mismatch samples, each a read and a write, at the cycle time found
     set mc [dict create]
+    set mcFailed [dict create]
     if {$samples > 0} {
         file delete -force [file join $::folder samples]
         set runs {}
@@ -365,19 +387,23 @@ proc main {arguments} {
             dict set mcPeriods $corner [list [expr {$high * 1e-9}] [expr {($high + $low) * 1e-9}]]
         }
         for {set s 1} {$s <= $samples} {incr s} {
-            lappend runs {*}[benchRuns samples $corners $netlist $::sampleAccesses $s $mcPeriods]
+            lappend runs {*}[benchRuns samples $corners $netlist $::sampleAccesses $s $mcPeriods 50e-12]
         }
-        simulate $runs $jobs
+        set failed [simulateAll $runs $jobs]
         foreach corner $corners {
             for {set s 1} {$s <= $samples} {incr s} {
                 set run [file join $::folder samples ${corner}_$s]
+                if {[dict exists $failed $run]} {
+                    dict set mcFailed $corner $s [dict get $failed $run]
+                    continue
+                }
                 set values [figures $run]
                 dict set mc $corner $s [dict create read [accessFigures $values 0 $run] \
                     write [accessFigures $values 1 $run]]
             }
         }
     }
-    writeReport $report $corners $inputs $nominal $cycle $mc $samples $r $rShort $n
+    writeReport $report $corners $inputs $nominal $cycle $mc $mcFailed $samples $r $rShort $n
     writeCycleTable [file join $::root bench lib cycle_time.tcl] $cycle
 }
 
@@ -465,7 +491,7 @@ proc writeCycleTable {path cycle} {
     spit $path [join $lines \n]
 }
 
-proc writeReport {path corners inputs nominal cycle mc samples r rShort n} {
+proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort n} {
     set L [list "# Replica ratio of the read path: hand analysis and runs on schematics" "" \
         "Written by \`tclsh study/replica_ratio.tcl[expr {$samples > 0 ? " -samples $samples" : ""}]\`." \
         "One bit of the macro: the control block, replica column, dummy rows and write replica" \
@@ -540,6 +566,10 @@ proc writeReport {path corners inputs nominal cycle mc samples r rShort n} {
         set summaries {}
         foreach corner $corners {
             lassign [readpath::corner $corner] process vdd temp
+            if {![dict exists $mc $corner]} {
+                lappend L "| $corner | every sample failed | | | | | | | |"
+                continue
+            }
             set summary [summarise [dict get $mc $corner] $vdd]
             dict set summaries $corner $summary
             dict with summary {
@@ -553,6 +583,14 @@ proc writeReport {path corners inputs nominal cycle mc samples r rShort n} {
         set worst [list $worst [dict get $summaries $worst least] [dict get $summaries $worst first]]
         lappend L "" "Corner of least split at 1.0 V: [lindex $worst 0], [fmt [lindex $worst 1]] mV" \
             "(first ten samples: [fmt [lindex $worst 2]] mV)."
+        if {[dict size $mcFailed] > 0} {
+            lappend L "" "Samples whose run failed, each counted as a miss:" ""
+            dict for {corner failures} $mcFailed {
+                dict for {s line} $failures {
+                    lappend L "- $corner sample $s: $line"
+                }
+            }
+        }
     }
     lappend L ""
     spit $path [join $L \n]

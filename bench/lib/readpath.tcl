@@ -241,7 +241,8 @@ proc readpath::lseq16 {} {
 #          minus BLB at tse, signed so that the read's own sense is
 #          positive), tq (Q at 0.5 VDD, which starts at 0 and changes
 #          on every read), tpre (precharge back, PRE at
-#          0.5 VDD falling), trec (RBL back at 0.9 VDD), q (Q at the end)
+#          0.5 VDD falling), trec (the read's low bitline back at 0.9 VDD
+#          after tpre), q (Q at the end)
 #   write: twl, twlf (wordline falling), tflip (cell's Q at 0.5 VDD), tpre,
 #          cell (cell's Q at the end of the access)
 proc readpath::measures {vdd accesses high period stored} {
@@ -267,7 +268,7 @@ proc readpath::measures {vdd accesses high period stored} {
                 "meas tran tse_$k when v(se)=$half rise=1 td=$td" \
                 "meas tran bl_$k find v(bl) at=\$&tse_$k" "meas tran blb_$k find v(blb) at=\$&tse_$k" \
                 "let split_$k = ($sense) * (bl_$k - blb_$k)" "print split_$k" \
-                "meas tran trec_$k when v(rbl)=[expr {0.9 * $vdd}] rise=1 td=\$&tpre_$k" \
+                "meas tran trec_$k when v([expr {$sense > 0 ? "blb" : "bl"}])=[expr {0.9 * $vdd}] rise=1 td=\$&tpre_$k" \
                 "meas tran q_$k find v(q0) at=[format %.4gn [expr {$end * 1e9}]]" \
                 "meas tran tq_$k when v(q0)=$half cross=1 td=$td"
         } else {
@@ -282,7 +283,8 @@ proc readpath::measures {vdd accesses high period stored} {
     return $lines
 }
 
-# A whole deck
+# A whole deck. The control section ends with quit, because batch ngspice
+# otherwise looks for an analysis of its own after a long run and fails.
 proc readpath::deck {corner sample accesses high period stored replica {step 20e-12}} {
     lassign [corner $corner] process vdd temp
     set stop [expr {$::readpath::t0 + [llength $accesses] * $period}]
@@ -297,6 +299,6 @@ proc readpath::deck {corner sample accesses high period stored replica {step 20e
     }
     lappend lines ".save [join [lsort -unique $saved]]" \
         [format ".tran %g %g" $step $stop] ".control" "run" \
-        {*}[measures $vdd $accesses $high $period $stored] ".endc" ".end" ""
+        {*}[measures $vdd $accesses $high $period $stored] "quit" ".endc" ".end" ""
     return [join $lines \n]
 }
