@@ -187,8 +187,8 @@ proc circuit {cell} {
         control_logic {
             # Input latches, open while CLK is low and no access is in
             # progress (ACC covers wl_en, SE, RWL and the wordline copy)
-            lappend d {*}[nor LO {CLK ACC} OPEN XLN XLP]
-            lappend d {*}[inv LOB OPEN OPENB XLN XLP]
+            lappend d {*}[nor LO {CLK ACC} OPEN XTN XTP]
+            lappend d {*}[inv LOB OPEN OPENB XUN XUP]
             lappend d {*}[latch LCE CE CEL CELB]
             lappend d {*}[latch LWE WE WEL WELB]
             foreach k {0 1 2 3 4 5} {

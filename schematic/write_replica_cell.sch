@@ -100,12 +100,12 @@ C {devices/lab_pin.sym} 1720 430 0 1 {name=l61 lab=P}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l62 lab=PB}
 C {devices/lab_pin.sym} 1720 370 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1720 400 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=XLPFP1 W=0.84 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=XLPFP1 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l65 lab=LP_c}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l66 lab=P}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=XLPFP2 W=0.84 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=XLPFP2 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l69 lab=PB}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l70 lab=OPEN}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l71 lab=LP_c}

@@ -166,7 +166,7 @@ proc instancesOf {replica} {
     return $result
 }
 
-proc runFolder {name corner sample netlist accesses high period stored {step 20e-12}} {
+proc runFolder {name corner sample netlist accesses high period stored {step 50e-12}} {
     set run [file join $::folder $name]
     file mkdir $run
     file copy -force [file join $::root .spiceinit] $run
@@ -275,7 +275,7 @@ lset stored 15 1
 set nominalAccesses {{read 15} {write 15 0} {read 15}}
 set sampleAccesses {{read 15} {write 15 0}}
 
-proc benchRuns {tag corners netlist accesses sample periods {step 20e-12}} {
+proc benchRuns {tag corners netlist accesses sample periods {step 50e-12}} {
     set runs {}
     foreach corner $corners {
         lassign [readpath::corner $corner] process vdd temp

@@ -283,9 +283,11 @@ proc readpath::measures {vdd accesses high period stored} {
     return $lines
 }
 
-# A whole deck. The control section ends with quit, because batch ngspice
-# otherwise looks for an analysis of its own after a long run and fails.
-proc readpath::deck {corner sample accesses high period stored replica {step 20e-12}} {
+# A whole deck, at a step of 50 ps, because at 20 ps ngspice stopped on a
+# too small timestep at a CLK edge. The control section ends with quit,
+# because batch ngspice otherwise looks for an analysis of its own after a
+# long run and fails.
+proc readpath::deck {corner sample accesses high period stored replica {step 50e-12}} {
     lassign [corner $corner] process vdd temp
     set stop [expr {$::readpath::t0 + [llength $accesses] * $period}]
     set lines [header $corner $sample]

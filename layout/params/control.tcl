@@ -41,7 +41,7 @@ set control_sizes {
     XLN  {model nfet_01v8      w 0.42  l 0.15  fingers 1}
     XLP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
     XKN  {model nfet_01v8      w 0.42  l 0.15  fingers 1}
-    XKP  {model pfet_01v8      w 0.84  l 0.20  fingers 1}
+    XKP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
     XFN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XFP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
     XTN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
