@@ -5,6 +5,8 @@
 #
 #   tclsh study/replica_ratio.tcl ?-samples N? ?-corners {C ...}? ?-jobs J?
 #                                 ?-report PATH?
+#   tclsh study/replica_ratio.tcl -short N ?-corners {C ...}? ?-jobs J?
+#                                 ?-report PATH?
 #
 # Needs `make netlist` and build/gds. Runs in build/study/replica_ratio:
 #   1. extracts the cells that have a layout (`signoff extract`);
@@ -19,9 +21,13 @@
 #      read, write of the opposite data, read, as drawn and with the replica
 #      cut 30% short;
 #   5. with -samples N, N mismatch samples (seeds 1 to N) at every 1.0 V
-#      corner and at tt_0v8, each a read and a write;
+#      corner and at tt_0v8, each a read and a write, at a 100 ps step
+#      (the split of a fs_hot sample moved by 0.3 mV from 50 ps);
 #   6. writes the report (default study/replica_ratio.md) and the cycle-time
 #      table bench/lib/cycle_time.tcl.
+# With -short N, it runs N samples of the replica cut 30% short at the
+# corners given (fs_hot by default) at that cycle time, and writes
+# study/replica_ratio_short.md.
 # Every ngspice run is one thread in a folder of its own.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -36,6 +42,10 @@ set corners1v0 [lrange $cornersAll 0 10]
 # Bench periods (CLK high, period) of the runs that find the cycle time:
 # long enough for the slowest access seen at each supply
 set generous {1.0 {12e-9 40e-9} 0.8 {30e-9 100e-9}}
+
+# With -reuse 1 the runs already in build/study/replica_ratio are read
+# again and nothing is simulated
+set reuse 0
 
 proc fail {message} {
     puts stderr "replica_ratio: $message"
@@ -175,25 +185,51 @@ proc runFolder {name corner sample netlist accesses high period stored {step 50e
     return $run
 }
 
-# Runs every folder, `parallel` at a time, and returns those whose ngspice
-# failed or whose log holds an error, with the first such line
+# Runs every folder, keeping `parallel` ngspice runs going, and returns
+# those whose ngspice failed or whose log holds an error, with the first
+# such line. With -reuse 2 nothing is run, and a folder without its log is
+# returned as not run.
 proc simulateAll {runs parallel} {
-    set failed {}
-    for {set first 0} {$first < [llength $runs]} {incr first $parallel} {
-        set batch [lrange $runs $first [expr {$first + $parallel - 1}]]
-        set pipes {}
-        foreach run $batch {
-            lappend pipes [open "|sh -c {cd $run && exec ngspice -b -o run.log deck.spice >console.log 2>&1}" r]
-        }
-        foreach pipe $pipes run $batch {
-            if {[catch {close $pipe} message]} {
-                dict set failed $run $message
-            } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
-                dict set failed $run $line
+    set ::failedRuns {}
+    if {$::reuse >= 2} {
+        foreach run $runs {
+            set log [file join $run run.log]
+            if {![file exists $log] || ![regexp -line {^tclk_} [slurp $log]]} {
+                dict set ::failedRuns $run "not run"
+            } elseif {[regexp -line {^Error.*$} [slurp $log] line]} {
+                dict set ::failedRuns $run $line
             }
         }
+        return $::failedRuns
     }
-    return $failed
+    set ::running 0
+    set queue $runs
+    while {[llength $queue] > 0 || $::running > 0} {
+        while {$::running < $parallel && [llength $queue] > 0} {
+            set run [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set pipe [open "|sh -c {cd $run && exec ngspice -b -o run.log deck.spice >console.log 2>&1}" r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list poolDone $pipe $run]
+            incr ::running
+        }
+        vwait ::running
+    }
+    return $::failedRuns
+}
+
+proc poolDone {pipe run} {
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        dict set ::failedRuns $run $message
+    } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
+        dict set ::failedRuns $run $line
+    }
+    incr ::running -1
 }
 
 # Figures of a run's log: every `name = value` line
@@ -246,7 +282,9 @@ proc measureInputs {corners jobs} {
     file copy -force [file join $::root .spiceinit] $standby
     spit [file join $standby cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
     spit [file join $standby deck.spice] [standbyDeck tt]
-    simulate [concat $runs [list $standby]] $jobs
+    if {!$::reuse} {
+        simulate [concat $runs [list $standby]] $jobs
+    }
     set inputs [dict create]
     dict set inputs standby [need [figures $standby] istandby $standby]
     foreach corner $corners run $runs {
@@ -290,7 +328,7 @@ proc benchRuns {tag corners netlist accesses sample periods {step 50e-12}} {
 proc accessFigures {values k run} {
     set tclk [need $values tclk_$k $run]
     set result [dict create]
-    foreach name {twl tse trwl tdet twlx tpre trec twlf tflip} {
+    foreach name {twl tse trwl tdet twlx tpre trec tq twlf tflip} {
         if {[dict exists $values ${name}_$k]} {
             dict set result $name [expr {([dict get $values ${name}_$k] - $tclk) * 1e9}]
         }
@@ -319,7 +357,81 @@ proc fmt {value {digits 1}} {
     format "%.${digits}f" $value
 }
 
+# The replica cut 30% short, `count` mismatch samples at each corner with
+# the seeds of the first samples of the main run, at the cycle time of
+# bench/lib/cycle_time.tcl; a report of its own
+proc mainShort {count corners jobs report} {
+    set table [params::read [file join $::root bench lib cycle_time.tcl] cycle_time]
+    set netlist [file join $::root build netlist control.spice]
+    set rShort [expr {int(round(0.7 * [dict get [replica] r]))}]
+    file mkdir $::folder
+    extract
+    set cut [file join $::folder control_short.spice]
+    spit $cut [cutNetlist $netlist $rShort]
+    set periods {}
+    foreach corner $corners {
+        set phases [dict get $table $corner]
+        dict set periods $corner [list [expr {[dict get $phases high] * 1e-9}] \
+            [expr {([dict get $phases high] + [dict get $phases low]) * 1e-9}]]
+    }
+    file delete -force [file join $::folder short_samples]
+    set runs {}
+    for {set s 1} {$s <= $count} {incr s} {
+        lappend runs {*}[benchRuns short_samples $corners $cut $::sampleAccesses $s $periods]
+    }
+    set failed [simulateAll $runs $jobs]
+    set L [list "# Replica cut 30% short: mismatch samples" "" \
+        "Written by \`tclsh study/replica_ratio.tcl -short $count -corners \{$corners\}\`: r = $rShort" \
+        "instead of [dict get [replica] r], seeds 1 to $count, each a read and a write, one bit on" \
+        "schematics with the extracted cells." "" \
+        "| Corner | Least split (mV) | Mean | Sigma | Failed runs |" "|---|---|---|---|---|"]
+    foreach corner $corners {
+        lassign [readpath::corner $corner] process vdd temp
+        set samples {}
+        set misses 0
+        for {set s 1} {$s <= $count} {incr s} {
+            set run [file join $::folder short_samples ${corner}_$s]
+            if {[dict exists $failed $run]} {
+                incr misses
+                continue
+            }
+            set values [figures $run]
+            dict set samples $s [dict create read [accessFigures $values 0 $run] write [accessFigures $values 1 $run]]
+        }
+        set summary [summarise $samples $vdd]
+        lappend L [format "| %s | %.1f | %.1f | %.1f | %d |" $corner [dict get $summary least] \
+            [dict get $summary mean] [dict get $summary sigma] $misses]
+    }
+    lappend L ""
+    spit $report [join $L \n]
+}
+
+# Order of the mismatch runs: the corner the plan expects to give the least
+# split first, then tt, the other 1.0 V corners, and 0.8 V last
+proc mcOrder {corners} {
+    set order {}
+    foreach corner {fs_hot tt fs_cold ss_hot tt_hot ff_hot sf_hot ff_cold tt_cold ss_cold sf_cold tt_0v8} {
+        if {$corner in $corners} {
+            lappend order $corner
+        }
+    }
+    foreach corner $corners {
+        if {$corner ni $order} {
+            lappend order $corner
+        }
+    }
+    return $order
+}
+
 proc main {arguments} {
+    if {[lindex $arguments 0] eq "-short"} {
+        set options [dict create -corners fs_hot -jobs 8 -report [file join $::root study replica_ratio_short.md]]
+        foreach {key value} [lrange $arguments 2 end] {
+            dict set options $key $value
+        }
+        mainShort [lindex $arguments 1] [dict get $options -corners] [dict get $options -jobs] [dict get $options -report]
+        return
+    }
     set samples 0
     set corners $::cornersAll
     set jobs 8
@@ -330,6 +442,7 @@ proc main {arguments} {
             -corners {set corners $value}
             -jobs {set jobs $value}
             -report {set report $value}
+            -reuse {set ::reuse $value}
             default {error "unknown option $key"}
         }
     }
@@ -356,12 +469,16 @@ proc main {arguments} {
         lassign [readpath::corner $corner] process vdd temp
         dict set periods $corner [dict get $::generous $vdd]
     }
-    file delete -force [file join $::folder nominal] [file join $::folder short]
+    if {!$::reuse} {
+        file delete -force [file join $::folder nominal] [file join $::folder short]
+    }
     set cut [file join $::folder control_short.spice]
     spit $cut [cutNetlist $netlist $rShort]
     set runs [concat [benchRuns nominal $corners $netlist $::nominalAccesses 0 $periods] \
                      [benchRuns short $corners $cut $::nominalAccesses 0 $periods]]
-    simulate $runs $jobs
+    if {!$::reuse} {
+        simulate $runs $jobs
+    }
     set nominal [dict create]
     set cycle [dict create]
     foreach corner $corners {
@@ -379,15 +496,19 @@ proc main {arguments} {
     set mc [dict create]
     set mcFailed [dict create]
     if {$samples > 0} {
-        file delete -force [file join $::folder samples]
+        if {$::reuse < 2} {
+            file delete -force [file join $::folder samples]
+        }
         set runs {}
         set mcPeriods {}
         foreach corner $corners {
             lassign [dict get $cycle $corner] high low
             dict set mcPeriods $corner [list [expr {$high * 1e-9}] [expr {($high + $low) * 1e-9}]]
         }
-        for {set s 1} {$s <= $samples} {incr s} {
-            lappend runs {*}[benchRuns samples $corners $netlist $::sampleAccesses $s $mcPeriods 50e-12]
+        foreach corner [mcOrder $corners] {
+            for {set s 1} {$s <= $samples} {incr s} {
+                lappend runs {*}[benchRuns samples [list $corner] $netlist $::sampleAccesses $s $mcPeriods 100e-12]
+            }
         }
         set failed [simulateAll $runs $jobs]
         foreach corner $corners {
@@ -561,7 +682,7 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
             "SE before the wordline counts samples with t_SE < t_WL. Pulse - flip is the time from the" \
             "cell's flip (Q at 0.5 VDD) to the wordline's fall at 0.5 VDD; written counts samples whose" \
             "cell holds the new data at the end of the access." "" \
-            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Written |" \
+            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Written, of the samples run |" \
             "|---|---|---|---|---|---|---|---|---|"
         set summaries {}
         foreach corner $corners {
@@ -584,10 +705,10 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         lappend L "" "Corner of least split at 1.0 V: [lindex $worst 0], [fmt [lindex $worst 1]] mV" \
             "(first ten samples: [fmt [lindex $worst 2]] mV)."
         if {[dict size $mcFailed] > 0} {
-            lappend L "" "Samples whose run failed, each counted as a miss:" ""
+            lappend L "" "Samples whose run failed or was not run, each counted as a miss:" ""
             dict for {corner failures} $mcFailed {
                 dict for {s line} $failures {
-                    lappend L "- $corner sample $s: $line"
+                    lappend L "- $corner sample $s: [string trim $line]"
                 }
             }
         }

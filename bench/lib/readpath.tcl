@@ -241,8 +241,8 @@ proc readpath::lseq16 {} {
 #          minus BLB at tse, signed so that the read's own sense is
 #          positive), tq (Q at 0.5 VDD, which starts at 0 and changes
 #          on every read), tpre (precharge back, PRE at
-#          0.5 VDD falling), trec (the read's low bitline back at 0.9 VDD
-#          after tpre), q (Q at the end)
+#          0.5 VDD falling), trec (the read's low bitline back at 0.9 VDD,
+#          its first rise through that level in the access), q (Q at the end)
 #   write: twl, twlf (wordline falling), tflip (cell's Q at 0.5 VDD), tpre,
 #          cell (cell's Q at the end of the access)
 proc readpath::measures {vdd accesses high period stored} {
@@ -268,7 +268,7 @@ proc readpath::measures {vdd accesses high period stored} {
                 "meas tran tse_$k when v(se)=$half rise=1 td=$td" \
                 "meas tran bl_$k find v(bl) at=\$&tse_$k" "meas tran blb_$k find v(blb) at=\$&tse_$k" \
                 "let split_$k = ($sense) * (bl_$k - blb_$k)" "print split_$k" \
-                "meas tran trec_$k when v([expr {$sense > 0 ? "blb" : "bl"}])=[expr {0.9 * $vdd}] rise=1 td=\$&tpre_$k" \
+                "meas tran trec_$k when v([expr {$sense > 0 ? "blb" : "bl"}])=[expr {0.9 * $vdd}] rise=1 td=$td" \
                 "meas tran q_$k find v(q0) at=[format %.4gn [expr {$end * 1e9}]]" \
                 "meas tran tq_$k when v(q0)=$half cross=1 td=$td"
         } else {
