@@ -32,6 +32,7 @@ namespace eval readpath {
     }
     variable t0   1e-9
     variable edge 50e-12
+    variable storage {bitcell_load_frame {x1_q x1_qb} bitcell_dummy_frame {x1_q x1_qb}}
 }
 
 # Process, supply and temperature of a corner
@@ -101,17 +102,39 @@ proc readpath::cells {schematic {extracted {}}} {
             }
             lappend lines ".include $path"
         }
+        foreach cell {bitcell_load_frame bitcell_dummy_frame} {
+            dict set ::readpath::storage $cell [storageNodes [file join $extracted $cell.spice]]
+        }
         lappend lines {*}$wrappers
     }
     return [join $lines \n]
 }
 
+# Storage nodes of an extracted frame, {Q QB}: the channel end of a pull-up
+# that is not VDD, and that pull-up's gate. The dummy frame carries no
+# labels on them, so Magic names them by place.
+proc readpath::storageNodes {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__pfet_01v8\s} $line -> drain gate source]} {
+            set node [expr {$drain eq "VDD" ? $source : $drain}]
+            if {$node ne "VDD" && $gate ne "VDD"} {
+                return [list $node $gate]
+            }
+        }
+    }
+    error "no pull-up of a storage node in $path"
+}
+
 # Initial levels of the control block's cells that hold data nobody writes:
 # the dummy rows, the load cells of the replica column and its copy
 # segment, and the write replica's column. Left to the operating point, a
-# symmetric cell can sit at its metastable point and draw nanoamperes. The
-# bitcell variants are wrapped extracted frames (x1.x1_q); the write
-# replica's own cell starts at Q = 0. `replica` holds h, r, n, c and m.
+# symmetric cell can sit at its metastable point and draw 2.3 nA. The
+# bitcell variants are wrapped extracted frames, whose storage nodes
+# readpath::cells finds; the write replica's own cell starts at Q = 0.
+# `replica` holds h, r, n, c and m.
 proc readpath::cellStates {prefix replica vdd} {
     set cells {}
     foreach row {xrwl xwlx} {
@@ -132,7 +155,9 @@ proc readpath::cellStates {prefix replica vdd} {
     }
     set ics {}
     foreach cell $cells {
-        lappend ics "v($cell.x1.x1_q)=0" "v($cell.x1.x1_qb)=$vdd"
+        set frame [expr {[string match *.xd* $cell] ? "bitcell_dummy_frame" : "bitcell_load_frame"}]
+        lassign [dict get $::readpath::storage $frame] q qb
+        lappend ics "v($cell.x1.[string tolower $q])=0" "v($cell.x1.[string tolower $qb])=$vdd"
     }
     lappend ics "v($prefix.xwrite.xcell.q)=0" "v($prefix.xwrite.xcell.qb)=$vdd"
     return $ics
