@@ -36,7 +36,10 @@ The findings of the first review are listed in the following table.
        buffer, so that the replica's own discharge time sets the split. The r/h study
        proves the split and the 30% short case on schematics at the eleven 1.0 V
        corners before layout.
-     - Not built: ``unbuilt:study:replica_ratio``, ``unbuilt:cell:delay_copy``.
+     - ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``): on schematics with the extracted cells, the split at SE is
+       172 mV (fs_hot) to 799 mV (sf_cold) over the eleven 1.0 V corners, and the replica cut 30% short
+       gives 146 to 752 mV, only 6 to 25% less, because the fixed loads on RBL (XRL, XRK, the detector) do not shrink with r. The delay copy is built (``doc/read_path.rst``).
+       Open until the macro exists: ``unbuilt:cell:delay_copy`` (layout).
    * - DR-2
      - serious
      - The read current of a minimum cell spreads by 25 to 29% (one sigma), and the
@@ -91,11 +94,10 @@ The findings of the first review are listed in the following table.
        write_trip_0v8 at every corner at 0.8 V. The write pulse ends on a write
        replica, and the mux and driver are sized at fs.
      - ``spec:write_trip`` on the extracted bitcell_frame (worst 231.6 mV at fs_hot)
-       and ``spec:write_trip_0v8`` (worst 153.5 mV at fs_hot and 0.8 V),
-       ``doc/bitcell.rst``. The own row ``spec:slice_write`` writes through the
-       extracted column slice at all twelve corners (flip time 4.49 ns at fs_cold and
-       3.47 ns at fs_hot, 12.16 ns at tt_0v8, ``doc/column.rst`` section 6). Write
-       replica not built: ``unbuilt:cell:write_replica``.
+       and ``spec:write_trip_0v8`` (worst 153.5 mV at fs_hot and 0.8 V), and
+       ``spec:slice_write`` at all twelve corners (``doc/column.rst``). The write
+       replica ends every write of the read-path study: the wordline falls 3.5 to 6.3 ns after the cell's flip at the eleven 1.0 V corners and 11.6 ns at tt_0v8 in the nominal runs, and every sample wrote where run, except 10 of 50 at fs_cold, where the cell did not flip before the write replica ended the pulse
+       (``study/replica_ratio.md``). Layout open: ``unbuilt:cell:write_replica``.
    * - DR-7
      - serious
      - One plain deck for all twelve corners makes every window the slowest corner's,
@@ -118,22 +120,22 @@ The findings of the first review are listed in the following table.
        resets wl_en, while the sense amplifier needs 0.83 to 3.3 ns.
      - SE is held in a latch until the output latches have captured, and the
        precharge returns after SE falls.
-     - The drawn sense amplifier needs 1.02 ns at tt, 1.63 ns at ss_cold and 2.92 ns
-       at tt_0v8 for a 100 mV input on its extracted netlist (``signoff sim
-       signoff/sram16x16.toml sense``, ``doc/sense_amp.rst``). The SE latch is not
-       built: ``unbuilt:cell:control``.
+     - The sense amplifier needs 1.02 ns at tt, 1.63 ns at ss_cold and 2.92 ns at
+       tt_0v8 for 100 mV (``doc/sense_amp.rst``). The SE latch holds SE until a copy
+       of the amplifier has decided and a chain like the output latch has passed; the
+       read-path study reads the stored 1 and the written 0 back with Q correct at
+       every corner (``study/replica_ratio.md``, levels table).
    * - DR-10
      - moderate
      - At sf and -40 C the wordline rises about 12.6 ns after CLK, so a 20 ns clock
        falls mid-access and transparent input latches take a new address.
      - Latch enable is CLK low and wl_en low, and the pattern bench has a short-clock
        access. R2-3 below tightens the enable.
-     - The write driver's input latch is open only while CLK and ACC (the access in
-       progress) are both low. The own row ``spec:slice_read`` writes with CLK
-       falling 2 ns after it rose and D changing 0.5 ns later while ACC is high, and
-       checks that the earlier data is written, at all twelve corners on the
-       extracted slice (``doc/column.rst`` section 7). The macro's input latches and
-       the pattern bench are not built: ``unbuilt:cell:control``.
+     - ``spec:slice_read`` for the write driver's latch (``doc/column.rst``). The
+       control block's latches open only with CLK low and ACC low; the bench of the
+       read-path study changes A, WE and D 0.1 ns after CLK falls while the access
+       runs, at every corner (``study/replica_ratio.md``). The pattern bench's
+       short-clock case comes with the macro: ``sram16x16:spec:pattern``.
    * - DR-11
      - moderate
      - The offset budget counted the input pair only. With minimum latch devices the
@@ -167,11 +169,9 @@ The findings of the first review are listed in the following table.
      - minor
      - SE also fires on writes, so Q changes on a write.
      - SE and the output-latch enable are gated by the read.
-     - The output latch takes the amplifier's decision only while LE is high. The own
-       row ``spec:slice_read`` raises SE through a whole write with LE low and checks
-       that Q keeps the value read before, at all twelve corners on the extracted
-       slice (``doc/column.rst`` section 7). The gating of SE and LE by the read is
-       not built: ``unbuilt:cell:control``.
+     - ``spec:slice_read`` (Q held with SE through a write and LE low). SE and LE are
+       gated by the read in control_logic; in the read-path study Q keeps the read
+       value through the write (``study/replica_ratio.md``, levels table).
    * - DR-14
      - minor
      - bitcell_replica, like the bitcell, has no taps and fails the tap rule alone.
@@ -209,8 +209,10 @@ inverter chains, which showed it to be worse than the reading estimated.
        pairs. Matching two chains cannot hold the order there, so the circuit must
        keep SE from firing before the main wordline has risen. The schematic read then
        runs 50 mismatch samples at tt and at sf_cold before layout.
-     - Run ``tclsh study/chain_mismatch.tcl`` (``study/chain_mismatch.md``). Open:
-       ``unbuilt:study:replica_ratio:copy_mismatch``.
+     - ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``): no
+       sample with SE before the wordline (0 of 417 samples run), because SE waits for
+       the wordline copy WLX (``doc/read_path.rst`` section 1). sf_cold was not run
+       in mismatch, so ``unbuilt:study:replica_ratio:copy_mismatch`` stays open.
    * - R2-2
      - serious
      - The specification holds the differential at the worst corner including 50
@@ -218,8 +220,8 @@ inverter chains, which showed it to be worse than the reading estimated.
        every row while its least split at fs and 125 C with mismatch is about 78 mV.
      - An own binding row holds read.split_mv to 100 mV in 50 fixed-seed samples at
        the worst 1.0 V corner, and r/h is set from that corner.
-     - Open: ``unbuilt:study:replica_ratio:worst_corner_mc``. The row is added with
-       the read bench.
+     - ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``) names fs_cold (least 77.8 mV in 40 completed samples, against 101.1 mV at fs_hot; tt_cold, ss_cold, sf_cold and tt_0v8 were not run and ff_cold in part); the own row ``spec:bl_diff_mc_worst`` is
+       written at it, pending until the macro's read bench exists.
    * - R2-3
      - serious
      - With CLK already low, wl_en falls when SE rises, and the input latches reopen
@@ -229,7 +231,9 @@ inverter chains, which showed it to be worse than the reading estimated.
      - The input latches open only while CLK is low and the main wordline, SE and the
        write drivers are all off. The short-clock case of the pattern bench changes WE
        and D as well as A.
-     - Open: ``unbuilt:cell:control:latch_enable``.
+     - The latches' enable in control_logic (``doc/read_path.rst`` section 1), and
+       the read-path study, whose inputs change right after CLK falls. Open:
+       ``unbuilt:cell:control:latch_enable`` for the pattern bench's case.
 
 4. Cases of the review of the first cell
 ========================================
@@ -256,10 +260,9 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
      - The read's timing path is drawn in nfet_01v8_lvt and pfet_01v8_lvt, and SE is
        enabled only after the main wordline enable, so the order is held by the
        circuit.
-     - The row NANDs and wordline drivers are lvt, and the wordline bench measures
-       the spread of two drivers' delays in 50 mismatch samples
-       (``doc/row_periphery.rst`` section 6). The detector, delay copy and RWL path
-       are not built: ``unbuilt:cell:control:lvt_timing_path``.
+     - The detector, delay copy, SE gate and RWL, CWL and WLX paths are lvt
+       (``layout/params/control.tcl``), and SE is gated by the wordline copy.
+       ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``): t_SE - t_WL spread in the mismatch table, no sample with SE first.
    * - T2-2
      - serious
      - The access device at 0.42/0.15 gives a read-current sigma of 29%, because a
@@ -289,15 +292,14 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        slope times the timing-path spread, which a 50-sample row at tt never sees.
      - The read-path study runs 50 samples at every 1.0 V corner once, and the corner
        of least split becomes an own binding row.
-     - Not built: ``unbuilt:study:replica_ratio:all_corners_mc``.
+     - ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``): 50 samples at the eleven 1.0 V corners and at tt_0v8.
    * - T2-5
      - serious
      - With n = 4 active replica cells the split formula needs C_rbl / C_bl = 1.73 for
        a 220 mV mean at tt, more rows than the column has.
      - n is 1 or 2, and the access device goes to 0.42/0.45 for its lower spread and
        bitline slope.
-     - Cell part: the bitcell at 0.42/0.45, as for T2-2. The choice of n is held by
-       ``unbuilt:cell:replica_column`` and ``unbuilt:study:replica_ratio``.
+     - n = 1, r = 16 (``layout/params/control.tcl``), chosen in ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``).
    * - T2-6
      - serious
      - The r/h term scales with VDD - V_trip, least at fs and 125 C, so a design that
@@ -305,8 +307,12 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        ten samples at tt.
      - bl_diff_mc_worst and bl_diff_mc_first10 are held at the corner of least split,
        where replica_short must fail the first ten samples.
-     - Not built: ``unbuilt:study:replica_ratio:least_corner``,
-       ``unbuilt:fault:replica_short``.
+     - ``spec:bl_diff_mc_worst`` and ``spec:bl_diff_mc_first10`` at fs_cold (least 77.8 mV in 40 completed samples, against 101.1 mV at fs_hot; tt_cold, ss_cold, sf_cold and tt_0v8 were not run and ff_cold in part)
+       (pending with the macro). The replica cut 30% short, least of the first ten
+       samples there, r = 11 (``study/replica_ratio_short.md``): 116.2 mV at fs_cold (4 of 10 runs
+       failed in their write) and 110.5 mV at fs_hot, so the short replica passes the 100 mV
+       row and is not caught as the design stands; nominal split 146 mV at fs_hot. The fault
+       itself comes with the macro: ``unbuilt:fault:replica_short``.
    * - T2-7
      - serious
      - Sixteen wordline drivers with 2 um pfet_01v8_lvt pull-ups at L = 0.35 um leak
@@ -315,18 +321,18 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
      - lvt stages whose output is low in standby sit on a rail switched off by a
        pfet_01v8 header with CE low. Wake-up becomes a CE-to-CLK setup, and the pattern
        bench reads straight out of standby.
-     - The wordline drivers' pull-ups and the predecoders sit on VVDD behind the
-       header; the row periphery takes 4.17 pA in standby at tt on its extracted
-       netlist, and wakes in 4.96 ns at tt (``doc/row_periphery.rst`` sections 7
-       and 8). The read out of standby is held by the pattern bench, not built:
-       ``sram16x16:spec:pattern``.
+     - The row periphery takes 4.17 pA in standby at tt (``doc/row_periphery.rst``).
+       The control block's RWL, CWL and WLX drivers sit on a header of their own; its
+       standby current at tt is 23.6 nA (``study/replica_ratio.md``).
+       The read out of standby is held by the pattern bench: ``sram16x16:spec:pattern``.
    * - T2-8
      - serious
      - RWL fires on every access, so the replica detector ends a write after one read
        loop, under the flip time at fs and 125 C.
      - RWL fires only on a read. A write's wordline ends on the write replica alone,
        and the precharge returns after the write pulse.
-     - Not built: ``unbuilt:cell:control:read_only_rwl``.
+     - RWL and CWL are NANDs of wl_en and the latched read, and the write's wordline
+       ends on the write replica alone; ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``), write columns.
    * - T2-9
      - serious
      - A write replica drawn in lvt moves by at most 1.5 times over the corners, while
@@ -334,10 +340,9 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        before the write at the slow and cold corners.
      - The write replica's cell, mux and driver copies are the column's own standard
        devices, and only its flip detector may be lvt.
-     - Not built: ``unbuilt:cell:write_replica:standard_devices``. The column's driver
-       now has lvt pfets on every driven edge (C4-1 below), so the copies take the
-       column's own devices from ``layout/params/column.tcl``, lvt pfets included,
-       and the replica stays no faster than the write it stands for.
+     - The write replica is a column_slice, the column's own devices, with a cell of
+       the bitcell's sizes; only the flip detector is lvt (``schematic/control_write.tcl``
+       refuses other copies). In the mismatch runs of the study 10 of 50 writes at fs_cold failed, so the copy is faster than some cells there; the miss is held by unbuilt:cell:write_replica.
 
 5. Cases found in the column periphery
 ======================================
@@ -455,3 +460,64 @@ extracted cells. The benches hold no row of the sign-off; their figures are in
      - The control block's WLEN driver is sized for it.
      - Extraction of row_periphery in the sign-off run. The control block is not
        built: ``unbuilt:cell:control``.
+
+
+7. Cases found in the read path
+===============================
+
+The cases below were found while the control block was designed on schematics and run in
+the bench of one bit of ``bench/lib/readpath.tcl``. Their figures are in
+``study/replica_ratio.md`` and ``doc/read_path.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - P7-1
+     - serious
+     - With the drivers of PRE, SE and WLEN on the header's rail, VVDD sagged to 0.65 V
+       at tt, PRE reached 0.79 V and the replica bitline's precharge stayed half on, so
+       RBL did not fall.
+     - The large drivers sit on VDD with lvt pull-ups at L = 0.50 um; only the row
+       copies (RWL, CWL, WLX) sit on VVDD, with 36 fingers of gate capacitance.
+     - The study's nominal runs at twelve corners; standby of the control block
+       23.6 nA at tt.
+   * - P7-2
+     - serious
+     - At fs and 125 C the off lvt pfets of the precharge, mux and data lines leak
+       about 2 uA into a bitline at 0.9 V, against a cell current of 7.6 uA, so the
+       main bitline fell at half the expected rate while the replica did not, and the
+       split there was 129 mV against 346 mV at tt.
+     - XRK, six off lvt pfets on RBL, gives the replica bitline a like leakage. The
+       split at fs_hot rose to 172 mV. Longer precharge devices (L = 0.50 um) on the
+       schematic slice gave 28% more split at fs_hot; the signed-off slice is not
+       changed.
+     - Study nominal runs; the schematic experiment is recorded in
+       ``doc/read_path.rst`` section 5.
+   * - P7-3
+     - serious
+     - The detector's trip on a slow ramp spreads from 0.31 V at sf_cold to 0.75 V at
+       fs_hot, wider than its DC trip, so the split spreads from 172 to 799 mV over
+       the corners and the ff stretch row is missed.
+     - Three-stage detectors with the first stage lightly loaded, and the copy built
+       alike. A ratioed detector was tried and spread more. The miss is recorded.
+     - Study nominal runs (split 367 and 243 mV at ff_cold and ff_hot).
+   * - P7-4
+     - serious
+     - In mismatch the least split at fs_cold is 77.8 mV in 40 completed samples, under
+       100 mV, with t_SE - t_WL spread by 0.96 ns (one sigma), and 10 of 50 writes at
+       fs_cold did not flip the cell before the write replica ended the pulse.
+     - Not mended in this study. The row bl_diff_mc_worst is written at fs_cold.
+     - ``study/replica_ratio.md``; held by ``sram16x16:spec:bl_diff_mc_worst`` and
+       ``unbuilt:cell:write_replica``.
+   * - P7-5
+     - moderate
+     - Access at tt is 10.58 ns from CLK to Q in the one-bit bench, over the 10 ns row,
+       of which the amplifier and the output latch take about 4 ns.
+     - Not mended; the access row is measured on the macro.
+     - Study nominal runs; held by ``sram16x16:spec:access``.

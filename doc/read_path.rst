@@ -174,3 +174,107 @@ The ports of control are listed in the following table.
    * - VDD, VSS
      - supply
      - Supplies
+
+4. Results on schematics
+========================
+
+The figures below come from ``tclsh study/replica_ratio.tcl -samples 50``, which wrote
+``study/replica_ratio.md`` and ``bench/lib/cycle_time.tcl``. Its bench holds one bit of the
+macro: the control block on schematics, and the column slices, row periphery, bitcell and
+bitcell variants as extracted cells. Each nominal run reads a stored 1 from row 15, writes a
+0 into it and reads it back. The mismatch runs were stopped before all were done, and the
+report was then written again from the runs made (``-reuse 2``), so it states for each
+corner how many samples ran.
+
+The split at SE in the nominal runs is given in the following table, with the replica cut
+30% short (r = 11).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split (mV)
+     - 30% short (mV)
+     - Least of 50 samples (mV)
+   * - tt
+     - 286
+     - 235
+     - 192.5
+   * - tt_cold
+     - 419
+     - 334
+     - not run
+   * - tt_hot
+     - 220
+     - 185
+     - 140.1
+   * - ss_cold
+     - 514
+     - 387
+     - not run
+   * - ss_hot
+     - 214
+     - 176
+     - 146.4
+   * - ff_cold
+     - 367
+     - 305
+     - 274.1 (17 samples)
+   * - ff_hot
+     - 243
+     - 208
+     - 152.8
+   * - sf_cold
+     - 799
+     - 752
+     - not run
+   * - sf_hot
+     - 359
+     - 305
+     - 257.5
+   * - fs_cold
+     - 198
+     - 155
+     - 77.8 (40 samples, 10 runs failed)
+   * - fs_hot
+     - 172
+     - 146
+     - 101.1
+
+No sample had SE before the wordline. The least split is under 100 mV at fs_cold, so the own
+row bl_diff_mc_worst is written at fs_cold, with bl_diff_mc_first10 at the same corner, both
+pending until the macro's read bench exists. At fs_cold 10 of 50 writes failed: the write
+replica ended the pulse before a mismatched cell had flipped. The ff stretch row (300 mV) is
+missed at ff_cold. The replica cut 30% short moves the split by only 6 to 25%, because the
+fixed loads on RBL (XRL, XRK and the detector) do not shrink with r. In mismatch, the first
+ten seeds with r = 11 (``tclsh study/replica_ratio.tcl -short 10 -corners {fs_cold fs_hot}``,
+``study/replica_ratio_short.md``) give a least split of 116.2 mV at fs_cold, where 4 of the
+10 runs failed in their write, and 110.5 mV at fs_hot: the short replica does not fail the
+100 mV row, so the replica_short fault would not be caught by this design as it stands.
+
+The hand value of Section 2.2 of the plan, from C_bl and C_rbl measured on the extracted
+cells (57 fF and 41 fF at tt) and the detector's DC trip, gives 269 mV at tt against 286 mV
+simulated. The same formula with the residual taken from the run gives 393 mV, more than the
+simulation at every corner, because the bitline does not discharge at I_cell / C_bl while
+the wordline is still rising.
+
+Access from CLK to Q is 10.58 ns at tt and 17.88 ns at ss_cold. The cycle time, CLK high and
+low, is 17.5 and 7.0 ns at tt, 27.0 and 11.0 ns at ss_cold, and 44.0 and 18.0 ns at tt_0v8.
+In the nominal runs the wordline of a write falls 3.5 to 6.3 ns after the cell has flipped at
+1.0 V and 11.6 ns at tt_0v8. The control block takes 23.6 nA in standby at tt.
+
+5. Attempts
+===========
+
+The design above is the last of these attempts, each run in the bench of one bit at tt and
+the skew corners.
+
+- Copy segment driven by RWL and SE chain of four stages after the detector: the SE gate
+  bound at every corner and the split was set by gate delays (104 to 190 mV), not by r.
+- Copy segment on its own wordline CWL, r = 16 and XRL: split 467 mV at tt and 169 mV at
+  fs_hot; the detector's slow ramp and the bitline leakage at fs_hot made the spread.
+- Leakage load XRK on RBL: fs_hot 129 to 270 mV, but sf_cold 829 mV.
+- First detector stage on VVDD with a wide pfet: VVDD sagged through its crowbar current at
+  sf_cold and its trip fell to 0.15 V; moved back to VDD.
+- Precharge, mux and data-line pfets at L = 0.50 um on the schematic slice: 28% more split
+  at fs_hot; not applied to the signed-off slice.

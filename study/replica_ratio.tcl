@@ -681,34 +681,51 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         lappend L "" "## Mismatch, $samples samples a corner (seeds 1 to $samples), each a read and a write" "" \
             "SE before the wordline counts samples with t_SE < t_WL. Pulse - flip is the time from the" \
             "cell's flip (Q at 0.5 VDD) to the wordline's fall at 0.5 VDD; written counts samples whose" \
-            "cell holds the new data at the end of the access." "" \
-            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Written, of the samples run |" \
-            "|---|---|---|---|---|---|---|---|---|"
+            "cell holds the new data at the end of the access. The figures are over the samples whose run" \
+            "completed; a failed run (listed below) is a miss, and a sample not run was left out when" \
+            "the run was stopped." "" \
+            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Written | Runs failed | Not run |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|"
         set summaries {}
         foreach corner $corners {
             lassign [readpath::corner $corner] process vdd temp
+            set notRun 0
+            set failedRuns 0
+            if {[dict exists $mcFailed $corner]} {
+                dict for {s line} [dict get $mcFailed $corner] {
+                    if {$line eq "not run"} {incr notRun} else {incr failedRuns}
+                }
+            }
             if {![dict exists $mc $corner]} {
-                lappend L "| $corner | every sample failed | | | | | | | |"
+                lappend L "| $corner | not run | | | | | | | | $failedRuns | $notRun |"
                 continue
             }
             set summary [summarise [dict get $mc $corner] $vdd]
             dict set summaries $corner $summary
             dict with summary {
-                lappend L [format "| %s | %.1f | %.1f | %.1f | %.1f | %d | %.2f, %.3f | %.2f | %d of %d |" $corner \
-                    $least $first $mean $sigma $early $gapMean $gapSigma $margin $written $count]
+                lappend L [format "| %s | %.1f | %.1f | %.1f | %.1f | %d | %.2f, %.3f | %.2f | %d of %d | %d | %d |" $corner \
+                    $least $first $mean $sigma $early $gapMean $gapSigma $margin $written $count $failedRuns $notRun]
             }
         }
         set worst [worstCorner [dict filter $summaries script {corner summary} {
             expr {[lindex [readpath::corner $corner] 1] == 1.0}
         }]]
         set worst [list $worst [dict get $summaries $worst least] [dict get $summaries $worst first]]
-        lappend L "" "Corner of least split at 1.0 V: [lindex $worst 0], [fmt [lindex $worst 1]] mV" \
+        lappend L "" "Corner of least split at 1.0 V among those run: [lindex $worst 0], [fmt [lindex $worst 1]] mV" \
             "(first ten samples: [fmt [lindex $worst 2]] mV)."
         if {[dict size $mcFailed] > 0} {
             lappend L "" "Samples whose run failed or was not run, each counted as a miss:" ""
             dict for {corner failures} $mcFailed {
+                set skipped {}
                 dict for {s line} $failures {
-                    lappend L "- $corner sample $s: [string trim $line]"
+                    if {$line eq "not run"} {
+                        lappend skipped $s
+                    } else {
+                        lappend L "- $corner sample $s: [string trim $line]"
+                    }
+                }
+                if {[llength $skipped] > 0} {
+                    lappend L "- $corner: [llength $skipped] samples not run"
                 }
             }
         }

@@ -10,8 +10,18 @@ set cases [file join $root tests cases readpath]
 set argv0 [file join $root tests readpath.test]
 source [file join $root study replica_ratio.tcl]
 
+# A case is a log kept as tests/cases/readpath/NAME.txt (logs are not committed
+# under their own name); it is copied into a scratch run folder as run.log.
+set scratch [file join $root build tests readpath]
+file delete -force $scratch
 proc caseRun {name} {
-    return [file join $::cases $name]
+    set run [file join $::scratch $name]
+    set source [file join $::cases $name.txt]
+    if {[file exists $source]} {
+        file mkdir $run
+        file copy -force $source [file join $run run.log]
+    }
+    return $run
 }
 
 proc message {script} {
@@ -151,7 +161,7 @@ test readpath-cut {the cut replica column keeps n replica cells and r - n loads 
 } -result {11 1}
 
 test readpath-cut-missing {a netlist without the replica column fails} -body {
-    message {cutNetlist [file join $cases garbled run.log] 11}
+    message {cutNetlist [file join $cases garbled.txt] 11}
 } -match glob -result {no replica_column in *}
 
 test readpath-corner-unknown {an unknown corner fails} -body {
