@@ -36,10 +36,12 @@ The findings of the first review are listed in the following table.
        buffer, so that the replica's own discharge time sets the split. The r/h study
        proves the split and the 30% short case on schematics at the eleven 1.0 V
        corners before layout.
-     - ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``): on schematics with the extracted cells, the split at SE is
-       172 mV (fs_hot) to 799 mV (sf_cold) over the eleven 1.0 V corners, and the replica cut 30% short
-       gives 146 to 752 mV, only 6 to 25% less, because the fixed loads on RBL (XRL, XRK, the detector) do not shrink with r. The delay copy is built (``doc/read_path.rst``).
-       Open until the macro exists: ``unbuilt:cell:delay_copy`` (layout).
+     - ``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``): on schematics with the extracted
+       cells, the split at SE is 241 mV (fs_cold) to 803 mV (sf_cold) over the eleven 1.0 V
+       corners, and the replica cut 30% short gives 217 to 801 mV, only 0 to 10% less,
+       because the fixed loads on RBL (XRL, XRK, the detector) do not shrink with r. The
+       delay copy is built (``doc/read_path.rst``). Open until the macro exists:
+       ``unbuilt:cell:delay_copy`` (layout).
    * - DR-2
      - serious
      - The read current of a minimum cell spreads by 25 to 29% (one sigma), and the
@@ -96,8 +98,10 @@ The findings of the first review are listed in the following table.
      - ``spec:write_trip`` on the extracted bitcell_frame (worst 231.6 mV at fs_hot)
        and ``spec:write_trip_0v8`` (worst 153.5 mV at fs_hot and 0.8 V), and
        ``spec:slice_write`` at all twelve corners (``doc/column.rst``). The write
-       replica ends every write of the read-path study: the wordline falls 3.5 to 6.3 ns after the cell's flip at the eleven 1.0 V corners and 11.6 ns at tt_0v8 in the nominal runs, and every sample wrote where run, except 10 of 50 at fs_cold, where the cell did not flip before the write replica ended the pulse
-       (``study/replica_ratio.md``). Layout open: ``unbuilt:cell:write_replica``.
+       replica ends every write of the read-path study (``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``)): in the
+       nominal runs the wordline falls 3.6 to 6.4 ns after the cell's flip at the eleven
+       1.0 V corners and 11.9 ns at tt_0v8, and every mismatch sample run wrote, the least
+       margin being in the mismatch table. Layout open: ``unbuilt:cell:write_replica``.
    * - DR-7
      - serious
      - One plain deck for all twelve corners makes every window the slowest corner's,
@@ -209,10 +213,12 @@ inverter chains, which showed it to be worse than the reading estimated.
        pairs. Matching two chains cannot hold the order there, so the circuit must
        keep SE from firing before the main wordline has risen. The schematic read then
        runs 50 mismatch samples at tt and at sf_cold before layout.
-     - ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``): no
-       sample with SE before the wordline (0 of 417 samples run), because SE waits for
-       the wordline copy WLX (``doc/read_path.rst`` section 1). sf_cold was not run
-       in mismatch, so ``unbuilt:study:replica_ratio:copy_mismatch`` stays open.
+     - ``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``): no
+       sample with SE before the wordline (476 samples run at 1.0 V, sf_cold among them), because SE
+       waits for the wordline copy WLX (``doc/read_path.rst`` section 1). ss_cold,
+       tt_0v8 and 24 samples of tt_cold were not run in mismatch, and
+       ``unbuilt:study:replica_ratio:copy_mismatch`` stays open until the macro's read
+       bench runs the order.
    * - R2-2
      - serious
      - The specification holds the differential at the worst corner including 50
@@ -220,8 +226,10 @@ inverter chains, which showed it to be worse than the reading estimated.
        every row while its least split at fs and 125 C with mismatch is about 78 mV.
      - An own binding row holds read.split_mv to 100 mV in 50 fixed-seed samples at
        the worst 1.0 V corner, and r/h is set from that corner.
-     - ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``) names fs_cold (least 77.8 mV in 40 completed samples, against 101.1 mV at fs_hot; tt_cold, ss_cold, sf_cold and tt_0v8 were not run and ff_cold in part); the own row ``spec:bl_diff_mc_worst`` is
-       written at it, pending until the macro's read bench exists.
+     - ``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``) names fs_cold
+       (least 122.8 mV in 50 samples; the other corners run are in the mismatch table, and
+       ss_cold, tt_0v8 and 24 samples of tt_cold were not run); the own row ``spec:bl_diff_mc_worst`` is written at it,
+       pending until the macro's read bench exists.
    * - R2-3
      - serious
      - With CLK already low, wl_en falls when SE rises, and the input latches reopen
@@ -299,7 +307,9 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        a 220 mV mean at tt, more rows than the column has.
      - n is 1 or 2, and the access device goes to 0.42/0.45 for its lower spread and
        bitline slope.
-     - n = 1, r = 16 (``layout/params/control.tcl``), chosen in ``tclsh study/replica_ratio.tcl -samples 50`` (``study/replica_ratio.md``).
+     - n = 2, r = 16 (``layout/params/control.tcl``), with XRL at five fingers and XRK
+       at twelve, chosen in ``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``); the attempts with n = 1 are in
+       ``doc/read_path.rst`` section 5.
    * - T2-6
      - serious
      - The r/h term scales with VDD - V_trip, least at fs and 125 C, so a design that
@@ -307,12 +317,14 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        ten samples at tt.
      - bl_diff_mc_worst and bl_diff_mc_first10 are held at the corner of least split,
        where replica_short must fail the first ten samples.
-     - ``spec:bl_diff_mc_worst`` and ``spec:bl_diff_mc_first10`` at fs_cold (least 77.8 mV in 40 completed samples, against 101.1 mV at fs_hot; tt_cold, ss_cold, sf_cold and tt_0v8 were not run and ff_cold in part)
-       (pending with the macro). The replica cut 30% short, least of the first ten
-       samples there, r = 11 (``study/replica_ratio_short.md``): 116.2 mV at fs_cold (4 of 10 runs
-       failed in their write) and 110.5 mV at fs_hot, so the short replica passes the 100 mV
-       row and is not caught as the design stands; nominal split 146 mV at fs_hot. The fault
-       itself comes with the macro: ``unbuilt:fault:replica_short``.
+     - ``spec:bl_diff_mc_worst`` and ``spec:bl_diff_mc_first10`` at fs_cold (least
+       122.8 mV in 50 samples, 174.5 mV in the first ten; pending with the macro). The
+       replica cut 30% short moves the nominal split by 0 to 10%, less than the spread of
+       the split, so it does not fail the first ten samples: the first ten seeds at r = 11 and fs_cold give
+       155.0 mV against 174.5 mV at r = 16 (``study/replica_ratio_short.md``). Catching it would
+       need the least of the first ten at r = 16 within about 10% of 100 mV while the
+       least of fifty stays above it, which no sizing can aim at. The fault itself comes
+       with the macro: ``unbuilt:fault:replica_short``.
    * - T2-7
      - serious
      - Sixteen wordline drivers with 2 um pfet_01v8_lvt pull-ups at L = 0.35 um leak
@@ -323,7 +335,7 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        bench reads straight out of standby.
      - The row periphery takes 4.17 pA in standby at tt (``doc/row_periphery.rst``).
        The control block's RWL, CWL and WLX drivers sit on a header of their own; its
-       standby current at tt is 23.6 nA (``study/replica_ratio.md``).
+       standby current at tt is 25.5 nA (``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``)).
        The read out of standby is held by the pattern bench: ``sram16x16:spec:pattern``.
    * - T2-8
      - serious
@@ -342,7 +354,9 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        devices, and only its flip detector may be lvt.
      - The write replica is a column_slice, the column's own devices, with a cell of
        the bitcell's sizes; only the flip detector is lvt (``schematic/control_write.tcl``
-       refuses other copies). In the mismatch runs of the study 10 of 50 writes at fs_cold failed, so the copy is faster than some cells there; the miss is held by unbuilt:cell:write_replica.
+       refuses other copies). Every mismatch sample run wrote its cell before the pulse
+       ended (``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``)). The 10 failed writes of the first mismatch run at
+       fs_cold were a WE latch that had not passed WE, not the write replica (P7-6).
 
 5. Cases found in the column periphery
 ======================================
@@ -486,7 +500,7 @@ the bench of one bit of ``bench/lib/readpath.tcl``. Their figures are in
      - The large drivers sit on VDD with lvt pull-ups at L = 0.50 um; only the row
        copies (RWL, CWL, WLX) sit on VVDD, with 36 fingers of gate capacitance.
      - The study's nominal runs at twelve corners; standby of the control block
-       23.6 nA at tt.
+       25.5 nA at tt.
    * - P7-2
      - serious
      - At fs and 125 C the off lvt pfets of the precharge, mux and data lines leak
@@ -503,21 +517,41 @@ the bench of one bit of ``bench/lib/readpath.tcl``. Their figures are in
      - serious
      - The detector's trip on a slow ramp spreads from 0.31 V at sf_cold to 0.75 V at
        fs_hot, wider than its DC trip, so the split spreads from 172 to 799 mV over
-       the corners and the ff stretch row is missed.
+       the corners (n = 1) and the ff stretch row is missed.
      - Three-stage detectors with the first stage lightly loaded, and the copy built
        alike. A ratioed detector was tried and spread more. The miss is recorded.
-     - Study nominal runs (split 367 and 243 mV at ff_cold and ff_hot).
+     - Study nominal runs: with the design as drawn the split spreads from 241 to 803 mV,
+       497 and 323 mV at ff_cold and ff_hot, so the stretch row stays missed.
    * - P7-4
      - serious
-     - In mismatch the least split at fs_cold is 77.8 mV in 40 completed samples, under
-       100 mV, with t_SE - t_WL spread by 0.96 ns (one sigma), and 10 of 50 writes at
-       fs_cold did not flip the cell before the write replica ended the pulse.
-     - Not mended in this study. The row bl_diff_mc_worst is written at fs_cold.
-     - ``study/replica_ratio.md``; held by ``sram16x16:spec:bl_diff_mc_worst`` and
-       ``unbuilt:cell:write_replica``.
+     - With n = 1 the least split in mismatch was 77.8 mV at fs_cold in 40 completed
+       samples, with t_SE - t_WL spread by 0.96 ns (one sigma) there. One cell's read
+       current spreads by 19.6% at fs_cold against 9.1% at tt, and the single replica
+       cell's spread reached the window whole.
+     - n = 2 with XRL at five fingers and XRK at twelve, so that the replica current is
+       the mean of two cells on about twice the capacitance, and the detector's first
+       inverter at four nfet fingers, which lowers its trip at the fs corners (698 mV at
+       fs_hot against 771 mV). Least split 122.8 mV at fs_cold, 162.9 mV at fs_hot.
+     - ``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``,
+       mismatch and budget tables); held by ``sram16x16:spec:bl_diff_mc_worst``.
    * - P7-5
-     - moderate
-     - Access at tt is 10.58 ns from CLK to Q in the one-bit bench, over the 10 ns row,
-       of which the amplifier and the output latch take about 4 ns.
-     - Not mended; the access row is measured on the macro.
+     - serious
+     - Access at tt is 11.18 ns from CLK to Q in the one-bit bench, over the 10 ns row.
+       In a copy of the study's tt deck that saves the inner nodes, SE rises at 7.24 ns,
+       the amplifier's output at 8.77 ns and Q at 11.18 ns: the output latch's four gates
+       of lvt pfets at L = 0.50 um take 2.4 ns.
+     - Not mended here; the column slice's amplifier output and output latch are the
+       part to speed up, and the access row is measured on the macro.
      - Study nominal runs; held by ``sram16x16:spec:access``.
+   * - P7-6
+     - serious
+     - In the first mismatch run 10 of 50 writes at fs_cold failed. In sample 1 WEL
+       reached only 0.39 V by the next CLK edge: the WE latch's two nfet_01v8 of
+       0.42 / 0.15 um in series drove the eleven gates on WELB, so no write pulse came.
+       The report of that run had put the failures down to the write replica.
+     - Latch devices at 1.00 um, the latch's own node buffered to WELB, OPEN and OPENB
+       on driver sizes, and the cycle table's low phase at least the WE latch time
+       measured in each corner's run.
+     - The WE latch columns of ``study/replica_ratio.md`` (nominal and mismatch), and
+       ``tests/readpath.test`` (readpath-cycle-latch, readpath-latch-missing,
+       readpath-latch-latest).

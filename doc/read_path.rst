@@ -36,7 +36,9 @@ T2-9).
 The input latches of A, WE and CE, and the write drivers' data latches, are open only while
 CLK is low and the access is over, that is with wl_en, SE, RWL and WLX low (ACC low), so that
 a clock that falls early or an input that changes after CLK falls cannot reach the access in
-progress (DR-10, R2-3). A second flip-flop, DN, keeps a second access out of one high phase
+progress (DR-10, R2-3). The latch of WE keeps its own node, and a buffer drives WELB to the
+eleven gates of the timing path that read it; OPEN and OPENB, which clock eight latches, have
+drivers of their own size. A second flip-flop, DN, keeps a second access out of one high phase
 of CLK. With CE low the flip-flop cannot be set and the header of the RWL, CWL and WLX
 drivers is off.
 
@@ -71,12 +73,12 @@ because the first run with them on VVDD sagged it to 0.65 V and left the prechar
      - 1 x 0.42 / 0.15, 1 x 0.84 / 0.50
    * - XKN, XKP
      - Input latches
-     - nfet_01v8, pfet_01v8
-     - 1 x 0.42 / 0.15, 1 x 0.84 / 0.20
+     - nfet_01v8, pfet_01v8_lvt
+     - 1 x 1.00 / 0.15, 1 x 1.00 / 0.50
    * - XFN, XFP
      - wl_en NAND of the flip-flop
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 2 x 0.84 / 0.15, 3 x 1.00 / 0.50
+     - 2 x 0.84 / 0.15, 5 x 1.00 / 0.50
    * - XTN, XTP
      - Timing gates whose output is high in standby
      - nfet_01v8_lvt, pfet_01v8_lvt
@@ -92,13 +94,13 @@ because the first run with them on VVDD sagged it to 0.65 V and left the prechar
    * - XDN, XDP
      - First inverter of each detector
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 1 x 0.84 / 0.15, 6 x 1.00 / 0.50
+     - 4 x 0.84 / 0.15, 6 x 1.00 / 0.50
    * - XBN, XBP
-     - Drivers of ACC, SEL, LE and WEN
+     - Drivers of ACC, SEL, LE, WEN, WELB, OPEN and OPENB
      - nfet_01v8_lvt, pfet_01v8_lvt
      - 2 x 0.84 / 0.15, 3 x 1.00 / 0.50
    * - XGN, XGP
-     - Drivers of PRE, SE and WLEN
+     - Drivers of PRE, SE and WLEN, and the pull-down of the SE set gate
      - nfet_01v8_lvt, pfet_01v8_lvt
      - 4 x 0.84 / 0.15, 6 x 2.00 / 0.50
    * - XAN, XAP, XRN, XRP
@@ -112,19 +114,21 @@ because the first run with them on VVDD sagged it to 0.65 V and left the prechar
    * - XRL
      - Gate capacitance on RBL
      - nfet_01v8
-     - 1 x 2.00 / 1.00
+     - 5 x 2.00 / 1.00
    * - XRK
      - Off pfets on RBL, a leakage load like the main bitline's
      - pfet_01v8_lvt
-     - 6 x 1.00 / 0.35
+     - 12 x 1.00 / 0.35
    * - XH, XVC
      - Header of VVDD and gate capacitance on it
      - pfet_01v8, nfet_01v8
      - 24 x 1.00 / 0.20, 36 x 2.00 / 1.00
 
-The replica geometry is given in the same file: h = 16 rows, r = 16 on RBL with n = 1
-active bitcell_replica and r - n = 15 bitcell_load, and the copy segment with c = 1 and
-m = 1. The dummy row carries RWL over sixteen bitcell_dummy, and a second dummy row carries
+The replica geometry is given in the same file: h = 16 rows, r = 16 on RBL with n = 2
+active bitcell_replica and r - n = 14 bitcell_load, and the copy segment with c = 1 and
+m = 1. With two replica cells, XRL doubles the replica bitline's capacitance and more, and
+XRK doubles its leakage, so that the discharge time is that of one cell on the old line while
+the replica current is the mean of two cells. The dummy row carries RWL over sixteen bitcell_dummy, and a second dummy row carries
 WLX.
 
 3. Ports
@@ -178,16 +182,18 @@ The ports of control are listed in the following table.
 4. Results on schematics
 ========================
 
-The figures below come from ``tclsh study/replica_ratio.tcl -samples 50``, which wrote
-``study/replica_ratio.md`` and ``bench/lib/cycle_time.tcl``. Its bench holds one bit of the
-macro: the control block on schematics, and the column slices, row periphery, bitcell and
-bitcell variants as extracted cells. Each nominal run reads a stored 1 from row 15, writes a
-0 into it and reads it back. The mismatch runs were stopped before all were done, and the
-report was then written again from the runs made (``-reuse 2``), so it states for each
-corner how many samples ran.
+The figures below come from ``tclsh study/replica_ratio.tcl -samples 50 -resume 1``, which
+wrote ``study/replica_ratio.md`` and ``bench/lib/cycle_time.tcl``. Its bench holds one bit
+of the macro: the control block on schematics, and the column slices, row periphery,
+bitcell and bitcell variants as extracted cells. Each nominal run reads a stored 1 from
+row 15, writes a 0 into it and reads it back; each mismatch run is a read and a write at
+the cycle time found. The mismatch runs went corner by corner, the corners of least
+nominal split first, and were stopped at the end of the working session; the report was
+then written again from the runs made (``-reuse 2``) and states for each corner how many
+samples ran.
 
-The split at SE in the nominal runs is given in the following table, with the replica cut
-30% short (r = 11).
+The split at SE is given in the following table, nominal, with the replica cut 30% short
+(r = 11), and the least of the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -196,72 +202,103 @@ The split at SE in the nominal runs is given in the following table, with the re
      - Split (mV)
      - 30% short (mV)
      - Least of 50 samples (mV)
+     - Least of the first ten (mV)
    * - tt
-     - 286
-     - 235
-     - 192.5
+     - 371
+     - 341
+     - 213.6
+     - 294.9
    * - tt_cold
-     - 419
-     - 334
-     - not run
+     - 551
+     - 497
+     - 395.4 (26 samples)
+     - 395.4
    * - tt_hot
-     - 220
-     - 185
-     - 140.1
+     - 287
+     - 264
+     - 203.4
+     - 228.5
    * - ss_cold
-     - 514
-     - 387
+     - 642
+     - 568
+     - not run
      - not run
    * - ss_hot
-     - 214
-     - 176
-     - 146.4
+     - 271
+     - 247
+     - 170.7
+     - 228.0
    * - ff_cold
-     - 367
-     - 305
-     - 274.1 (17 samples)
+     - 497
+     - 458
+     - 321.9
+     - 426.0
    * - ff_hot
-     - 243
-     - 208
-     - 152.8
+     - 323
+     - 301
+     - 226.2
+     - 279.2
    * - sf_cold
-     - 799
-     - 752
-     - not run
+     - 803
+     - 801
+     - 767.9
+     - 779.5
    * - sf_hot
-     - 359
-     - 305
-     - 257.5
+     - 465
+     - 432
+     - 346.1
+     - 405.9
    * - fs_cold
-     - 198
-     - 155
-     - 77.8 (40 samples, 10 runs failed)
+     - 241
+     - 217
+     - 122.8
+     - 174.5
    * - fs_hot
-     - 172
-     - 146
-     - 101.1
+     - 243
+     - 229
+     - 162.9
+     - 189.7
+   * - tt_0v8
+     - 224
+     - 200
+     - not run
+     - not run
 
-No sample had SE before the wordline. The least split is under 100 mV at fs_cold, so the own
-row bl_diff_mc_worst is written at fs_cold, with bl_diff_mc_first10 at the same corner, both
-pending until the macro's read bench exists. At fs_cold 10 of 50 writes failed: the write
-replica ended the pulse before a mismatched cell had flipped. The ff stretch row (300 mV) is
-missed at ff_cold. The replica cut 30% short moves the split by only 6 to 25%, because the
-fixed loads on RBL (XRL, XRK and the detector) do not shrink with r. In mismatch, the first
-ten seeds with r = 11 (``tclsh study/replica_ratio.tcl -short 10 -corners {fs_cold fs_hot}``,
-``study/replica_ratio_short.md``) give a least split of 116.2 mV at fs_cold, where 4 of the
-10 runs failed in their write, and 110.5 mV at fs_hot: the short replica does not fail the
-100 mV row, so the replica_short fault would not be caught by this design as it stands.
+No sample had SE before the wordline, and every sample run wrote its cell before the write
+replica ended the pulse. Over the 476 samples run at 1.0 V the least split is 122.8 mV, at
+fs_cold, where one cell's read current spreads by 19.6% (one sigma) against 9.1% at tt; the
+own rows bl_diff_mc_worst and bl_diff_mc_first10 stay at fs_cold, pending until the macro's
+read bench exists. Not run in mismatch: ss_cold and tt_0v8, and 24 of the 50 samples at
+tt_cold; their nominal splits are 642, 224 and 551 mV. The writes at tt_0v8 in mismatch
+are therefore not shown. The ff stretch row (at most 300 mV) is missed: 497 mV at ff_cold
+and 323 mV at ff_hot nominal.
+
+The replica cut 30% short moves the nominal split by 0 to 10%, because the fixed loads on
+RBL (XRL, XRK and the detector; by the shift with r, about three quarters of C_rbl) do not
+shrink with r. In mismatch, the first ten seeds with r = 11 at fs_cold (``tclsh study/replica_ratio.tcl -short
+10 -corners fs_cold``, ``study/replica_ratio_short.md``) give a least split of 155.0 mV (mean 218.4 mV), against 174.5 mV for the same seeds at
+r = 16. So the short
+replica does not fail the 100 mV row and the replica_short fault would not be caught. To
+catch it, the least of the first ten samples at r = 16 would have to lie within about 10%
+of 100 mV while the least of fifty stayed above 100 mV, which no sizing can aim at.
 
 The hand value of Section 2.2 of the plan, from C_bl and C_rbl measured on the extracted
-cells (57 fF and 41 fF at tt) and the detector's DC trip, gives 269 mV at tt against 286 mV
-simulated. The same formula with the residual taken from the run gives 393 mV, more than the
-simulation at every corner, because the bitline does not discharge at I_cell / C_bl while
-the wordline is still rising.
+cells (57.0 fF and 103.7 fF at tt) and the detector's DC trip, gives 377 mV at tt against
+371 mV simulated, and 284 mV against 241 mV at fs_cold. The residual t_res taken from the
+run is positive at every corner, 0.08 ns at ss_hot to 3.15 ns at sf_cold, not small: the
+detector answers the slow ramp of RBL later than its DC trip says, while the copy's own
+segment ramps faster. The budget of Section 5.2 of the plan, with the measured slope, trip,
+cell-against-replica spread and spreads of t_SE - t_WL, is a table of the report.
 
-Access from CLK to Q is 10.58 ns at tt and 17.88 ns at ss_cold. The cycle time, CLK high and
-low, is 17.5 and 7.0 ns at tt, 27.0 and 11.0 ns at ss_cold, and 44.0 and 18.0 ns at tt_0v8.
-In the nominal runs the wordline of a write falls 3.5 to 6.3 ns after the cell has flipped at
-1.0 V and 11.6 ns at tt_0v8. The control block takes 23.6 nA in standby at tt.
+Access from CLK to Q is 11.18 ns at tt, over the 10 ns row, and 18.92 ns at ss_cold. In a
+copy of the study's tt deck that saves the inner nodes, wl_en rises at 0.78 ns, RWL at
+1.71 ns, the wordline at 4.70 ns, DET at 6.37 ns, SE at 7.24 ns, the amplifier's output at
+8.77 ns and Q at 11.18 ns, so the column slice's amplifier and output latch take 3.94 ns
+of it. The cycle time, CLK high and low, is 18.0 and 7.5 ns at tt, 28.5 and 19.0 ns at
+ss_cold, and 46.5 and 18.5 ns at tt_0v8; the low phases hold the WE latch time of the
+nominal runs, which there includes the wait for the read's precharge. In the nominal runs
+the wordline of a write falls 3.6 to 6.4 ns after the cell has flipped at 1.0 V and
+11.9 ns at tt_0v8. The control block takes 25.5 nA in standby at tt.
 
 5. Attempts
 ===========
@@ -278,3 +315,27 @@ the skew corners.
   sf_cold and its trip fell to 0.15 V; moved back to VDD.
 - Precharge, mux and data-line pfets at L = 0.50 um on the schematic slice: 28% more split
   at fs_hot; not applied to the signed-off slice.
+- n = 1, r = 16, XRL one finger (the first mismatch run, 417 samples of 600): least split
+  77.8 mV at fs_cold, t_SE - t_WL spread by 0.96 ns there, and 10 of 50 writes at fs_cold
+  failed. The failed writes were traced in sample 1: WEL reached only 0.39 V by the next
+  CLK edge, because the WE latch's two nfet_01v8 of 0.42 / 0.15 um in series drove the
+  eleven gates on WELB, so no write pulse came. The latch now has wider devices and a
+  buffered WELB, and the cycle table's low phase covers the WE latch time of each run.
+- Output-latch enable from ACC instead of SE, so that the enable is up before the
+  amplifier decides: access at tt unchanged (10.63 against 10.56 ns), because Q waits for
+  the amplifier's output and the four gates of the output latch, not for LE. Withdrawn.
+- n = 2 with XRL at four fingers and XRK at six: split 92 mV at fs_hot, because the
+  replica's leakage load no longer matched the main bitline's against twice the current.
+  XRK went to twelve fingers.
+- n = 2, XRL at five fingers, XRK at twelve, detector's first inverter of one nfet finger
+  and six pfet fingers: least split 89.9 mV at fs_hot and 110.9 mV at fs_cold in 50
+  samples each, no SE before the wordline, every write done. The detector's DC trip at
+  fs_hot was 771 mV, so only 229 mV of the replica's swing counted there.
+- The detector's first inverter at two nfet and two pfet fingers, whose DC trip is 677 mV
+  at fs_hot and 573 mV at tt (DC sweeps of the inverter alone on the kit's corner models),
+  and XRL at seven fingers to make up the detector's smaller gate on RBL: the weaker
+  pull-up answered the slow ramp of RBL so late that the split at tt rose to 663 mV and
+  access to 12.05 ns (nominal runs, stopped before the mismatch runs).
+- The detector's first inverter at four nfet fingers and six pfet fingers, DC trip 698 mV
+  at fs_hot and 585 mV at tt by the same sweeps, XRL back at five fingers: the design
+  above.

@@ -187,10 +187,14 @@ proc circuit {cell} {
         control_logic {
             # Input latches, open while CLK is low and no access is in
             # progress (ACC covers wl_en, SE, RWL and the wordline copy)
-            lappend d {*}[nor LO {CLK ACC} OPEN XTN XTP]
-            lappend d {*}[inv LOB OPEN OPENB XUN XUP]
+            # OPEN and OPENB drive the clocked stages of eight latches
+            lappend d {*}[nor LO {CLK ACC} OPEN XBN XBP]
+            lappend d {*}[inv LOB OPEN OPENB XBN XBP]
             lappend d {*}[latch LCE CE CEL CELB]
-            lappend d {*}[latch LWE WE WEL WELB]
+            # WELB goes to eleven gates of the timing path, so the latch
+            # keeps its own node WELS and a buffer drives WELB
+            lappend d {*}[latch LWE WE WEL WELS]
+            lappend d {*}[inv WB WEL WELB XBN XBP]
             foreach k {0 1 2 3 4 5} {
                 lappend d {*}[latch LA$k A$k AL$k ALB$k]
             }
@@ -258,7 +262,7 @@ proc circuit {cell} {
             # read only, held until the timing amplifier has decided. The
             # latch's set side is SE's driver, so that SE follows the gate
             # by one stage.
-            lappend d {*}[nand SG {DET WLX WELB} SESB XBN XTP]
+            lappend d {*}[nand SG {DET WLX WELB} SESB XGN XTP]
             lappend d {*}[nand SL {SESB SEIB} SE XGN XGP]
             lappend d {*}[nand SM {DONEB SE} SEIB XTN XTP]
             # End of SE: the timing amplifier's decision and the time of the

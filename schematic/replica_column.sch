@@ -21,10 +21,10 @@ C {devices/lab_pin.sym} 480 -20 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 320 20 0 0 {name=l3 lab=RWL}
 C {devices/lab_pin.sym} 400 -60 0 1 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 400 60 0 1 {name=l5 lab=VSS}
-C {bitcell_load.sym} 800 0 0 0 {name=xr1}
+C {bitcell_replica.sym} 800 0 0 0 {name=xr1}
 C {devices/lab_pin.sym} 720 -20 0 0 {name=l6 lab=RBL}
 C {devices/lab_pin.sym} 880 -20 0 1 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} 720 20 0 0 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 720 20 0 0 {name=l8 lab=RWL}
 C {devices/lab_pin.sym} 800 -60 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 800 60 0 1 {name=l10 lab=VSS}
 C {bitcell_load.sym} 1200 0 0 0 {name=xr2}

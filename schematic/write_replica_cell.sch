@@ -100,22 +100,22 @@ C {devices/lab_pin.sym} 1720 430 0 1 {name=l61 lab=P}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l62 lab=PB}
 C {devices/lab_pin.sym} 1720 370 0 1 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1720 400 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=XLPFP1 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=XLPFP1 W=1.00 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l65 lab=LP_c}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l66 lab=P}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=XLPFP2 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=XLPFP2 W=1.00 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l69 lab=PB}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l70 lab=OPEN}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l71 lab=LP_c}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=XLPFN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=XLPFN1 W=1.00 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l73 lab=PB}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l74 lab=OPENB}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l75 lab=LP_d}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=XLPFN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=XLPFN2 W=1.00 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l77 lab=LP_d}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l78 lab=P}
 C {devices/lab_pin.sym} 920 830 0 1 {name=l79 lab=VSS}

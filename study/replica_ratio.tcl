@@ -20,7 +20,8 @@
 #   4. runs the bench of one bit (bench/lib/readpath.tcl) at every corner,
 #      read, write of the opposite data, read, as drawn and with the replica
 #      cut 30% short;
-#   5. with -samples N, N mismatch samples (seeds 1 to N) at every 1.0 V
+#   5. with -samples N (and -resume 1 to keep the mismatch runs already
+#      made), N mismatch samples (seeds 1 to N) at every 1.0 V
 #      corner and at tt_0v8, each a read and a write, at a 100 ps step
 #      (the split of a fs_hot sample moved by 0.3 mV from 50 ps);
 #   6. writes the report (default study/replica_ratio.md) and the cycle-time
@@ -39,6 +40,9 @@ set folder [file join $root build study replica_ratio]
 set cornersAll {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot tt_0v8}
 set corners1v0 [lrange $cornersAll 0 10]
 
+# Cells of the spread deck; the replica cells are n times as many
+set spreadCount 100
+
 # Bench periods (CLK high, period) of the runs that find the cycle time:
 # long enough for the slowest access seen at each supply
 set generous {1.0 {12e-9 40e-9} 0.8 {30e-9 100e-9}}
@@ -46,6 +50,10 @@ set generous {1.0 {12e-9 40e-9} 0.8 {30e-9 100e-9}}
 # With -reuse 1 the runs already in build/study/replica_ratio are read
 # again and nothing is simulated
 set reuse 0
+
+# With -resume 1 the mismatch runs whose log is already written are kept
+# and only the others are run; the folder must hold runs of the same design
+set resume 0
 
 proc fail {message} {
     puts stderr "replica_ratio: $message"
@@ -111,6 +119,58 @@ proc measureDeck {corner} {
         "let crbl = -imag(i(VRBL)) / (2 * pi * 1e6)" \
         "print cbl crbl" ".endc" ".end" ""
     join $lines \n
+}
+
+# Read currents under mismatch: `count` cells and n * `count` replica cells
+# of the extracted frames, each on a source of its own, sample 1's seed. The
+# kit draws the mismatch of every device instance, so one operating point
+# gives every draw.
+proc spreadDeck {corner count n} {
+    lassign [readpath::corner $corner] process vdd temp
+    set lines [readpath::header $corner 1]
+    lappend lines ".include cells.spice" ".option gmin=1e-15" "VVDD vdd 0 $vdd"
+    set sets {}
+    set prints {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines "VC$k c$k 0 $vdd" "xc$k c$k vdd vdd vdd 0 bitcell_frame"
+        lappend sets "v(xc$k.x1_q)=0" "v(xc$k.x1_qb)=$vdd"
+        lappend prints "let ic_$k = -i(VC$k)" "print ic_$k"
+    }
+    for {set k 1} {$k <= $n * $count} {incr k} {
+        lappend lines "VR$k r$k 0 $vdd" "xr$k r$k vdd vdd vdd 0 bitcell_replica_frame"
+        lappend prints "let ir_$k = -i(VR$k)" "print ir_$k"
+    }
+    lappend lines ".nodeset [join $sets]" ".control" "op" {*}$prints ".endc" ".end" ""
+    join $lines \n
+}
+
+# Spread of the read currents from a spread deck's figures: mean and sigma
+# of I_cell (A), least I_cell, sigma of I_replica, and sigma of I_cell over
+# the mean of its n replica cells, the cell-against-replica term of
+# Section 5.2 of the plan; sigmas relative to the mean
+proc spreadFigures {values count n run} {
+    set cells {}
+    set replicas {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend cells [need $values ic_$k $run]
+    }
+    for {set k 1} {$k <= $n * $count} {incr k} {
+        lappend replicas [need $values ir_$k $run]
+    }
+    set ratios {}
+    set k 0
+    foreach cell $cells {
+        set mine [mean [lrange $replicas [expr {$n * $k}] [expr {$n * $k + $n - 1}]]]
+        if {$mine <= 0 || $cell <= 0} {
+            error "a read current that is not positive in $run"
+        }
+        lappend ratios [expr {$cell / $mine}]
+        incr k
+    }
+    set meanCell [mean $cells]
+    set meanRep [mean $replicas]
+    dict create mean $meanCell sigma [expr {[sigma $cells] / $meanCell}] least [least $cells] \
+        sigmaRep [expr {[sigma $replicas] / $meanRep}] against [expr {[sigma $ratios] / [mean $ratios]}]
 }
 
 # Standby current of the control block on a supply of its own, CE and CLK
@@ -193,14 +253,24 @@ proc simulateAll {runs parallel} {
     set ::failedRuns {}
     if {$::reuse >= 2} {
         foreach run $runs {
-            set log [file join $run run.log]
-            if {![file exists $log] || ![regexp -line {^tclk_} [slurp $log]]} {
+            if {![runDone $run]} {
                 dict set ::failedRuns $run "not run"
-            } elseif {[regexp -line {^Error.*$} [slurp $log] line]} {
+            } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
                 dict set ::failedRuns $run $line
             }
         }
         return $::failedRuns
+    }
+    if {$::resume} {
+        set todo {}
+        foreach run $runs {
+            if {![runDone $run]} {
+                lappend todo $run
+            } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
+                dict set ::failedRuns $run $line
+            }
+        }
+        set runs $todo
     }
     set ::running 0
     set queue $runs
@@ -216,6 +286,13 @@ proc simulateAll {runs parallel} {
         vwait ::running
     }
     return $::failedRuns
+}
+
+# A run is done when ngspice wrote its log as far as the first access's
+# figures
+proc runDone {run} {
+    set log [file join $run run.log]
+    expr {[file exists $log] && [regexp -line {^tclk_} [slurp $log]]}
 }
 
 proc poolDone {pipe run} {
@@ -277,21 +354,32 @@ proc measureInputs {corners jobs} {
         spit [file join $run deck.spice] [measureDeck $corner]
         lappend runs $run
     }
+    set n [dict get [replica] n]
+    set spreads {}
+    foreach corner $corners {
+        set run [file join $::folder measure spread_$corner]
+        file mkdir $run
+        file copy -force [file join $::root .spiceinit] $run
+        spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
+        spit [file join $run deck.spice] [spreadDeck $corner $::spreadCount $n]
+        lappend spreads $run
+    }
     set standby [file join $::folder measure standby_tt]
     file mkdir $standby
     file copy -force [file join $::root .spiceinit] $standby
     spit [file join $standby cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
     spit [file join $standby deck.spice] [standbyDeck tt]
     if {!$::reuse} {
-        simulate [concat $runs [list $standby]] $jobs
+        simulate [concat $runs $spreads [list $standby]] $jobs
     }
     set inputs [dict create]
     dict set inputs standby [need [figures $standby] istandby $standby]
-    foreach corner $corners run $runs {
+    foreach corner $corners run $runs spread $spreads {
         set values [figures $run]
         foreach name {icell irep vtrip cbl crbl} {
             dict set inputs $corner $name [need $values $name $run]
         }
+        dict set inputs $corner spread [spreadFigures [figures $spread] $::spreadCount $n $spread]
     }
     return $inputs
 }
@@ -304,6 +392,13 @@ proc handSplit {input n tres vdd} {
         set term [expr {$ratio * ($vdd - $vtrip) / $n * ($icell / $irep)}]
         return [expr {$term + $icell * $tres / $cbl}]
     }
+}
+
+# Residual t_res of a read (ns): t_SE - t_WL less the replica's own
+# discharge C_rbl (VDD - V_trip) / (n I_replica)
+proc residual {input read n vdd} {
+    set trbl [expr {[dict get $input crbl] * ($vdd - [dict get $input vtrip]) / ($n * [dict get $input irep]) * 1e9}]
+    expr {[dict get $read tse] - [dict get $read twl] - $trbl}
 }
 
 # Accesses of the runs: a read of row 15 holding 1, a write of 0 into it,
@@ -338,18 +433,24 @@ proc accessFigures {values k run} {
             dict set result $name [dict get $values ${name}_$k]
         }
     }
+    # Time from WE's change to the latched WEL, ns
+    if {[dict exists $values twe_$k]} {
+        dict set result latch [expr {([need $values twel_$k $run] - [dict get $values twe_$k]) * 1e9}]
+    }
     return $result
 }
 
 # Cycle time of a corner from its nominal run: CLK high until the
 # precharge is back (the later of the read and the write), and CLK low
-# until the read's low bitline is back at 0.9 VDD, each with a quarter more
-# and rounded up to 0.5 ns
+# until the read's low bitline is back at 0.9 VDD and the write's WE has
+# passed its latch (WE changes 0.1 ns after CLK falls), each with a quarter
+# more and rounded up to 0.5 ns
 proc cycleTime {read write} {
     set busy [expr {max([dict get $read tpre], [dict get $write tpre])}]
     set recovery [expr {[dict get $read trec] - [dict get $read tpre]}]
+    set latch [expr {[dict get $write latch] + 0.1}]
     set high [expr {ceil(2.5 * $busy) / 2.0}]
-    set low [expr {ceil(2.5 * max($recovery, 0.4 * $busy)) / 2.0}]
+    set low [expr {ceil(2.5 * max($recovery, 0.4 * $busy, $latch)) / 2.0}]
     list $high $low
 }
 
@@ -410,7 +511,7 @@ proc mainShort {count corners jobs report} {
 # split first, then tt, the other 1.0 V corners, and 0.8 V last
 proc mcOrder {corners} {
     set order {}
-    foreach corner {fs_hot tt fs_cold ss_hot tt_hot ff_hot sf_hot ff_cold tt_cold ss_cold sf_cold tt_0v8} {
+    foreach corner {fs_cold fs_hot tt sf_cold tt_hot ss_hot ff_hot sf_hot ff_cold tt_cold ss_cold tt_0v8} {
         if {$corner in $corners} {
             lappend order $corner
         }
@@ -443,6 +544,7 @@ proc main {arguments} {
             -jobs {set jobs $value}
             -report {set report $value}
             -reuse {set ::reuse $value}
+            -resume {set ::resume $value}
             default {error "unknown option $key"}
         }
     }
@@ -496,7 +598,7 @@ proc main {arguments} {
     set mc [dict create]
     set mcFailed [dict create]
     if {$samples > 0} {
-        if {$::reuse < 2} {
+        if {$::reuse < 2 && !$::resume} {
             file delete -force [file join $::folder samples]
         }
         set runs {}
@@ -549,7 +651,8 @@ proc least {values} {
 # least, least of the first ten, mean and sigma of the split (mV); early,
 # the samples whose SE is not after the wordline; gapMean and gapSigma of
 # t_SE - t_WL (ns); margin, the least time from the cell's flip to the
-# wordline's fall (ns); written, the samples whose cell ends below 0.2 VDD
+# wordline's fall (ns); latch, the latest time from WE's change to WEL (ns);
+# written, the samples whose cell ends below 0.2 VDD
 # after the write of 0
 proc summarise {samples vdd} {
     if {[dict size $samples] == 0} {
@@ -558,6 +661,7 @@ proc summarise {samples vdd} {
     set splits {}
     set gaps {}
     set margins {}
+    set latches {}
     set early 0
     set written 0
     foreach s [lsort -integer [dict keys $samples]] {
@@ -570,13 +674,14 @@ proc summarise {samples vdd} {
             incr early
         }
         lappend margins [expr {[dict get $write twlf] - [dict get $write tflip]}]
+        lappend latches [dict get $write latch]
         if {[dict get $write cell] < 0.2 * $vdd} {
             incr written
         }
     }
     dict create least [least $splits] first [least [lrange $splits 0 9]] mean [mean $splits] \
         sigma [sigma $splits] early $early gapMean [mean $gaps] gapSigma [sigma $gaps] \
-        margin [least $margins] written $written count [llength $splits]
+        margin [least $margins] latch [tcl::mathfunc::max {*}$latches] written $written count [llength $splits]
 }
 
 # Corner whose least split is smallest
@@ -600,9 +705,10 @@ proc writeCycleTable {path cycle} {
         "# ----------------------------------------------------------------------------" \
         "# Written by study/replica_ratio.tcl from its nominal runs of one bit on" \
         "# schematics: high is the time from CLK rising until the precharge is back" \
-        "# after a read or a write, low the time until the replica bitline is back" \
-        "# at 0.9 VDD (at least 0.4 of high), each with a quarter more, rounded up" \
-        "# to 0.5 ns. Read by the macro's command benches." \
+        "# after a read or a write, low the time until the read's low bitline is" \
+        "# back at 0.9 VDD and WE, changed 0.1 ns after CLK fell, has passed its" \
+        "# latch (at least 0.4 of high), each with a quarter more, rounded up to" \
+        "# 0.5 ns. Read by the macro's command benches." \
         "" "set cycle_time \{"]
     dict for {corner phases} $cycle {
         lassign $phases high low
@@ -630,6 +736,18 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
             [expr {[dict get $in cbl] * 1e15}] [expr {[dict get $in crbl] * 1e15}] \
             [expr {[dict get $in icell] / [dict get $in cbl] * 1e-9}]]
     }
+    lappend L "" "Read currents under mismatch (\`spreadDeck\`): $::spreadCount extracted cells and [expr {$n * $::spreadCount}] replica" \
+        "cells at one operating point, seed 1. Cell against replica is the sigma of one cell's" \
+        "current over the mean of its own n replica cells, the term of Section 5.2 of the plan." "" \
+        "| Corner | I_cell mean (uA) | Sigma | Least (uA) | I_replica sigma | Cell against replica, n = $n |" \
+        "|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set spread [dict get $inputs $corner spread]
+        lappend L [format "| %s | %.2f | %.1f%% | %.2f | %.1f%% | %.1f%% |" $corner \
+            [expr {[dict get $spread mean] * 1e6}] [expr {[dict get $spread sigma] * 100}] \
+            [expr {[dict get $spread least] * 1e6}] [expr {[dict get $spread sigmaRep] * 100}] \
+            [expr {[dict get $spread against] * 100}]]
+    }
     if {[dict exists $inputs standby]} {
         lappend L "" [format "Standby current of the control block at tt, with CE and CLK low: %.2f nA (mean over the last 50 ns of 200 ns)." \
             [expr {[dict get $inputs standby] * 1e9}]]
@@ -647,8 +765,7 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         set read [dict get $nominal $corner read]
         set term [handSplit $in $n 0 $vdd]
         set gap [expr {[dict get $read tse] - [dict get $read twl]}]
-        set trbl [expr {[dict get $in crbl] * ($vdd - [dict get $in vtrip]) / ($n * [dict get $in irep]) * 1e9}]
-        set tres [expr {$gap - $trbl}]
+        set tres [residual $in $read $n $vdd]
         set hand [handSplit $in $n [expr {$tres * 1e-9}] $vdd]
         lappend L [format "| %s | %.0f | %.2f | %.2f | %.0f | %.0f | %.0f | %.0f |" $corner [expr {$term * 1e3}] \
             $gap $tres [expr {$hand * 1e3}] [expr {[dict get $read split] * 1e3}] \
@@ -656,16 +773,21 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
             [expr {[dict get $nominal $corner again split] * 1e3}]]
     }
     lappend L "" "## Timing of the nominal runs (ns from CLK rising)" "" \
-        "| Corner | RWL | Detector | Wordline | Wordline copy | SE | Q | Precharge back | Write: wordline up | flip | wordline down | pulse - flip |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "WE latch is the time from WE's change, 0.1 ns after CLK fell, to the latched WEL at 0.5 VDD." \
+        "In these runs CLK falls before the read's precharge is back, so the figure includes the" \
+        "wait for ACC to fall, and the low phase of the cycle table that it sets is longer than" \
+        "the latch alone needs. In the mismatch runs, at the cycle time found, the precharge is" \
+        "back while CLK is high, and the figure is the latch's own." "" \
+        "| Corner | RWL | Detector | Wordline | Wordline copy | SE | Q | Precharge back | Write: wordline up | flip | wordline down | pulse - flip | WE latch |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         set read [dict get $nominal $corner read]
         set write [dict get $nominal $corner write]
         set tq [expr {[dict exists $read tq] ? [fmt [dict get $read tq] 2] : "-"}]
-        lappend L [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %.2f | %.2f | %.2f |" $corner \
+        lappend L [format "| %s | %.2f | %.2f | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f |" $corner \
             [dict get $read trwl] [dict get $read tdet] [dict get $read twl] [dict get $read twlx] \
             [dict get $read tse] $tq [dict get $read tpre] [dict get $write twl] [dict get $write tflip] \
-            [dict get $write twlf] [expr {[dict get $write twlf] - [dict get $write tflip]}]]
+            [dict get $write twlf] [expr {[dict get $write twlf] - [dict get $write tflip]}] [dict get $write latch]]
     }
     lappend L "" "Levels at the end of each access (V): the read of 1 leaves Q, the write leaves the cell, the" \
         "read of 0 leaves Q." "" "| Corner | Q after read of 1 | Cell after write of 0 | Q after read of 0 |" "|---|---|---|---|"
@@ -684,8 +806,8 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
             "cell holds the new data at the end of the access. The figures are over the samples whose run" \
             "completed; a failed run (listed below) is a miss, and a sample not run was left out when" \
             "the run was stopped." "" \
-            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Written | Runs failed | Not run |" \
-            "|---|---|---|---|---|---|---|---|---|---|---|"
+            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Latest WE latch (ns) | Written | Runs failed | Not run |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|"
         set summaries {}
         foreach corner $corners {
             lassign [readpath::corner $corner] process vdd temp
@@ -697,14 +819,14 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
                 }
             }
             if {![dict exists $mc $corner]} {
-                lappend L "| $corner | not run | | | | | | | | $failedRuns | $notRun |"
+                lappend L "| $corner | not run | | | | | | | | | $failedRuns | $notRun |"
                 continue
             }
             set summary [summarise [dict get $mc $corner] $vdd]
             dict set summaries $corner $summary
             dict with summary {
-                lappend L [format "| %s | %.1f | %.1f | %.1f | %.1f | %d | %.2f, %.3f | %.2f | %d of %d | %d | %d |" $corner \
-                    $least $first $mean $sigma $early $gapMean $gapSigma $margin $written $count $failedRuns $notRun]
+                lappend L [format "| %s | %.1f | %.1f | %.1f | %.1f | %d | %.2f, %.3f | %.2f | %.2f | %d of %d | %d | %d |" $corner \
+                    $least $first $mean $sigma $early $gapMean $gapSigma $margin $latch $written $count $failedRuns $notRun]
             }
         }
         set worst [worstCorner [dict filter $summaries script {corner summary} {
@@ -713,6 +835,27 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         set worst [list $worst [dict get $summaries $worst least] [dict get $summaries $worst first]]
         lappend L "" "Corner of least split at 1.0 V among those run: [lindex $worst 0], [fmt [lindex $worst 1]] mV" \
             "(first ten samples: [fmt [lindex $worst 2]] mV)."
+        # The budget of Section 5.2 of the plan with the measured terms
+        lappend L "" "## Budget of Section 5.2 of the plan, measured" "" \
+            "Slope, DC trip and cell against replica come from the small decks above, t_res from the" \
+            "nominal run, and the spread of t_SE - t_WL and of the split from the mismatch runs. The" \
+            "spread of t_SE - t_WL holds the replica's own discharge as well as the copy's residual." "" \
+            "| Corner | Slope (mV/ps) | VDD - V_trip (mV) | Cell against replica | t_res nominal (ns) | t_SE - t_WL sigma (ns) | Split sigma / mean |" \
+            "|---|---|---|---|---|---|---|"
+        foreach corner $corners {
+            lassign [readpath::corner $corner] process vdd temp
+            set in [dict get $inputs $corner]
+            set tres [residual $in [dict get $nominal $corner read] $n $vdd]
+            set gapSigma "not run"
+            set ratio "not run"
+            if {[dict exists $summaries $corner]} {
+                set gapSigma [fmt [dict get $summaries $corner gapSigma] 3]
+                set ratio [format "%.1f%%" [expr {100.0 * [dict get $summaries $corner sigma] / [dict get $summaries $corner mean]}]]
+            }
+            lappend L [format "| %s | %.3f | %.0f | %.1f%% | %.2f | %s | %s |" $corner \
+                [expr {[dict get $in icell] / [dict get $in cbl] * 1e-9}] [expr {($vdd - [dict get $in vtrip]) * 1e3}] \
+                [expr {[dict get $in spread against] * 100}] $tres $gapSigma $ratio]
+        }
         if {[dict size $mcFailed] > 0} {
             lappend L "" "Samples whose run failed or was not run, each counted as a miss:" ""
             dict for {corner failures} $mcFailed {

@@ -32,9 +32,9 @@ proc message {script} {
 }
 
 # Reads and writes of the study's sample format
-proc sample {split tse twl twlf tflip cell} {
+proc sample {split tse twl twlf tflip cell {latch 1.0}} {
     dict create read [dict create split $split tse $tse twl $twl] \
-        write [dict create twlf $twlf tflip $tflip cell $cell]
+        write [dict create twlf $twlf tflip $tflip cell $cell latch $latch]
 }
 
 # ----------------------------------------------------------------------------
@@ -68,20 +68,34 @@ test readpath-access-no-clock {an access without its CLK edge fails} -body {
 # ----------------------------------------------------------------------------
 
 test readpath-cycle-read-later {the read's later precharge sets the high phase} -body {
-    cycleTime {tpre 8.1 trec 9.0} {tpre 6.0}
+    cycleTime {tpre 8.1 trec 9.0} {tpre 6.0 latch 1.0}
 } -result {10.5 4.5}
 
 test readpath-cycle-write-later {the write's later precharge sets the high phase} -body {
-    cycleTime {tpre 6.0 trec 9.0} {tpre 8.1}
+    cycleTime {tpre 6.0 trec 9.0} {tpre 8.1 latch 1.0}
 } -result {10.5 4.5}
 
 test readpath-cycle-recovery {a long recovery sets the low phase} -body {
-    cycleTime {tpre 4.0 trec 10.0} {tpre 3.0}
+    cycleTime {tpre 4.0 trec 10.0} {tpre 3.0 latch 1.0}
 } -result {5.0 7.5}
 
+# The latch of 5.9 ns and the 0.1 ns before WE changes give 6.0 ns, with a
+# quarter more 7.5 ns; 3.9 ns gives 5.0 ns, under the recovery's 5.5 ns
+test readpath-cycle-latch {a slow WE latch sets the low phase, a fast one does not} -body {
+    list [cycleTime {tpre 4.0 trec 8.0} {tpre 3.0 latch 5.9}] [cycleTime {tpre 4.0 trec 8.4} {tpre 3.0 latch 3.9}]
+} -result {{5.0 7.5} {5.0 5.5}}
+
 test readpath-cycle-missing {a read without its recovery time fails} -body {
-    message {cycleTime {tpre 4.0} {tpre 3.0}}
+    message {cycleTime {tpre 4.0} {tpre 3.0 latch 1.0}}
 } -match glob -result {key "trec" not known in dictionary}
+
+test readpath-cycle-no-latch {a write without its latch time fails} -body {
+    message {cycleTime {tpre 4.0 trec 8.0} {tpre 3.0}}
+} -match glob -result {key "latch" not known in dictionary}
+
+test readpath-latch-missing {a write whose WE never passed its latch fails} -body {
+    message {accessFigures {tclk_1 1e-9 twe_1 0.5e-9} 1 run}
+} -match glob -result {no twel_1 in run*}
 
 # ----------------------------------------------------------------------------
 # Hand value of the split
@@ -127,6 +141,12 @@ test readpath-early {SE at the wordline's time counts as early, SE just after do
     dict get [summarise $samples 1.0] early
 } -result 1
 
+test readpath-latch-latest {the latest WE latch time is taken, in both orders} -body {
+    set a [dict create 1 [sample 0.150 6.0 5.0 7.0 6.0 0.0 1.5] 2 [sample 0.150 6.0 5.0 7.0 6.0 0.0 2.5]]
+    set b [dict create 1 [sample 0.150 6.0 5.0 7.0 6.0 0.0 2.5] 2 [sample 0.150 6.0 5.0 7.0 6.0 0.0 1.5]]
+    list [dict get [summarise $a 1.0] latch] [dict get [summarise $b 1.0] latch]
+} -result {2.5 2.5}
+
 test readpath-written {a cell just above 0.2 VDD after the write of 0 is not written} -body {
     set samples [dict create 1 [sample 0.150 6.0 5.0 7.0 6.0 0.199] 2 [sample 0.150 6.0 5.0 7.0 6.0 0.201]]
     dict get [summarise $samples 1.0] written
@@ -157,8 +177,8 @@ test readpath-summary-empty {no samples fail} -body {
 test readpath-cut {the cut replica column keeps n replica cells and r - n loads on RBL} -body {
     set text [cutNetlist [file join $cases control_stub.spice] 11]
     set lines [regexp -all -inline -line {^x\S+ RBL .*$} $text]
-    list [llength $lines] [llength [lsearch -all $lines *bitcell_replica]]
-} -result {11 1}
+    expr {[llength $lines] == 11 && [llength [lsearch -all $lines *bitcell_replica]] == [dict get [replica] n]}
+} -result 1
 
 test readpath-cut-missing {a netlist without the replica column fails} -body {
     message {cutNetlist [file join $cases garbled.txt] 11}
@@ -176,5 +196,59 @@ test readpath-sense {a read of a stored 0 measures BLB minus BL} -body {
     set lines [readpath::measures 1.0 {{read 2}} 5e-9 10e-9 [lrepeat 16 0]]
     lsearch -inline $lines {let split_0*}
 } -result {let split_0 = (-1) * (bl_0 - blb_0)}
+
+# ----------------------------------------------------------------------------
+# Read-current spread
+# ----------------------------------------------------------------------------
+
+# Two cells and two replica cells each (n = 2): cells 10 and 12 uA over
+# replica means 10 and 8 uA give ratios 1.0 and 1.5, so by hand the
+# cell-against-replica sigma is 0.3536 / 1.25 = 0.2828, the cells' sigma
+# 1.414 / 11 = 0.1286 and the replicas' 1.155 / 9 = 0.1283
+proc spreadValues {cells replicas} {
+    set values [dict create]
+    set k 0
+    foreach c $cells {dict set values ic_[incr k] $c}
+    set k 0
+    foreach r $replicas {dict set values ir_[incr k] $r}
+    return $values
+}
+
+test readpath-spread-hand {the spread figures match the hand values} -body {
+    set f [spreadFigures [spreadValues {10e-6 12e-6} {10e-6 10e-6 8e-6 8e-6}] 2 2 run]
+    list [format %.2f [expr {[dict get $f mean] * 1e6}]] [format %.4f [dict get $f sigma]] \
+        [format %.4f [dict get $f sigmaRep]] [format %.4f [dict get $f against]]
+} -result {11.00 0.1286 0.1283 0.2828}
+
+test readpath-spread-least {the least cell current is taken, in both orders} -body {
+    list [expr {[dict get [spreadFigures [spreadValues {10e-6 12e-6} {1e-5 1e-5}] 2 1 run] least] * 1e6}] \
+         [expr {[dict get [spreadFigures [spreadValues {12e-6 10e-6} {1e-5 1e-5}] 2 1 run] least] * 1e6}]
+} -result {10.0 10.0}
+
+test readpath-spread-missing {a missing replica current fails} -body {
+    message {spreadFigures [spreadValues {10e-6 12e-6} {1e-5 1e-5 1e-5}] 2 2 run}
+} -match glob -result {no ir_4 in run*}
+
+test readpath-spread-negative {a current that is not positive fails} -body {
+    message {spreadFigures [spreadValues {10e-6 -1e-9} {1e-5 1e-5}] 2 1 run}
+} -result {a read current that is not positive in run}
+
+test readpath-spread-deck {the deck prints one current per cell and per replica cell} -body {
+    set deck [spreadDeck tt 3 2]
+    list [regexp -all -line {^print ic_} $deck] [regexp -all -line {^print ir_} $deck] \
+         [regexp -line {^\.param MC_MM_SWITCH=1$} $deck]
+} -result {3 6 1}
+
+test readpath-run-done {a run is done once its log holds the first access's figures} -body {
+    set empty [file join $::scratch empty]
+    file mkdir $empty
+    close [open [file join $empty run.log] w]
+    list [runDone [caseRun good]] [runDone $empty] [runDone [caseRun no_such_run]]
+} -result {1 0 0}
+
+# 40 fF * 0.5 V / 10 uA = 2 ns of discharge, so a 2.5 ns window leaves 0.5 ns
+test readpath-residual {the residual is the window less the replica's discharge} -body {
+    format %.3f [residual {icell 10e-6 irep 10e-6 vtrip 0.5 cbl 50e-15 crbl 40e-15} {tse 7.5 twl 5.0} 1 1.0]
+} -result 0.500
 
 cleanupTests

@@ -299,6 +299,13 @@ proc readpath::measures {vdd accesses high period stored} {
         } else {
             lset data $row $value
             set cross [expr {$value ? "rise" : "fall"}]
+            if {$k > 0} {
+                # WE rose 0.1 ns after CLK fell; its latch must pass it
+                # before CLK rises again
+                set change [expr {$start - $period + $high + 0.1e-9}]
+                lappend lines "let twe_$k = $change" "print twe_$k" \
+                    "meas tran twel_$k when v(xctl.xlogic.wel)=$half rise=1 td=[format %.4gn [expr {$change * 1e9}]]"
+            }
             lappend lines "meas tran twlf_$k when v(wl$row)=$half fall=1 td=$td" \
                 "meas tran tflip_$k when v(xcell$row.x1_q)=$half $cross=1 td=$td" \
                 "meas tran cell_$k find v(xcell$row.x1_q) at=[format %.4gn [expr {$end * 1e9}]]"
@@ -319,7 +326,7 @@ proc readpath::deck {corner sample accesses high period stored replica {step 50e
     lappend lines ".include cells.spice"
     lappend lines {*}[circuit $vdd $accesses $high $period $stored $replica]
     set saved {v(clk) v(wlen) v(se) v(pre) v(bl) v(blb) v(rbl) v(q0) v(len) v(wen) v(acc)
-               v(xctl.rwl) v(xctl.xlogic.det) v(xctl.wlx)}
+               v(xctl.rwl) v(xctl.xlogic.det) v(xctl.wlx) v(xctl.xlogic.wel)}
     foreach access $accesses {
         lassign $access kind row
         lappend saved v(wl$row) v(xcell$row.x1_q)

@@ -14,7 +14,7 @@
 set replica {
     h  16
     r  16
-    n  1
+    n  2
     c  1
     m  1
 }
@@ -40,16 +40,16 @@ set replica {
 set control_sizes {
     XLN  {model nfet_01v8      w 0.42  l 0.15  fingers 1}
     XLP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
-    XKN  {model nfet_01v8      w 0.42  l 0.15  fingers 1}
-    XKP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
+    XKN  {model nfet_01v8      w 1.00  l 0.15  fingers 1}
+    XKP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 1}
     XFN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
-    XFP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
+    XFP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 5}
     XTN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XTP  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
     XEP  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 4}
     XUN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XUP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
-    XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
+    XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 4}
     XDP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 6}
     XBN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XBP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
@@ -60,8 +60,8 @@ set control_sizes {
     XRN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XRP  {model pfet_01v8_lvt  w 2.00  l 0.35  fingers 1}
     XPC  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
-    XRL  {model nfet_01v8      w 2.00  l 1.00  fingers 1}
-    XRK  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 6}
+    XRL  {model nfet_01v8      w 2.00  l 1.00  fingers 5}
+    XRK  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 12}
     XH   {model pfet_01v8      w 1.00  l 0.20  fingers 24}
     XVC  {model nfet_01v8      w 2.00  l 1.00  fingers 36}
 }
