@@ -251,4 +251,9 @@ test readpath-residual {the residual is the window less the replica's discharge}
     format %.3f [residual {icell 10e-6 irep 10e-6 vtrip 0.5 cbl 50e-15 crbl 40e-15} {tse 7.5 twl 5.0} 1 1.0]
 } -result 0.500
 
+test readpath-latch-measure {WE's latch is timed on a write after a read, not after a write} -body {
+    set lines [readpath::measures 1.0 {{read 2} {write 2 0} {write 3 1}} 5e-9 10e-9 [lrepeat 16 0]]
+    list [llength [lsearch -all $lines {meas tran twel_1 *}]] [llength [lsearch -all $lines {meas tran twel_2 *}]]
+} -result {1 0}
+
 cleanupTests

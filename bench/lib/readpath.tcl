@@ -299,7 +299,7 @@ proc readpath::measures {vdd accesses high period stored} {
         } else {
             lset data $row $value
             set cross [expr {$value ? "rise" : "fall"}]
-            if {$k > 0} {
+            if {$k > 0 && [lindex $accesses [expr {$k - 1}] 0] eq "read"} {
                 # WE rose 0.1 ns after CLK fell; its latch must pass it
                 # before CLK rises again
                 set change [expr {$start - $period + $high + 0.1e-9}]
