@@ -251,26 +251,26 @@ proc runFolder {name corner sample netlist accesses high period stored {step 50e
 # returned as not run.
 proc simulateAll {runs parallel} {
     set ::failedRuns {}
+    # Runs whose log is written are read for errors; the others are run,
+    # or with -reuse 2 counted as not run
+    set unfinished {}
+    foreach run $runs {
+        if {![runDone $run]} {
+            lappend unfinished $run
+        } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
+            dict set ::failedRuns $run $line
+        }
+    }
     if {$::reuse >= 2} {
-        foreach run $runs {
-            if {![runDone $run]} {
-                dict set ::failedRuns $run "not run"
-            } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
-                dict set ::failedRuns $run $line
-            }
+        foreach run $unfinished {
+            dict set ::failedRuns $run "not run"
         }
         return $::failedRuns
     }
     if {$::resume} {
-        set todo {}
-        foreach run $runs {
-            if {![runDone $run]} {
-                lappend todo $run
-            } elseif {[regexp -line {^Error.*$} [slurp [file join $run run.log]] line]} {
-                dict set ::failedRuns $run $line
-            }
-        }
-        set runs $todo
+        set runs $unfinished
+    } else {
+        set ::failedRuns {}
     }
     set ::running 0
     set queue $runs
@@ -343,32 +343,27 @@ proc extract {} {
 }
 
 # Inputs of the hand analysis at each corner
+# A folder of build/study/replica_ratio/measure holding `deck` with the
+# control block's cells
+proc measureFolder {name deck} {
+    set run [file join $::folder measure $name]
+    file mkdir $run
+    file copy -force [file join $::root .spiceinit] $run
+    spit [file join $run cells.spice] [readpath::cells [file join $::root build netlist control.spice] \
+        [file join $::folder extracted]]
+    spit [file join $run deck.spice] $deck
+    return $run
+}
+
 proc measureInputs {corners jobs} {
-    set netlist [file join $::root build netlist control.spice]
-    set runs {}
-    foreach corner $corners {
-        set run [file join $::folder measure $corner]
-        file mkdir $run
-        file copy -force [file join $::root .spiceinit] $run
-        spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
-        spit [file join $run deck.spice] [measureDeck $corner]
-        lappend runs $run
-    }
     set n [dict get [replica] n]
+    set runs {}
     set spreads {}
     foreach corner $corners {
-        set run [file join $::folder measure spread_$corner]
-        file mkdir $run
-        file copy -force [file join $::root .spiceinit] $run
-        spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
-        spit [file join $run deck.spice] [spreadDeck $corner $::spreadCount $n]
-        lappend spreads $run
+        lappend runs [measureFolder $corner [measureDeck $corner]]
+        lappend spreads [measureFolder spread_$corner [spreadDeck $corner $::spreadCount $n]]
     }
-    set standby [file join $::folder measure standby_tt]
-    file mkdir $standby
-    file copy -force [file join $::root .spiceinit] $standby
-    spit [file join $standby cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
-    spit [file join $standby deck.spice] [standbyDeck tt]
+    set standby [measureFolder standby_tt [standbyDeck tt]]
     if {!$::reuse} {
         simulate [concat $runs $spreads [list $standby]] $jobs
     }

@@ -256,4 +256,17 @@ test readpath-latch-measure {WE's latch is timed on a write after a read, not af
     list [llength [lsearch -all $lines {meas tran twel_1 *}]] [llength [lsearch -all $lines {meas tran twel_2 *}]]
 } -result {1 0}
 
+test readpath-resume {a resumed pool keeps finished runs and reports their errors} -body {
+    set clean [caseRun good]
+    set broken [file join $::scratch broken]
+    file mkdir $broken
+    set f [open [file join $broken run.log] w]
+    puts $f "tclk_0 = 1e-9\nError: measure  tflip_1  when(WHEN) : out of interval"
+    close $f
+    set ::resume 1
+    set failed [simulateAll [list $clean $broken] 2]
+    set ::resume 0
+    list [dict keys $failed] [string trim [dict get $failed $broken]]
+} -result [list [list [file join $::scratch broken]] {Error: measure  tflip_1  when(WHEN) : out of interval}]
+
 cleanupTests
