@@ -38,12 +38,12 @@ C {devices/iopin.sym} -300 -380 0 0 {name=p2 lab=BLB}
 C {devices/ipin.sym} -280 -340 0 0 {name=p3 lab=WL}
 C {devices/iopin.sym} -300 -300 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 -260 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=XPG1 W=0.42 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=XPG1 W=0.63 L=0.90 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -360 0 0 {name=XPU1 W=0.42 L=0.50 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=XPD1 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=XPD1 W=0.96 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -360 0 1 {name=XPU2 W=0.42 L=0.50 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -240 0 1 {name=XPD2 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 1 {name=XPG2 W=0.42 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -240 0 1 {name=XPD2 W=0.96 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 1 {name=XPG2 W=0.63 L=0.90 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {devices/lab_pin.sym} 20 -360 0 0 {name=l1 lab=BL}
 C {devices/lab_pin.sym} 20 -240 0 0 {name=l2 lab=Q}
 C {devices/lab_pin.sym} -60 -300 0 0 {name=l3 lab=WL}

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 320 130 0 1 {name=l5 lab=WL0}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l6 lab=WLB0}
 C {devices/lab_pin.sym} 320 190 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 320 160 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=XDP0_1 W=2.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=XDP0_1 W=3.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l9 lab=WL0}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l10 lab=WLB0}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l11 lab=VVDD}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 720 130 0 1 {name=l17 lab=WL1}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l18 lab=WLB1}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=XDP1_1 W=2.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=XDP1_1 W=3.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l21 lab=WL1}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l22 lab=WLB1}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l23 lab=VVDD}
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 1120 130 0 1 {name=l29 lab=WL2}
 C {devices/lab_pin.sym} 1080 160 0 0 {name=l30 lab=WLB2}
 C {devices/lab_pin.sym} 1120 190 0 1 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1120 160 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=XDP2_1 W=2.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=XDP2_1 W=3.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l33 lab=WL2}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l34 lab=WLB2}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l35 lab=VVDD}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1520 130 0 1 {name=l41 lab=WL3}
 C {devices/lab_pin.sym} 1480 160 0 0 {name=l42 lab=WLB3}
 C {devices/lab_pin.sym} 1520 190 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1520 160 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=XDP3_1 W=2.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=XDP3_1 W=3.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l45 lab=WL3}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l46 lab=WLB3}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l47 lab=VVDD}
@@ -111,3 +111,13 @@ C {devices/lab_pin.sym} 320 1170 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=l70 lab=VVDD}
 C {devices/lab_pin.sym} 320 1230 0 1 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 320 1200 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1360 0 0 {name=XC_7 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1330 0 1 {name=l73 lab=VSS}
+C {devices/lab_pin.sym} 280 1360 0 0 {name=l74 lab=VVDD}
+C {devices/lab_pin.sym} 320 1390 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 320 1360 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1520 0 0 {name=XC_8 W=2.00 L=1.00 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1490 0 1 {name=l77 lab=VSS}
+C {devices/lab_pin.sym} 280 1520 0 0 {name=l78 lab=VVDD}
+C {devices/lab_pin.sym} 320 1550 0 1 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 320 1520 0 1 {name=l80 lab=VSS}

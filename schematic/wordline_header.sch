@@ -73,3 +73,23 @@ C {devices/lab_pin.sym} 320 1790 0 1 {name=l45 lab=VVDD}
 C {devices/lab_pin.sym} 280 1760 0 0 {name=l46 lab=CEB}
 C {devices/lab_pin.sym} 320 1730 0 1 {name=l47 lab=VDD}
 C {devices/lab_pin.sym} 320 1760 0 1 {name=l48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1920 0 0 {name=XH_13 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 1950 0 1 {name=l49 lab=VVDD}
+C {devices/lab_pin.sym} 280 1920 0 0 {name=l50 lab=CEB}
+C {devices/lab_pin.sym} 320 1890 0 1 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 320 1920 0 1 {name=l52 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2080 0 0 {name=XH_14 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 2110 0 1 {name=l53 lab=VVDD}
+C {devices/lab_pin.sym} 280 2080 0 0 {name=l54 lab=CEB}
+C {devices/lab_pin.sym} 320 2050 0 1 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 320 2080 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2240 0 0 {name=XH_15 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 2270 0 1 {name=l57 lab=VVDD}
+C {devices/lab_pin.sym} 280 2240 0 0 {name=l58 lab=CEB}
+C {devices/lab_pin.sym} 320 2210 0 1 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 320 2240 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2400 0 0 {name=XH_16 W=1.00 L=0.20 nf=1 mult=1 model=pfet_01v8 spiceprefix=""}
+C {devices/lab_pin.sym} 320 2430 0 1 {name=l61 lab=VVDD}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=l62 lab=CEB}
+C {devices/lab_pin.sym} 320 2370 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 320 2400 0 1 {name=l64 lab=VDD}

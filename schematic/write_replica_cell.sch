@@ -20,7 +20,7 @@ C {devices/opin.sym} 0 240 0 0 {name=p7 lab=D}
 C {devices/opin.sym} 0 280 0 0 {name=p8 lab=WDONE}
 C {devices/iopin.sym} 0 320 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} 0 360 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=XPD1 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=XPD1 W=0.96 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l1 lab=Q}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l2 lab=QB}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l3 lab=VSS}
@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 520 30 0 1 {name=l5 lab=Q}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=QB}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=XPG1 W=0.42 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=XPG1 W=0.63 L=0.90 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l9 lab=BL}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l10 lab=WL}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l11 lab=Q}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=XPD2 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=XPD2 W=0.96 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l13 lab=QB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=Q}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l15 lab=VSS}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 1120 30 0 1 {name=l17 lab=QB}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l18 lab=Q}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 1120 0 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=XPG2 W=0.42 L=0.45 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=XPG2 W=0.63 L=0.90 nf=1 mult=1 model=nfet_01v8 spiceprefix=""}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l21 lab=BLB}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=WL}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 lab=QB}

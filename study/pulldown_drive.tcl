@@ -19,9 +19,9 @@ set parallel 8
 
 # Realisations of half drive, and the lengths of XPD1 swept past them
 set realisations {
-    by_length        {XPD1 {w 0.64 l 0.50}}
-    other_side       {XPD2 {w 0.64 l 0.50}}
-    width_and_length {XPD1 {w 0.42 l 0.35}}
+    by_length        {XPD1 {w 0.96 l 0.50}}
+    other_side       {XPD2 {w 0.96 l 0.50}}
+    width_and_length {XPD1 {w 0.63 l 0.30}}
 }
 set lengths {0.15 0.25 0.35 0.50 0.75 1.00 1.50 2.00 3.00 4.00 6.00}
 set corners {sf_hot sf 125 sf_cold sf -40}

@@ -87,7 +87,7 @@ test column-stack-odd {a stack of three fingers a device is refused} -body {
 # Geometry of the slice
 # ----------------------------------------------------------------------------
 
-# Hand values: a cell of 4.86 um with its bitline 0.445 um in from the
+# Hand values: a cell of 5.45 um with its bitline 0.55 um in from the
 # edge, every second column mirrored
 test column-bitlines {bitline spines sit over the bitcell's bitlines} -body {
     set plan [bitcell::plan $::bitcell_sizes]
@@ -95,7 +95,7 @@ test column-bitlines {bitline spines sit over the bitcell's bitlines} -body {
     set spines [dict get $geometry spines]
     list [dict get $geometry pitch] \
         [lmap net {BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 DL DLB} {dict get $spines $net}]
-} -result {19.440 {0.445 4.415 9.275 5.305 10.165 14.135 18.995 15.025 7.720 11.720}}
+} -result {21.800 {0.550 4.900 10.350 6.000 11.450 15.800 21.250 16.900 8.900 12.900}}
 
 proc strips {items} {
     set placed {}

@@ -55,13 +55,13 @@ test row-fingers {a finger count that is not a whole number fails} -body {
 # Geometry of a group of four rows
 # ----------------------------------------------------------------------------
 
-# Hand values: a strap of 1.7 um and rows of 1.88 um, rows 0 and 2 mirrored
+# Hand values: a strap of 1.7 um and rows of 2.33 um, rows 0 and 2 mirrored
 # so that their wordline rails, 0.24 um from the bitline edge, lie at the
 # top of the row
 test row-geometry {row centres and wordline rails of a group} -body {
     set geometry [row::geometry [bitcell::plan $::bitcell_sizes] 1.7]
     list [dict get $geometry pitch] [dict get $geometry centres] [dict get $geometry wordlines]
-} -result {9.220 {2.640 4.520 6.400 8.280} {3.340 3.820 7.100 7.580}}
+} -result {11.020 {2.865 5.195 7.525 9.855} {3.790 4.270 8.450 8.930}}
 
 test row-centred-edge {a strip that would cross the cell's edge is moved in} -body {
     set strip [column::strip $::row_sizes XAP {WLEN PB3 PA} {WLB3 VDD WLB3 VDD}]

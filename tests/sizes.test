@@ -89,7 +89,8 @@ foreach {kind key direction change expected} $steps {
 }
 
 test sizes-at-least {every device at its least is accepted} -body {
-    refusal [sized XPD1 w 0.42 XPD1 l 0.15 XPD2 w 0.42 XPD2 l 0.15 XPG1 l 0.15 XPG2 l 0.15 XPU1 l 0.15 XPU2 l 0.15]
+    refusal [sized XPD1 w 0.42 XPD1 l 0.15 XPD2 w 0.42 XPD2 l 0.15 XPG1 w 0.42 XPG1 l 0.15 XPG2 w 0.42 XPG2 l 0.15 \
+                 XPU1 l 0.15 XPU2 l 0.15]
 } -result accepted
 
 test sizes-off-grid {a size off the 5 nm grid is refused} -body {
@@ -155,11 +156,11 @@ test sizes-plan-widest-pulldown {the well clears the wider pull-down on either s
 } -result {1 1}
 
 test sizes-plan-longest-access {the Q contact clears the longer access gate on either side} -body {
-    set first  [planValues [sized XPG1 l 0.80 XPG2 l 0.45] {q_y0 height}]
-    set second [planValues [sized XPG1 l 0.45 XPG2 l 0.80] {q_y0 height}]
+    set first  [planValues [sized XPG1 l 1.00 XPG2 l 0.90] {q_y0 height}]
+    set second [planValues [sized XPG1 l 0.90 XPG2 l 1.00] {q_y0 height}]
     set short  [planValues $nominal {q_y0 height}]
-    list [expr {$first eq $second}] [expr {[lindex $first 0] - [lindex $short 0]}]
-} -result {1 0.35}
+    list [expr {$first eq $second}] [format %.3f [expr {[lindex $first 0] - [lindex $short 0]}]]
+} -result {1 0.100}
 
 test sizes-plan-tallest-side {the height covers the longer pull-up on either side} -body {
     set first  [planValues [sized XPU1 l 1.00 XPU2 l 0.50] height]
@@ -210,7 +211,7 @@ test params-outside {a parameter file outside the range fails, naming itself} -b
 test netlist-devices {sizes are read across continuation lines} -body {
     set size [dict get [resize::devices [slurp [file join $cases nominal.spice]]] XPG1]
     list [dict get $size w] [dict get $size l]
-} -result {0.42 0.45}
+} -result {0.63 0.90}
 
 test netlist-matches {the nominal netlist matches the parameter file} -body {
     resize::differences [resize::devices [slurp [file join $cases nominal.spice]]] $nominal

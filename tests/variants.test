@@ -134,7 +134,7 @@ test variant-schematic-sizes {every variant's sheet carries the parameter file's
 
 test variant-schematic-differs {a sheet with one size changed is reported} -body {
     set text [slurp [file join $root schematic bitcell_replica.sch]]
-    resize::differences [drawnSizes [string map {{name=XPD1 W=0.64 L=0.15} {name=XPD1 W=0.64 L=0.155}} $text]] $nominal
+    resize::differences [drawnSizes [string map {{name=XPD1 W=0.96 L=0.15} {name=XPD1 W=0.96 L=0.155}} $text]] $nominal
 } -result {{XPD1 l is 0.155 in the netlist and 0.15 in the parameters}}
 
 cleanupTests

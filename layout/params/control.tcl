@@ -58,7 +58,7 @@ set control_sizes {
     XAN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XAP  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
     XRN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
-    XRP  {model pfet_01v8_lvt  w 2.00  l 0.35  fingers 1}
+    XRP  {model pfet_01v8_lvt  w 3.00  l 0.35  fingers 1}
     XPC  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
     XRL  {model nfet_01v8      w 2.00  l 1.00  fingers 5}
     XRK  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 12}

@@ -11,11 +11,11 @@
 
 set row_sizes {
     XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
-    XDP  {model pfet_01v8_lvt  w 2.00  l 0.35  fingers 1}
+    XDP  {model pfet_01v8_lvt  w 3.00  l 0.35  fingers 1}
     XAN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XAP  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
     XPN  {model nfet_01v8      w 0.42  l 0.15  fingers 1}
     XPP  {model pfet_01v8      w 0.84  l 0.15  fingers 1}
-    XH   {model pfet_01v8      w 1.00  l 0.20  fingers 12}
-    XC   {model nfet_01v8      w 2.00  l 1.00  fingers 6}
+    XH   {model pfet_01v8      w 1.00  l 0.20  fingers 16}
+    XC   {model nfet_01v8      w 2.00  l 1.00  fingers 8}
 }
