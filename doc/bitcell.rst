@@ -18,20 +18,22 @@ reads, and the build fails when the drawn schematic carries other sizes (section
      - W / L (um)
    * - XPD1, XPD2
      - Pull-down of Q, of QB
-     - 0.64 / 0.15
+     - 0.96 / 0.15
    * - XPG1, XPG2
      - Access device to BL, to BLB
-     - 0.42 / 0.45
+     - 0.63 / 0.90
    * - XPU1, XPU2
      - Pull-up of Q, of QB
      - 0.42 / 0.50
 
-The access devices have a long channel because a nfet_01v8 at L = 0.15 um carries no more
-current than one at 0.30 um in this kit and has about twice its threshold spread. At
-0.42/0.45 the read current of 100 cells at tt has a sigma of 9.6% against 29% at 0.42/0.15
-(plain netlists, design review T2-2 and T2-5), which the split budget of the replica read
-path needs. The pull-ups are lengthened with them, so that the cell still writes at the fs
-corners against the weaker access device.
+The access devices are wide and long, because the spread of one cell's read current sets
+the least split of the replica read path. A nfet_01v8 at L = 0.15 um carries no more current
+than one at 0.30 um in this kit and has about twice its threshold spread (design review
+T2-2), and at a width of 0.42 um the narrow-width effect dominates: the cell of the first
+read-path study, with its access devices at 0.42/0.45, spread by 19.6% at fs and -40 C on
+the extracted frame (T3-3). At 0.63/0.90 the spread there is 6.5%. The pull-downs are
+widened with the access devices, and the pull-ups are long, so that the cell still writes
+at the fs corners. The size was chosen by the study of section 10.
 
 The cell has the wells in the middle and the nfets on both sides. The two halves are mirror
 images about the vertical centre line, except that the two gate contacts of the
@@ -54,14 +56,15 @@ The layout figures are listed in the following table.
    * - Figure
      - Value
    * - Cell pitch (width x height)
-     - 4.86 um x 1.88 um (9.14 um²)
+     - 5.45 um x 2.33 um (12.70 um²)
    * - Strap height
      - 1.70 um
    * - Tiling
      - Rows mirrored in Y (shared BL edge or supply edge), columns mirrored in X
 
-The longer access gate raises the cell by 0.38 um over the first cell (4.86 um x 1.50 um),
-and the width is unchanged.
+The wider access device and pull-down widen the cell by 0.59 um, and the longer access
+gate raises it by 0.45 um, over the cell with access devices at 0.42/0.45 (4.86 um x
+1.88 um). The column slice and the row periphery take their pitch from this plan.
 
 2. Ports
 ========
@@ -98,9 +101,10 @@ deck, and both match their schematics in LVS (the sign-off run of section 3).
 3. Results
 ==========
 
-The figures come from ``signoff run signoff/sram16x16.toml -j 8`` on the extracted
-bitcell_frame, parasitic capacitance included. The following table gives each figure at
-every 1.0 V corner.
+The figures come from ``signoff sim signoff/sram16x16.toml snm write`` on the extracted
+bitcell_frame, parasitic capacitance included, on the build of the sign-off run of the
+same commit, which gives the same read SNM and write trip. The following table gives each
+figure at every 1.0 V corner.
 
 .. list-table::
    :header-rows: 1
@@ -110,49 +114,49 @@ every 1.0 V corner.
      - Hold SNM (mV)
      - Write trip (mV)
    * - tt
-     - 193.5
-     - 388.0
-     - 328.5
+     - 207.5
+     - 378.3
+     - 317.5
    * - tt_cold
-     - 181.0
-     - 380.4
-     - 353.5
+     - 191.1
+     - 371.2
+     - 346.5
    * - tt_hot
-     - 210.0
-     - 399.8
-     - 301.6
+     - 227.0
+     - 391.2
+     - 286.6
    * - ss_cold
-     - 187.0
-     - 393.5
-     - 334.5
+     - 191.8
+     - 391.3
+     - 342.5
    * - ss_hot
-     - 216.2
-     - 410.4
-     - 279.6
+     - 230.7
+     - 403.6
+     - 278.6
    * - ff_cold
-     - 174.6
-     - 361.1
-     - 371.5
+     - 190.7
+     - 349.2
+     - 349.5
    * - ff_hot
-     - 200.4
-     - 384.0
-     - 323.6
+     - 220.0
+     - 378.3
+     - 295.6
    * - sf_cold
-     - 161.6
-     - 303.6
-     - 446.2
+     - 183.3
+     - 303.5
+     - 426.2
    * - sf_hot
-     - 187.5
-     - 327.0
-     - 381.6
+     - 214.2
+     - 326.7
+     - 352.6
    * - fs_cold
-     - 214.7
-     - 449.9
-     - 266.5
+     - 210.2
+     - 436.4
+     - 271.5
    * - fs_hot
-     - 231.9
-     - 432.8
-     - 231.6
+     - 234.9
+     - 431.1
+     - 230.6
 
 The worst figures against their limits are summarised in the following table.
 
@@ -165,23 +169,24 @@ The worst figures against their limits are summarised in the following table.
      - Corner
    * - snm (read SNM)
      - at least 60 mV
-     - 161.6 mV
+     - 183.3 mV
      - sf_cold
    * - Hold SNM (no row)
      - none
-     - 303.6 mV
+     - 303.5 mV
      - sf_cold
    * - write_trip (own row)
      - at least 100 mV
-     - 231.6 mV
+     - 230.6 mV
      - fs_hot
 
 The read SNM is lowest at sf (fast nfet and slow pfet in this kit), and the write trip is
 lowest at fs (slow nfet and fast pfet), where the access device is weakest against the
-pull-up that holds the node high. The plain-netlist runs of the plan predicted about 162 mV
-of read SNM at sf_cold and 232 mV of write trip at fs_hot for these sizes, and the extracted
-frame gives 161.6 mV and 231.6 mV. Against the first cell (access 0.42/0.15, pull-up
-0.42/0.30), the worst read SNM rose from 143.1 mV and the worst write trip from 144.6 mV.
+pull-up that holds the node high. Against the cell with access devices at 0.42/0.45 and
+pull-downs at 0.64/0.15, the worst read SNM rose from 161.6 mV to 183.3 mV, since the
+ratio of pull-down to access device W/L rose from 4.6 to 9.1, and the worst write trip
+moved from 231.6 mV to 230.6 mV. The first cell (access 0.42/0.15, pull-up 0.42/0.30) had
+143.1 mV and 144.6 mV.
 
 4. Size range of the generator
 ==============================
@@ -323,14 +328,17 @@ amplifier takes 2.6 s and 52 MB, and the whole sign-off run takes 145 s with ``-
 6. Faults
 =========
 
-The fault pulldown_halved that the specification names draws XPD1 at 0.64/0.50 in the
+The fault pulldown_halved that the specification names draws XPD1 at 0.96/0.50 in the
 schematic and in the generator's parameters, so the faulted copy stays clean in DRC and
 LVS. Two more realisations of half drive are faults of the configuration too, so that
-every sign-off run measures them. The drive ratios below come from
-``tclsh study/pulldown_drive.tcl`` at tt, 27 C and Vgs = 1.0 V on plain device instances,
-and the transient column is the second simulation that checks them (the inverse ratio of
-the times that the device takes to discharge 100 fF from 1.0 V to 0.9 V). The worst read
-SNM comes from the faults of the sign-off run of section 3, on the extracted frame.
+every sign-off run measures them. The narrow one cannot halve the width, because no
+pull-down may be narrower than its access device (0.63 um), so it narrows and lengthens
+XPD1 together. The patches are written by ``tclsh tests/faults/size_patches.tcl``. The
+drive ratios below come from ``tclsh study/pulldown_drive.tcl`` at tt, 27 C and
+Vgs = 1.0 V on plain device instances, and the transient column is the second simulation
+that checks them (the inverse ratio of the times that the device takes to discharge 100 fF
+from 1.0 V to 0.9 V). The worst read SNM comes from the faults of
+``signoff run signoff/sram16x16.toml --only faults -j 8``, on the extracted frame.
 
 .. list-table::
    :header-rows: 1
@@ -342,23 +350,23 @@ SNM comes from the faults of the sign-off run of section 3, on the extracted fra
      - Transient
      - Worst read SNM
    * - pulldown_halved
-     - XPD1 0.64/0.50
-     - 0.471
-     - 0.488
-     - 0.475
-     - 137.5 mV at sf_hot
+     - XPD1 0.96/0.50
+     - 0.452
+     - 0.463
+     - 0.456
+     - 171.2 mV at sf_cold
    * - pulldown_halved_other
-     - XPD2 0.64/0.50
-     - 0.471
-     - 0.488
-     - 0.475
-     - 137.5 mV at sf_hot
+     - XPD2 0.96/0.50
+     - 0.452
+     - 0.463
+     - 0.456
+     - 171.2 mV at sf_cold
    * - pulldown_halved_narrow
-     - XPD1 0.42/0.35
-     - 0.478
-     - 0.459
-     - 0.491
-     - 143.1 mV at sf_hot
+     - XPD1 0.63/0.30
+     - 0.479
+     - 0.467
+     - 0.498
+     - 175.8 mV at sf_cold
 
 The read SNM under the first and third faults at every corner is given in the following
 table. The second fault gives the same figures as the first, because the bench reports the
@@ -369,64 +377,63 @@ smaller lobe and the frames are symmetric.
 
    * - Corner
      - Sound (mV)
-     - XPD1 0.64/0.50 (mV)
-     - XPD1 0.42/0.35 (mV)
+     - XPD1 0.96/0.50 (mV)
+     - XPD1 0.63/0.30 (mV)
    * - tt
-     - 193.5
-     - 192.8
-     - 187.7
+     - 207.5
+     - 208.1
+     - 206.1
    * - tt_cold
-     - 181.0
-     - 176.6
-     - 172.2
+     - 191.1
+     - 189.0
+     - 187.6
    * - tt_hot
-     - 210.0
-     - 198.7
-     - 200.1
+     - 227.0
+     - 216.8
+     - 221.1
    * - ss_cold
-     - 187.0
-     - 179.5
-     - 178.2
+     - 191.8
+     - 181.8
+     - 181.5
    * - ss_hot
-     - 216.2
-     - 214.2
-     - 208.4
+     - 230.7
+     - 226.3
+     - 225.6
    * - ff_cold
-     - 174.6
-     - 177.0
-     - 169.3
+     - 190.7
+     - 193.5
+     - 194.8
    * - ff_hot
-     - 200.4
-     - 179.4
-     - 186.7
+     - 220.0
+     - 206.3
+     - 215.5
    * - sf_cold
-     - 161.6
-     - 142.1
-     - 146.9
+     - 183.3
+     - 171.2
+     - 175.8
    * - sf_hot
-     - 187.5
-     - 137.5
-     - 143.1
+     - 214.2
+     - 175.4
+     - 184.9
    * - fs_cold
-     - 214.7
-     - 198.4
-     - 200.3
+     - 210.2
+     - 200.0
+     - 203.4
    * - fs_hot
-     - 231.9
-     - 226.8
-     - 226.8
+     - 234.9
+     - 233.7
+     - 234.6
 
 None of the three is caught, and each is listed in ``signoff/pending`` with its figures.
 The cell is not weakened to catch them, for the following reason. In a read, the node that
 stores 0 rises to the level where the pull-down sinks the access device's current, and the
 cell fails when that level reaches the trip point of the other inverter. On the butterfly
-curves of the sign-off run at sf_hot, the node storing 0 rises to 57.8 mV in the sound cell
-and to 125.0 mV with XPD1 at 0.64/0.50, while the other inverter trips at 383.4 mV in both.
-Halving the pull-down roughly doubles the rise, but the access device at 0.42/0.45 is long
-and weak, so the doubled rise stays more than 250 mV under the trip point. The smaller lobe
-loses 50 mV at sf_hot, a little less than the 67 mV by which the low level rises. The same
-study swept the length of XPD1 on the plain netlist,
-past the generator's range, with the results below.
+curves at sf_hot, the node storing 0 rises to 32.2 mV in the sound cell and to 79.0 mV with
+XPD1 at 0.96/0.50, while the other inverter trips at 374.0 mV in both. Halving the
+pull-down more than doubles the rise, but the access device at 0.63/0.90 is long and weak
+against a pull-down of 0.96/0.15, so the rise stays about 300 mV under the trip point. The
+smaller lobe loses 39 mV at sf_hot. The same study swept the length of XPD1 on the plain
+netlist, past the generator's range, with the results below.
 
 .. list-table::
    :header-rows: 1
@@ -437,62 +444,62 @@ past the generator's range, with the results below.
      - Read SNM sf_cold (mV)
    * - 0.15
      - 1.000
-     - 186.9
-     - 161.4
+     - 213.7
+     - 183.0
    * - 0.25
-     - 0.834
-     - 178.3
-     - 160.4
+     - 0.659
+     - 202.6
+     - 177.5
    * - 0.35
-     - 0.666
-     - 160.9
-     - 157.8
+     - 0.596
+     - 194.2
+     - 180.8
    * - 0.50
-     - 0.471
-     - 137.5
-     - 142.3
+     - 0.452
+     - 175.2
+     - 171.1
    * - 0.75
-     - 0.353
-     - 119.4
-     - 129.1
+     - 0.347
+     - 161.2
+     - 160.7
    * - 1.00
-     - 0.282
-     - 104.6
-     - 118.4
+     - 0.280
+     - 147.3
+     - 150.6
    * - 1.50
-     - 0.204
-     - 83.6
-     - 104.0
+     - 0.199
+     - 127.3
+     - 136.7
    * - 2.00
-     - 0.160
-     - 67.6
-     - 92.8
+     - 0.153
+     - 111.7
+     - 125.3
    * - 3.00
-     - 0.106
-     - 43.1
-     - 75.2
+     - 0.103
+     - 84.9
+     - 107.3
    * - 4.00
-     - 0.079
-     - 26.3
-     - 63.0
+     - 0.078
+     - 66.3
+     - 94.8
    * - 6.00
-     - 0.053
-     - 3.7
-     - 47.8
+     - 0.052
+     - 40.7
+     - 78.4
 
-The read SNM falls to 60 mV at sf_hot only when XPD1 keeps about 14% of its drive (L near
-2.2 um), seven times weaker than the sound device and far from half. Half drive costs this
-cell 26% of its read SNM at sf_hot. If it cost a weaker cell the same share, that cell
-would fail 60 mV under the fault only with less than about 82 mV to begin with, which is
-close to the limit itself. The plain-netlist figures at L = 0.50 (137.5 and 142.3 mV) agree
-with the extracted ones (137.5 and 142.1 mV).
+The read SNM falls to 60 mV at sf_hot only when XPD1 keeps about 7% of its drive (L near
+4.5 um), fourteen times weaker than the sound device and far from half. Half drive costs
+this cell 18% of its read SNM at sf_hot on the plain netlist. The plain-netlist figures at
+L = 0.50 (175.2 and 171.1 mV) agree with the extracted ones (175.4 and 171.2 mV). The cell
+with access devices at 0.42/0.45 lost 26% under the same fault, so the wider cell is
+further from being caught.
 
 7. Crossings
 ============
 
-Both benches were run once outside CI at 0.8 V over the eleven process and temperature
-corners, with ``signoff sim signoff/sram16x16.toml snm write --at vdd=0.8`` on the
-extracted frame. The following table gives the figures.
+Both benches run at 0.8 V over the eleven process and temperature corners, in the own rows
+below. The figures in the following table come from ``signoff sim signoff/sram16x16.toml
+snm write`` on the extracted frame, as in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -502,56 +509,56 @@ extracted frame. The following table gives the figures.
      - Hold SNM (mV)
      - Write trip (mV)
    * - tt
-     - 138.8
-     - 305.4
-     - 273.5
+     - 138.4
+     - 296.4
+     - 270.5
    * - tt_cold
-     - 118.9
-     - 277.8
-     - 296.5
+     - 119.8
+     - 272.7
+     - 297.5
    * - tt_hot
-     - 151.6
-     - 318.3
-     - 231.5
+     - 153.7
+     - 310.4
+     - 226.5
    * - ss_cold
-     - 118.5
-     - 276
-     - 275.5
+     - 115.6
+     - 276.5
+     - 292.5
    * - ss_hot
-     - 161.5
-     - 328.5
-     - 212.5
+     - 162.9
+     - 324.2
+     - 218.5
    * - ff_cold
-     - 113.8
-     - 268.1
-     - 315.2
+     - 116.4
+     - 257.0
+     - 302.2
    * - ff_hot
-     - 138.2
-     - 302.8
-     - 252.5
+     - 142.6
+     - 295.1
+     - 235.5
    * - sf_cold
-     - 82.1
-     - 205.1
-     - 379.1
+     - 91.0
+     - 204.6
+     - 361.1
    * - sf_hot
-     - 122.5
-     - 247.6
-     - 318.5
+     - 134.3
+     - 247.0
+     - 295.5
    * - fs_cold
-     - 153.4
-     - 338.4
-     - 213.5
+     - 149.1
+     - 337.1
+     - 234.5
    * - fs_hot
-     - 185.4
-     - 336.3
-     - 153.5
+     - 180.0
+     - 339.7
+     - 165.5
 
 With the first cell the write trip at fs and 0.8 V was 74.5 mV cold and 39.6 mV hot, under
-the 100 mV of the own write_trip row. With the longer devices it is 213.5 mV and 153.5 mV,
+the 100 mV of the own write_trip row. With the longer devices it is 234.5 mV and 165.5 mV,
 so the case is mended, and it is kept as two own binding rows of the configuration,
 write_trip_0v8 (at least 100 mV) and snm_0v8 (at least 60 mV), at the eleven corners at
-0.8 V. Both are met in the sign-off run of section 3, with the worst figures 153.5 mV at
-fs_hot and 82.1 mV at sf_cold.
+0.8 V. Both are met, with the worst figures 165.5 mV at fs_hot and 91.0 mV at sf_cold
+(153.5 mV and 82.1 mV with access devices at 0.42/0.45).
 
 8. Cross-checks
 ===============
@@ -567,10 +574,10 @@ The following table lists each check, with the figures of the last run of the un
      - Result
    * - read_snm_mv, hold_snm_mv
      - Direct search of squares between the two curves in the (Q, QB) plane
-     - Read 193.5 mV against 193.4 mV, hold 388.0 mV against 387.6 mV (limit 3 mV)
+     - Read 207.4 mV against 207.4 mV, hold 378.3 mV against 377.9 mV (limit 3 mV)
    * - write_trip_mv
-     - Transient write, 100 ns, with the bitline stepped to 15 mV above and 15 mV below the trip point of the worse side (328.5 mV)
-     - Holds at +15 mV (stored node 0.96 V), flips at -15 mV (stored node 0.24 V)
+     - Transient write, 100 ns, with the bitline stepped to 15 mV above and 15 mV below the trip point of the worse side (318.5 mV)
+     - Holds at +15 mV (stored node 0.96 V), flips at -15 mV (stored node 0.27 V)
    * - Drive ratio of a fault
      - Discharge time of 100 fF through the device
      - Within 4% of the static ratio for all three realisations (section 6)
@@ -612,8 +619,119 @@ against another dummy row, never on a bitcell row's bitline edge. The variant sc
 carry the parameter file's sizes, which ``tests/variants.test`` checks, with the outline of
 each variant against the bitcell's at the nominal and the least sizes.
 
-``tclsh study/variants.tcl``, on the extracted frames outside CI, gives the read current of
+``tclsh study/variants.tcl tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot
+fs_cold fs_hot``, on the extracted frames outside CI, gives the read current of
 bitcell_replica (bitline and wordline at VDD) equal to that of a bitcell_frame storing 0
-within 0.01% at every 1.0 V corner (10.68 uA at tt, 6.27 to 15.41 uA over the corners). A
-bitcell_load leaks 0.107 pA into a bitline at VDD when it stores 0 and 0.002 pA when it
-stores 1 at tt, and 12 to 53 pA at the hot corners.
+within 0.01% at every 1.0 V corner (10.42 uA at tt, 7.87 to 13.70 uA over the corners). A
+bitcell_load leaks 0.051 pA into a bitline at VDD when it stores 0 and 0.002 pA when it
+stores 1 at tt, and 13 to 28 pA at the hot corners.
+
+10. Access device size
+======================
+
+The spread of one cell's read current is the largest term of the split budget of the
+replica read path, and at an access width of 0.42 um it was 19.6% (one sigma) at fs and
+-40 C on the extracted frame, so the least of 50 samples lay at half the nominal split
+there (T3-3). ``tclsh study/access_size.tcl -jobs 8`` builds each candidate in a copy of the
+project, with the parameter file and the schematics at its sizes, and measures it on the
+extracted frames. The read current of 100 cells and 100 replica cells comes from the
+read-path study's spread deck (seed 1), the bitline load C_bl from sixteen frames on the
+extracted column slice, and each cell's share of a bitline and a wordline from the
+extracted 2x2 tile. The whole report is ``study/access_size.md``. The pull-down is scaled
+with the access width, at L = 0.15 um, and the pull-up stays at 0.42/0.50. The following
+table gives the figures that set the choice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Access W/L (um)
+     - Pull-down W (um)
+     - Area (um²)
+     - Sigma, tt
+     - Sigma, fs_cold
+     - Cell against replica, fs_cold
+     - Slope, fs_cold (mV/ps)
+     - Slope, sf_cold (mV/ps)
+     - WL per cell (fF)
+   * - 0.42 / 0.45
+     - 0.64
+     - 9.14
+     - 9.07%
+     - 19.61%
+     - 33.00%
+     - 0.105
+     - 0.278
+     - 3.13
+   * - 0.63 / 0.675
+     - 0.96
+     - 11.47
+     - 4.67%
+     - 7.98%
+     - 12.13%
+     - 0.143
+     - 0.280
+     - 4.39
+   * - 0.63 / 0.90
+     - 0.96
+     - 12.70
+     - 3.67%
+     - 6.48%
+     - 8.61%
+     - 0.123
+     - 0.229
+     - 5.14
+   * - 0.84 / 0.45
+     - 1.28
+     - 11.45
+     - 4.63%
+     - 6.84%
+     - 9.81%
+     - 0.231
+     - 0.458
+     - 4.37
+   * - 0.84 / 0.675
+     - 1.28
+     - 12.82
+     - 3.58%
+     - 5.50%
+     - 7.89%
+     - 0.195
+     - 0.357
+     - 5.20
+   * - 0.84 / 0.90
+     - 1.28
+     - 14.19
+     - 2.87%
+     - 4.27%
+     - 6.12%
+     - 0.169
+     - 0.297
+     - 6.05
+
+Every candidate keeps the read SNM and write trip rows with margin: the worst read SNM
+is 164.8 to 183.3 mV at 1.0 V and 87.1 to 92.4 mV at 0.8 V, and the worst write trip
+230.6 to 266.6 mV at 1.0 V and 165.5 to 181.5 mV at 0.8 V, against 161.6, 82.1, 231.6 and
+153.5 mV for the cell at 0.42/0.45. The sigmas at fs_cold on the extracted frames agree
+with the plain-netlist runs of the plan to within 0.4 points (7.98% against 7.9% at
+0.63/0.675, 6.84% against 7.2% at 0.84/0.45, 4.27% against 4.5% at 0.84/0.90), which is the
+second simulation of this kind of figure.
+
+The cell at 0.63/0.90 was chosen for the following reasons.
+
+- Its sigma at fs_cold, 6.48%, leaves margin under the 8% that the read path needs, where
+  0.63/0.675 meets it by 0.02% and a second seed could miss it.
+- It has the lowest bitline slope of all, 0.123 mV/ps at fs_cold. The split is the slope
+  times the time from the wordline to SE, and only the replica's own discharge in that
+  time scales with r. The lower the slope, the larger that share for a given split, the
+  more a replica cut 30% short lowers the split, and the less the fixed part of the timing
+  path spreads the split over the corners (ff stretch row).
+- The cell against one replica cell spreads by 8.61% at fs_cold, against 12.13% at
+  0.63/0.675, so the least of 200 draws lies near 0.76 of the nominal split instead of
+  0.67.
+- It is 11% larger than 0.63/0.675 and 10% smaller than 0.84/0.90, and loads a wordline
+  with 5.14 fF a cell against 6.05 fF.
+
+The cost is a read current of 10.34 uA at tt (12.32 uA at 0.63/0.675), which lengthens the
+bitline's part of a read at tt by about 0.15 ns for a 150 mV split, and a wordline that rose
+34% slower at tt with the old driver. The wordline driver was therefore widened
+(``doc/row_periphery.rst`` section 5).

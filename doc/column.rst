@@ -5,7 +5,7 @@ Column periphery of one bit (sram16x16)
 1. Design
 =========
 
-One bit of the macro is served by a slice as wide as four bitcell columns, 19.44 um. From the
+One bit of the macro is served by a slice as wide as four bitcell columns, 21.80 um. From the
 array down it holds the precharge, the 4:1 column mux onto the data lines DL and DLB, the
 write driver with its input latch, the sense amplifier turned upside down, and the output
 latch. Each part is a cell of its own, signed off alone and inside the slice.
@@ -162,22 +162,22 @@ capacitance of the extracted column_slice of the sign-off run of section 9.
      - Width x height
      - Devices
    * - precharge
-     - 19.44 um x 3.95 um
+     - 21.80 um x 3.95 um
      - 12
    * - column_mux
-     - 19.44 um x 13.54 um
+     - 21.80 um x 13.54 um
      - 19
    * - write_driver_latch
-     - 19.44 um x 23.37 um
+     - 21.80 um x 24.17 um
      - 50
    * - sense_amplifier
      - 14.30 um x 27.32 um
      - 40
    * - output_latch
-     - 19.44 um x 12.74 um
+     - 21.80 um x 12.74 um
      - 19
    * - column_slice
-     - 19.44 um x 82.40 um
+     - 21.80 um x 83.20 um
      - 140
 
 .. list-table::
@@ -186,11 +186,11 @@ capacitance of the extracted column_slice of the sign-off run of section 9.
    * - Net
      - Wiring capacitance
    * - DL, DLB
-     - 19.95 fF, 18.81 fF (3.42 fF between them)
+     - 20.68 fF, 19.21 fF (3.54 fF between them)
    * - OUT, OUTB
-     - 10.61 fF, 9.71 fF
+     - 11.03 fF, 10.19 fF
    * - BL0 to BLB3
-     - 3.3 to 4.6 fF a bitline, over the precharge and the mux
+     - 3.4 to 4.8 fF a bitline, over the precharge and the mux
 
 The write driver's name is write_driver_latch, because a cell named write_driver on Magic's
 search path, from the kit's SRAM macros, would replace the drawn one in the GDS.
@@ -227,59 +227,66 @@ setup_hold --corner C`` on the extracted write_driver_latch.
      - hold_ns
      - sum_ns
    * - tt
-     - -0.055
-     - 0.938
-     - 0.883
+     - 0.023
+     - 0.954
+     - 0.977
    * - tt_cold
-     - 0.189
-     - 1.003
-     - 1.192
+     - 0.315
+     - 1.020
+     - 1.335
    * - tt_hot
-     - -0.239
-     - 0.890
-     - 0.651
+     - -0.196
+     - 0.906
+     - 0.709
    * - ss_cold
-     - 0.391
-     - 1.692
-     - 2.083
+     - 0.615
+     - 1.714
+     - 2.330
    * - ss_hot
-     - -0.327
-     - 1.256
-     - 0.929
+     - -0.263
+     - 1.273
+     - 1.010
    * - ff_cold
-     - 0.067
-     - 0.714
-     - 0.782
+     - 0.147
+     - 0.728
+     - 0.875
    * - ff_hot
-     - -0.217
-     - 0.704
-     - 0.488
+     - -0.187
+     - 0.718
+     - 0.532
    * - sf_cold
-     - 0.768
-     - 1.142
-     - 1.910
+     - 0.986
+     - 1.181
+     - 2.166
    * - sf_hot
-     - -0.123
-     - 0.854
-     - 0.731
+     - -0.068
+     - 0.877
+     - 0.809
    * - fs_cold
-     - -0.447
-     - 1.943
-     - 1.496
+     - -0.334
+     - 1.953
+     - 1.619
    * - fs_hot
-     - -0.443
-     - 1.213
-     - 0.770
+     - -0.413
+     - 1.226
+     - 0.813
    * - tt_0v8
-     - 0.221
-     - 2.838
-     - 3.059
+     - 0.577
+     - 2.866
+     - 3.443
 
-The stretch row setup_hold (at most 1 ns at the eleven 1.0 V corners) is met at seven and
-missed at tt_cold, ss_cold, sf_cold and fs_cold, by up to 1.08 ns. The miss is listed in
-``signoff/pending``. The hold time is most of the sum: the clock delay runs through the NOR
-and the PC inverter, whose lvt pfet charges PC and the gates of the pfet stacks, 1.32 ns at
-tt. Four latch designs were drawn and measured:
+The stretch row setup_hold (at most 1 ns at the eleven 1.0 V corners) is met at six and
+missed at tt_cold, ss_cold, ss_hot, sf_cold and fs_cold, by up to 1.33 ns. The miss is
+listed in ``signoff/pending``. The slice at the pitch of the cell with access devices at
+0.42/0.45 met it at ss_hot (0.929 ns); at the wider pitch the latch's wires are longer and
+the hold time there grew from 1.256 ns to 1.273 ns while the setup time grew by 0.06 ns,
+so ss_hot now misses by 0.010 ns. Widening the PC inverter's pfets (XCP) from 0.84 um to
+1.20 um moved 0.09 ns from hold to setup and left the sum at 1.020 ns there, and four
+fingers do not fit the cell, so the latch is left as drawn.
+
+The hold time is most of the sum: the clock delay runs through the NOR and the PC
+inverter, whose lvt pfet charges PC and the gates of the pfet stacks (1.32 ns at tt at the
+narrower pitch). Four latch designs were drawn and measured:
 
 .. list-table::
    :header-rows: 1
@@ -372,56 +379,56 @@ extracted slice and frames.
      - Flip time (worse of both writes)
      - Written
    * - tt
-     - 2.63 ns
+     - 2.78 ns
      - 1
    * - tt_cold
-     - 2.87 ns
+     - 2.95 ns
      - 1
    * - tt_hot
-     - 2.48 ns
+     - 2.70 ns
      - 1
    * - ss_cold
      - 4.31 ns
      - 1
    * - ss_hot
-     - 3.24 ns
+     - 3.44 ns
      - 1
    * - ff_cold
-     - 2.01 ns
+     - 2.12 ns
      - 1
    * - ff_hot
-     - 1.95 ns
+     - 2.17 ns
      - 1
    * - sf_cold
-     - 2.41 ns
+     - 2.54 ns
      - 1
    * - sf_hot
-     - 2.00 ns
+     - 2.21 ns
      - 1
    * - fs_cold
-     - 4.49 ns
+     - 4.53 ns
      - 1
    * - fs_hot
-     - 3.47 ns
+     - 3.72 ns
      - 1
    * - tt_0v8
-     - 12.16 ns
+     - 12.15 ns
      - 1
 
 The write pulse of the control block must outlast these flip times at each corner, so the
 write replica copies the mux and the driver from this parameter file (DR-6, T2-9). The
-slowest corner at 1.0 V is fs and -40 C, 4.49 ns, where the slow nfets of the pull-down
+slowest corner at 1.0 V is fs and -40 C, 4.53 ns, where the slow nfets of the pull-down
 and the mux meet the fast pfets of the cell's pull-up. With the first driver, before the
 NAND gates, the lvt pfets and the hold-high devices, the extracted flip time was 30.9 ns at
 sf and -40 C.
 
 The flip time was compared with a second simulation at tt (``tclsh study/flip_check.tcl``,
 on the schematic, outside CI). The same cell written by an ideal step on its bitline flips
-in 0.205 ns for a 0 and 0.202 ns for a 1, against 1.142 ns and 1.141 ns through the slice.
-Of the difference, 0.394 ns is the driver's gate from WEN to GL at half supply and
-0.777 ns the pull-down and mux bringing BL0 to half supply, and the bitline's slow fall
+in 0.340 ns for a 0 and 0.338 ns for a 1, against 1.380 ns and 1.379 ns through the slice.
+Of the difference, 0.395 ns is the driver's gate from WEN to GL at half supply and
+0.809 ns the pull-down and mux bringing BL0 to half supply, and the bitline's slow fall
 near 0 V takes the rest. Replaying the slice's own bitline waveforms into the cell gives
-its flip time within 3%. The measuring code is checked in ``tests/slice_write.test``
+its flip time within 0.1%. The measuring code is checked in ``tests/slice_write.test``
 with unequal flip times in both orders, a write that does not flip, a cell that flips
 back, held levels just past 0.2 and 0.8 VDD, and missing crossings and garbled tables.
 
@@ -449,56 +456,57 @@ figures in the following table come from ``signoff sim signoff/sram16x16.toml sl
      - Amplifier reset
    * - tt
      - 0
-     - 408.5 mV
-     - 2.64 ns
+     - 373.7 mV
+     - 2.66 ns
    * - tt_cold
      - 0
-     - 377.5 mV
-     - 2.85 ns
+     - 356.9 mV
+     - 2.87 ns
    * - tt_hot
      - 0
-     - 391.8 mV
-     - 2.45 ns
+     - 346.0 mV
+     - 2.46 ns
    * - ss_cold
      - 0
-     - 277.3 mV
-     - 4.80 ns
+     - 270.9 mV
+     - 4.84 ns
    * - ss_hot
      - 0
-     - 313.5 mV
-     - 3.55 ns
+     - 296.0 mV
+     - 3.57 ns
    * - ff_cold
      - 0
-     - 570.4 mV
-     - 1.95 ns
+     - 458.3 mV
+     - 1.96 ns
    * - ff_hot
      - 0
-     - 430.3 mV
+     - 353.3 mV
      - 1.82 ns
    * - sf_cold
      - 0
-     - 419.0 mV
-     - 3.45 ns
+     - 291.3 mV
+     - 3.47 ns
    * - sf_hot
      - 0
-     - 525.7 mV
-     - 2.43 ns
+     - 410.6 mV
+     - 2.44 ns
    * - fs_cold
      - 0
-     - 283.0 mV
-     - 4.02 ns
+     - 306.8 mV
+     - 4.08 ns
    * - fs_hot
      - 0
-     - 170.8 mV
-     - 2.90 ns
+     - 174.0 mV
+     - 2.93 ns
    * - tt_0v8
      - 0
-     - 102.0 mV
-     - 6.46 ns
+     - 99.4 mV
+     - 6.59 ns
 
 The split after a fixed 3 ns is not the split of the self-timed read, which the read-path
 study sets, but it shows how the data lines' load slows the read: on the schematic,
-without wiring, the same read discharged BLB by 986 mV at tt. The amplifier's reset time
+without wiring, the same read discharged BLB by 986 mV at tt (cell with access devices at
+0.42/0.45). The amplifier's reset time
 bounds the cycle. With standard precharge pfets (0.42/0.15 um) it was 20.3 ns at sf and
 -40 C on the schematic and 82 ns on the extracted slice, because the precharge of X and ON
 must also charge the tail node through the input pair; the four precharge pfets of the
@@ -554,9 +562,9 @@ The DRC, LVS and extraction results and the rows slice_write and slice_read come
 ``signoff run signoff/sram16x16.toml -j 8``. The figures of sections 5 to 8 were taken with
 ``signoff sim`` on the same build. The following are open:
 
-- The stretch row setup_hold is missed at four cold corners (section 5), listed in
-  ``signoff/pending``.
-- The slice is 82.40 um tall against about 37 um for sixteen rows of the array; the write
+- The stretch row setup_hold is missed at four cold corners and at ss_hot (section 5),
+  listed in ``signoff/pending``.
+- The slice is 83.20 um tall against about 44 um for sixteen rows of the array; the write
   driver's four bands are the largest part.
-- The data lines' 19 to 20 fF, with the mux and driver junctions, add to the bitline's load
+- The data lines' 19 to 21 fF, with the mux and driver junctions, add to the bitline's load
   in a read. The read-path study must take them from the extracted slice.

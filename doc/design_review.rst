@@ -7,7 +7,10 @@ Design review findings
 
 The plan of record was reviewed once before any design work, and a second review of the
 plan added three cases (R2-1 to R2-3). The first signed-off cell was then reviewed with
-the plan, which added nine cases (T2-1 to T2-9). Each finding below gives the failing case,
+the plan, which added nine cases (T2-1 to T2-9), and the read path on schematics was
+reviewed with the revised plan, which added nine more (T3-1 to T3-9); section 8 holds those
+that the wider bitcell settles or covers, and the others follow with the read path. Each
+finding below gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it. Where the
 part that a finding concerns is not built yet, the last column names the open row of
 ``signoff/pending`` that holds it.
@@ -555,3 +558,49 @@ the bench of one bit of ``bench/lib/readpath.tcl``. Their figures are in
      - The WE latch columns of ``study/replica_ratio.md`` (nominal and mismatch), and
        ``tests/readpath.test`` (readpath-cycle-latch, readpath-latch-missing,
        readpath-latch-latest).
+
+8. Cases of the review of the read path on schematics
+=====================================================
+
+The cases below come from the review of the first read-path study. T3-3 is mended by the
+bitcell at access 0.63/0.90 (``doc/bitcell.rst`` section 10), and T3-5 is a fault of the
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - T3-3
+     - serious
+     - One cell's read current at access 0.42/0.45 spreads by 19.6% at fs_cold on the
+       extracted frame, so the least of 50 samples lay at 0.51 of the nominal split, and
+       no replica of at most 16 rows could set a least of 100 mV there.
+     - Access 0.63/0.90 with pull-down 0.96/0.15: 6.48% at fs_cold and 3.67% at tt on
+       the extracted frame, 8.61% for a cell against one replica cell at fs_cold, worst
+       read SNM 183.3 mV and write trip 230.6 mV at 1.0 V (91.0 and 165.5 mV at 0.8 V).
+       The cell, its frames, variants and range-edge frames, the column slice (21.80 um)
+       and the row periphery (11.02 um a group) are drawn again and signed off; the
+       wordline driver's pull-up is widened to 3.00 um (rise 1.014 ns at tt against
+       0.936 ns).
+     - ``tclsh study/access_size.tcl -jobs 8`` (``study/access_size.md``, six sizes at
+       seven corners); the rows snm, write_trip, snm_0v8, write_trip_0v8, slice_read and
+       slice_write and drc, lvs and pex of every cell in the sign-off run. The split that
+       the new spread gives is still to be shown by the read-path study
+       (``sram16x16:spec:bl_diff_mc_worst``).
+   * - T3-5
+     - moderate
+     - Random fault draw: column mux pfet XMP at half width (0.50/0.35). Every
+       signed-off check passes, and the split reaching the amplifier through the mux is
+       measured nowhere.
+     - The fault mux_pfet_halved is an entry of the configuration, patched in the
+       column's parameter file and the typed-out mux schematic. It stays listed with
+       its figures: slice_read 0 errors and slice_write written at all twelve corners,
+       the data-line split of slice_read 2.3% (ff_cold) to 13.4% (ss_cold) lower. The
+       macro's read bench is to report the split at the amplifier's inputs.
+     - The faults check of the sign-off run; held by
+       ``sram16x16:faults:mux_pfet_halved``.

@@ -192,6 +192,12 @@ nominal split first, and were stopped at the end of the working session; the rep
 then written again from the runs made (``-reuse 2``) and states for each corner how many
 samples ran.
 
+These runs were made with the bitcell at access 0.42/0.45 and pull-down 0.64/0.15, the
+column slice at 19.44 um and the wordline driver's pull-up at 2.00 um. The bitcell is now
+drawn at access 0.63/0.90 (``doc/bitcell.rst`` section 10), and the study has not been run
+again on it, so the figures of this section and of ``study/replica_ratio.md`` describe the
+earlier cell.
+
 The split at SE is given in the following table, nominal, with the replica cut 30% short
 (r = 11), and the least of the mismatch samples.
 

@@ -24,7 +24,7 @@ A standard pfet carries little current at 1.0 V at sf and -40 C, so the header c
 supply a wordline's charge while the wordline rises. With the header alone VVDD sagged to
 0.86 V at tt and 0.71 V at sf and -40 C during a rise, and on the extracted cells the
 wordline reached only 0.80 V in 20 ns at sf and -40 C. Each group of drivers therefore
-carries gate capacitance on VVDD, six nfet_01v8 fingers of 2.00/1.00 um, about 100 fF a
+carries gate capacitance on VVDD, eight nfet_01v8 fingers of 2.00/1.00 um, about 133 fF a
 group, from which the rising wordline draws its charge, and the header refills it between
 accesses.
 
@@ -46,7 +46,7 @@ checks that the committed schematics are the writer's output.
    * - XDN, XDP
      - Wordline driver, pull-down and pull-up on VVDD
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 2 x 0.84 / 0.15, 1 x 2.00 / 0.35
+     - 2 x 0.84 / 0.15, 1 x 3.00 / 0.35
    * - XAN, XAP
      - Row NAND3, series nfets and parallel pfets
      - nfet_01v8_lvt, pfet_01v8_lvt
@@ -58,11 +58,11 @@ checks that the committed schematics are the writer's output.
    * - XH
      - Header of VVDD
      - pfet_01v8
-     - 12 x 1.00 / 0.20
+     - 16 x 1.00 / 0.20
    * - XC
      - Gate capacitance on VVDD, in each group of drivers
      - nfet_01v8
-     - 6 x 2.00 / 1.00
+     - 8 x 2.00 / 1.00
 
 3. Ports
 ========
@@ -97,10 +97,10 @@ The ports of row_periphery are listed in the following table.
 The cells are drawn by ``layout/lib/row.tcl`` on the band generator of
 ``layout/lib/mos.tcl`` and the cell drawing of ``layout/lib/column.tcl``, with the rows
 running along y. Turned by 90 degrees beside the array, x across the rows becomes y. One
-cell of each kind serves a group of a tap strap and four rows, 9.22 um, the pitch at which
+cell of each kind serves a group of a tap strap and four rows, 11.02 um, the pitch at which
 the array is broken by tap straps. Rows 0 and 2 of a group are mirrored, so the wordline
-rails of rows 0 and 1, and of rows 2 and 3, lie next to each other, 3.34, 3.82, 7.10 and
-7.58 um from the group's edge. Each driver's wordline leaves on a metal 2 spine at its
+rails of rows 0 and 1, and of rows 2 and 3, lie next to each other, 3.79, 4.27, 8.45 and
+8.93 um from the group's edge. Each driver's wordline leaves on a metal 2 spine at its
 row's rail, and each WLBr on a spine at its row's centre, which the NAND above meets.
 
 The cells and their dimensions are given in the following table, before the turn.
@@ -112,29 +112,29 @@ The cells and their dimensions are given in the following table, before the turn
      - Width x height
      - Devices
    * - row_driver
-     - 9.22 um x 13.63 um
+     - 11.02 um x 14.60 um
      - 18
    * - row_nand
-     - 9.22 um x 17.28 um
+     - 11.02 um x 16.48 um
      - 24
    * - predecoder
-     - 9.22 um x 18.51 um
+     - 11.02 um x 18.51 um
      - 28
    * - wordline_header
-     - 9.22 um x 3.73 um
+     - 11.02 um x 3.73 um
      - 12
    * - row_periphery
-     - 57.92 um x 36.92 um
+     - 68.72 um x 37.89 um
      - 236
 
 In row_periphery the four groups of drivers and NANDs stand side by side, and the header and
 both predecoders stand beyond the last group, 1.3 um from their neighbours, the spacing of
 two wells. The predecoded lines and WLEN run in a channel of nine metal 1 lines over the
 NANDs and predecoders, and each NAND's gate spines and each predecoder's outputs rise to
-their lines. WLEN carries 47.4 fF of wiring in the extracted row_periphery, most of it the
-57.9 um channel line and its neighbour PB3 (7.9 fF), which the control block's WLEN driver
-must drive with the sixteen NANDs. Each wordline spine carries about 4.2 fF, 1.4 fF of it
-to the neighbouring wordline of its pair, and VVDD 56.2 fF of wiring besides the 400 fF of
+their lines. WLEN carries 51.5 fF of wiring in the extracted row_periphery, most of it the
+68.7 um channel line and its neighbour PB3 (8.7 fF), which the control block's WLEN driver
+must drive with the sixteen NANDs. Each wordline spine carries 4.1 to 4.3 fF, 1.5 fF of it
+to the neighbouring wordline of its pair, and VVDD 63.9 fF of wiring besides the 533 fF of
 gate capacitance of the four groups.
 
 Every cell is clean in Magic's full rules and the kit's KLayout deck, matches its schematic
@@ -159,59 +159,113 @@ signoff/sram16x16.toml wordline --corner C`` on the extracted cells.
      - fall_ns
      - 10-90% rise
    * - tt
-     - 0.936
-     - 1.303
-     - 1.417 ns
+     - 1.014
+     - 1.600
+     - 1.757 ns
    * - tt_cold
-     - 0.980
-     - 1.365
-     - 1.840 ns
+     - 1.052
+     - 1.645
+     - 2.602 ns
    * - tt_hot
-     - 0.916
-     - 1.233
-     - 1.313 ns
+     - 1.008
+     - 1.551
+     - 1.600 ns
    * - ss_cold
-     - 1.472
-     - 2.150
-     - 2.728 ns
+     - 1.565
+     - 2.538
+     - 4.005 ns
    * - ss_hot
-     - 1.223
-     - 1.749
-     - 1.570 ns
+     - 1.331
+     - 2.167
+     - 1.893 ns
    * - ff_cold
-     - 0.705
-     - 0.954
-     - 1.358 ns
+     - 0.762
+     - 1.170
+     - 1.847 ns
    * - ff_hot
-     - 0.723
-     - 0.887
-     - 1.162 ns
+     - 0.803
+     - 1.133
+     - 1.428 ns
    * - sf_cold
-     - 1.284
-     - 1.806
-     - 4.609 ns
+     - 1.391
+     - 2.047
+     - 9.837 ns
    * - sf_hot
-     - 0.962
-     - 1.339
-     - 1.564 ns
+     - 1.059
+     - 1.651
+     - 1.921 ns
    * - fs_cold
-     - 1.064
-     - 1.330
-     - 1.260 ns
+     - 1.142
+     - 1.659
+     - 1.574 ns
    * - fs_hot
-     - 1.049
-     - 1.210
-     - 1.344 ns
+     - 1.154
+     - 1.557
+     - 1.617 ns
    * - tt_0v8
-     - 2.295
-     - 2.584
-     - 3.431 ns
+     - 2.467
+     - 3.153
+     - 5.060 ns
 
 The rise moves by a factor of 2.1 over the eleven 1.0 V corners, against 8 for standard
-devices (Section 2.2 of the plan). Its slow tail at sf and -40 C, 4.61 ns from 10 to 90%,
+devices (Section 2.2 of the plan). Its slow tail at sf and -40 C, 9.84 ns from 10 to 90%,
 is the header refilling VVDD after the gate capacitance has given the wordline its charge.
 With one group's gate capacitance on the header, the rise there was 2.33 ns and the tail
-14.3 ns, and with the header alone the extracted wordline reached only 0.80 V in 20 ns.
+14.3 ns, and with the header alone the extracted wordline reached only 0.80 V in 20 ns
+(both with the cell at access 0.42/0.45).
+
+The bitcell at access 0.63/0.90 loads a wordline with 5.14 fF a cell against 3.13 fF at
+0.42/0.45 (``doc/bitcell.rst`` section 10). With the driver of that cell (XDP 2.00 um, six
+fingers of XC and twelve of XH) the rise at tt grew from 0.936 ns to 1.250 ns, 34%, and the
+10-90% rise at sf and -40 C to 17.5 ns, so the driver was resized. Each size was drawn and
+run with ``signoff sim signoff/sram16x16.toml wordline wakeup`` on the extracted cells; the
+following table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - XDP W (um)
+     - XC, XH fingers
+     - rise_ns, tt
+     - rise_ns, sf_cold
+     - 10-90% rise, sf_cold
+     - wakeup_ns, sf_cold
+   * - 2.00
+     - 6, 12
+     - 1.250
+     - 2.055
+     - 17.54 ns
+     - 33.57
+   * - 2.60
+     - 6, 12
+     - 1.099
+     - 1.658
+     - 17.25 ns
+     - 34.22
+   * - 3.00
+     - 6, 12
+     - 1.036
+     - 1.488
+     - 17.13 ns
+     - 34.92
+   * - 3.00
+     - 8, 12
+     - 1.019
+     - 1.396
+     - 12.93 ns
+     - 43.12
+   * - 3.00
+     - 8, 16
+     - 1.014
+     - 1.391
+     - 9.84 ns
+     - 31.26
+
+The last is drawn: the rise at tt is 8% over the 0.936 ns of the smaller cell, within the
+20% allowed, the tail at sf and -40 C is shortened by the larger gate capacitance, and the
+wider header gives back the wake-up time that the capacitance costs. The wider pull-up
+loads WLB more, so the wordline falls later, 1.600 ns after WLEN at tt against 1.303 ns.
+The RWL driver of the control block (XRP) is the same device and was widened with it.
 
 6. Spread of two drivers
 ========================
@@ -229,21 +283,23 @@ figures in the following table come from ``signoff sim signoff/sram16x16.toml wo
      - Sigma
      - 3 sigma span
    * - tt
-     - 0.13 ps
-     - 34.24 ps
-     - -102.6 to 102.9 ps
+     - 5.02 ps
+     - 37.31 ps
+     - -106.9 to 117.0 ps
    * - sf_cold
-     - -4.95 ps
-     - 85.38 ps
-     - -261.1 to 251.2 ps
+     - 14.99 ps
+     - 70.44 ps
+     - -196.3 to 226.3 ps
 
 Section 2.2 of the plan gives 25 to 38 ps (one sigma) for the difference of two chains of
 three lvt inverters with sharp inputs. This path has two stages, but the NAND's three
 series nfets of 0.84 um and the slow edges of the extracted wordline make each stage's
 spread larger: the sigma at tt is at the top of that range, and at sf and -40 C it is
-2.3 times the top. There the rise still leans on each copy's header, a standard pfet near
-its threshold: with one group's gate capacitance on the header the sigma was 237 ps. This
-spread enters the read's timing budget, which the read-path study must carry.
+1.9 times the top. There the rise still leans on each copy's header, a standard pfet near
+its threshold: with one group's gate capacitance on the header the sigma was 237 ps, and
+with the driver of the cell at access 0.42/0.45 (XDP 2.00 um, six fingers of XC) 85.4 ps
+at sf and -40 C and 34.2 ps at tt. This spread enters the read's timing budget, which the
+read-path study must carry.
 
 7. Wake-up
 ==========
@@ -262,44 +318,44 @@ signoff/sram16x16.toml wakeup --corner C`` on the extracted cells.
      - wakeup_ns
      - Fired
    * - tt
-     - 4.96
+     - 4.42
      - 1
    * - tt_cold
-     - 8.53
+     - 8.28
      - 1
    * - tt_hot
-     - 2.46
+     - 2.15
      - 1
    * - ss_cold
-     - 9.83
+     - 10.11
      - 1
    * - ss_hot
-     - 2.58
+     - 2.27
      - 1
    * - ff_cold
-     - 7.91
+     - 7.31
      - 1
    * - ff_hot
-     - 2.28
+     - 2.00
      - 1
    * - sf_cold
-     - 33.48
+     - 31.26
      - 1
    * - sf_hot
-     - 3.19
+     - 2.79
      - 1
    * - fs_cold
-     - 4.73
+     - 4.41
      - 1
    * - fs_hot
-     - 2.03
+     - 1.73
      - 1
    * - tt_0v8
-     - 35.51
+     - 31.45
      - 1
 
-The header charges the 400 fF of gate capacitance with the rail, so CE must rise 33.5 ns
-before CLK at sf and -40 C and 35.5 ns at tt and 0.8 V, the CE-to-CLK setup of the macro at
+The header charges the 533 fF of gate capacitance with the rail, so CE must rise 31.3 ns
+before CLK at sf and -40 C and 31.5 ns at tt and 0.8 V, the CE-to-CLK setup of the macro at
 those corners.
 
 8. Standby current
@@ -318,7 +374,7 @@ on the extracted cells.
    * - Corner
      - standby_pa
    * - tt
-     - 4.17
+     - 4.42
    * - tt_cold
      - 0.10
    * - ss_cold
@@ -328,15 +384,15 @@ on the extracted cells.
    * - fs_cold
      - 0.10
    * - tt_0v8
-     - 3.92
+     - 4.08
    * - tt_hot
-     - 2,760
+     - 3,226
    * - ff_hot
-     - 8,568
+     - 9,877
    * - fs_hot
-     - 8,967
+     - 11,506
 
-The row periphery takes 4.17 pA at tt and 27 C, about 0.26 pA a row, far under the 5 nA
+The row periphery takes 4.42 pA at tt and 27 C, about 0.28 pA a row, far under the 5 nA
 that T2-7 allows it, because the header, a standard pfet at L = 0.20 um, is the only path
 from VDD to the lvt pull-ups and the predecoders. Most of the rest is the NAND stacks,
 0.115 to 0.986 pA each (section 9).
