@@ -413,32 +413,32 @@ a factor of two. Its figures are given in the following table.
      - Bench
      - Hand / bench
    * - rise_ns
-     - 0.275 ns
-     - 0.450 ns
-     - 0.61
+     - 0.397 ns
+     - 0.603 ns
+     - 0.66
    * - wakeup_ns
-     - 3.706 ns
-     - 3.888 ns
-     - 0.95
+     - 3.513 ns
+     - 3.667 ns
+     - 0.96
    * - standby_pa
-     - 4.52 pA
-     - 4.19 pA
-     - 1.08
+     - 4.88 pA
+     - 4.44 pA
+     - 1.10
 
-The rise is the NAND's fall of WLB to the driver's switching point (599.8 mV), with the
+The rise is the NAND's fall of WLB to the driver's switching point (611.3 mV), with the
 current of one three-nfet stack, and the driver's charge of the wordline to VDD/2 with the
 mean of its pfet's currents at the start and the end and VVDD lowered by charge sharing
-(30.0 mV by hand, 29.1 mV in the bench). The hand figure is short because it takes the
+(51.0 mV by hand, 43.3 mV in the bench). The hand figure is short because it takes the
 pfet at full gate drive from the switching point on, while in the bench WLB still needs
-0.175 ns to fall the rest of the way. The wake-up integrates VVDD's charge, 227.0 fC of it
-from the standby level of 335.2 mV to 0.95 VDD, 181.6 fC of that on the gate capacitance,
+0.221 ns to fall the rest of the way. The wake-up integrates VVDD's charge, 284.6 fC of it
+from the standby level of 365.9 mV to 0.95 VDD, 235.3 fC of that on the gate capacitance,
 over the header's own current-voltage curve. The standby count takes each NAND3 stack from
 a one-stack run at its standby gate levels, 0.115 to 0.986 pA a stack and 3.26 pA for the
 sixteen.
 
-On the schematic the two-driver skew has a sigma of 14.42 ps at tt and 24.60 ps at sf and
--40 C, and 15.90 ps and 22.97 ps with each header replaced by a short, so on the schematic
-the header adds little. The extracted figures of section 6 are two to three times larger.
+On the schematic the two-driver skew has a sigma of 19.83 ps at tt and 43.22 ps at sf and
+-40 C, and 19.91 ps and 26.72 ps with each header replaced by a short, so on the schematic
+the header adds little at tt and raises the sigma by 62% at sf and -40 C. The extracted figures of section 6 are two to three times larger.
 The measuring code of the three benches is checked in ``tests/row.test``: crossings just
 past each threshold, unequal values in both orders where a worst or larger value is
 taken, and missing or garbled waveforms and levels.
