@@ -438,7 +438,8 @@ sixteen.
 
 On the schematic the two-driver skew has a sigma of 19.83 ps at tt and 43.22 ps at sf and
 -40 C, and 19.91 ps and 26.72 ps with each header replaced by a short, so on the schematic
-the header adds little at tt and raises the sigma by 62% at sf and -40 C. The extracted figures of section 6 are two to three times larger.
+the header adds little at tt and raises the sigma by 62% at sf and -40 C. The extracted
+figures of section 6 are 1.6 to 1.9 times larger.
 The measuring code of the three benches is checked in ``tests/row.test``: crossings just
 past each threshold, unequal values in both orders where a worst or larger value is
 taken, and missing or garbled waveforms and levels.
