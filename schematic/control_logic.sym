@@ -11,43 +11,40 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -70 -450 70 -450 {}
-L 4 70 -450 70 450 {}
-L 4 70 450 -70 450 {}
-L 4 -70 450 -70 -450 {}
-L 4 -90 -430 -70 -430 {}
-B 5 -92.5 -432.5 -87.5 -427.5 {name=CLK dir=in}
-T {CLK} -65 -436 0 0 0.2 0.2 {}
+L 4 -70 -430 70 -430 {}
+L 4 70 -430 70 430 {}
+L 4 70 430 -70 430 {}
+L 4 -70 430 -70 -430 {}
 L 4 -90 -410 -70 -410 {}
-B 5 -92.5 -412.5 -87.5 -407.5 {name=CE dir=in}
-T {CE} -65 -416 0 0 0.2 0.2 {}
+B 5 -92.5 -412.5 -87.5 -407.5 {name=CLK dir=in}
+T {CLK} -65 -416 0 0 0.2 0.2 {}
 L 4 -90 -390 -70 -390 {}
-B 5 -92.5 -392.5 -87.5 -387.5 {name=WE dir=in}
-T {WE} -65 -396 0 0 0.2 0.2 {}
+B 5 -92.5 -392.5 -87.5 -387.5 {name=CE dir=in}
+T {CE} -65 -396 0 0 0.2 0.2 {}
 L 4 -90 -370 -70 -370 {}
-B 5 -92.5 -372.5 -87.5 -367.5 {name=A0 dir=in}
-T {A0} -65 -376 0 0 0.2 0.2 {}
+B 5 -92.5 -372.5 -87.5 -367.5 {name=WE dir=in}
+T {WE} -65 -376 0 0 0.2 0.2 {}
 L 4 -90 -350 -70 -350 {}
-B 5 -92.5 -352.5 -87.5 -347.5 {name=A1 dir=in}
-T {A1} -65 -356 0 0 0.2 0.2 {}
+B 5 -92.5 -352.5 -87.5 -347.5 {name=A0 dir=in}
+T {A0} -65 -356 0 0 0.2 0.2 {}
 L 4 -90 -330 -70 -330 {}
-B 5 -92.5 -332.5 -87.5 -327.5 {name=A2 dir=in}
-T {A2} -65 -336 0 0 0.2 0.2 {}
+B 5 -92.5 -332.5 -87.5 -327.5 {name=A1 dir=in}
+T {A1} -65 -336 0 0 0.2 0.2 {}
 L 4 -90 -310 -70 -310 {}
-B 5 -92.5 -312.5 -87.5 -307.5 {name=A3 dir=in}
-T {A3} -65 -316 0 0 0.2 0.2 {}
+B 5 -92.5 -312.5 -87.5 -307.5 {name=A2 dir=in}
+T {A2} -65 -316 0 0 0.2 0.2 {}
 L 4 -90 -290 -70 -290 {}
-B 5 -92.5 -292.5 -87.5 -287.5 {name=A4 dir=in}
-T {A4} -65 -296 0 0 0.2 0.2 {}
+B 5 -92.5 -292.5 -87.5 -287.5 {name=A3 dir=in}
+T {A3} -65 -296 0 0 0.2 0.2 {}
 L 4 -90 -270 -70 -270 {}
-B 5 -92.5 -272.5 -87.5 -267.5 {name=A5 dir=in}
-T {A5} -65 -276 0 0 0.2 0.2 {}
+B 5 -92.5 -272.5 -87.5 -267.5 {name=A4 dir=in}
+T {A4} -65 -276 0 0 0.2 0.2 {}
 L 4 -90 -250 -70 -250 {}
-B 5 -92.5 -252.5 -87.5 -247.5 {name=RBL dir=inout}
-T {RBL} -65 -256 0 0 0.2 0.2 {}
+B 5 -92.5 -252.5 -87.5 -247.5 {name=A5 dir=in}
+T {A5} -65 -256 0 0 0.2 0.2 {}
 L 4 -90 -230 -70 -230 {}
-B 5 -92.5 -232.5 -87.5 -227.5 {name=CBL dir=inout}
-T {CBL} -65 -236 0 0 0.2 0.2 {}
+B 5 -92.5 -232.5 -87.5 -227.5 {name=RBL dir=inout}
+T {RBL} -65 -236 0 0 0.2 0.2 {}
 L 4 -90 -210 -70 -210 {}
 B 5 -92.5 -212.5 -87.5 -207.5 {name=OC dir=in}
 T {OC} -65 -216 0 0 0.2 0.2 {}
@@ -127,25 +124,22 @@ L 4 -90 290 -70 290 {}
 B 5 -92.5 287.5 -87.5 292.5 {name=RWL dir=out}
 T {RWL} -65 284 0 0 0.2 0.2 {}
 L 4 -90 310 -70 310 {}
-B 5 -92.5 307.5 -87.5 312.5 {name=CWL dir=out}
-T {CWL} -65 304 0 0 0.2 0.2 {}
+B 5 -92.5 307.5 -87.5 312.5 {name=SE dir=out}
+T {SE} -65 304 0 0 0.2 0.2 {}
 L 4 -90 330 -70 330 {}
-B 5 -92.5 327.5 -87.5 332.5 {name=SE dir=out}
-T {SE} -65 324 0 0 0.2 0.2 {}
+B 5 -92.5 327.5 -87.5 332.5 {name=LE dir=out}
+T {LE} -65 324 0 0 0.2 0.2 {}
 L 4 -90 350 -70 350 {}
-B 5 -92.5 347.5 -87.5 352.5 {name=LE dir=out}
-T {LE} -65 344 0 0 0.2 0.2 {}
+B 5 -92.5 347.5 -87.5 352.5 {name=CEB dir=out}
+T {CEB} -65 344 0 0 0.2 0.2 {}
 L 4 -90 370 -70 370 {}
-B 5 -92.5 367.5 -87.5 372.5 {name=CEB dir=out}
-T {CEB} -65 364 0 0 0.2 0.2 {}
+B 5 -92.5 367.5 -87.5 372.5 {name=VVDD dir=inout}
+T {VVDD} -65 364 0 0 0.2 0.2 {}
 L 4 -90 390 -70 390 {}
-B 5 -92.5 387.5 -87.5 392.5 {name=VVDD dir=inout}
-T {VVDD} -65 384 0 0 0.2 0.2 {}
+B 5 -92.5 387.5 -87.5 392.5 {name=VDD dir=inout}
+T {VDD} -65 384 0 0 0.2 0.2 {}
 L 4 -90 410 -70 410 {}
-B 5 -92.5 407.5 -87.5 412.5 {name=VDD dir=inout}
-T {VDD} -65 404 0 0 0.2 0.2 {}
-L 4 -90 430 -70 430 {}
-B 5 -92.5 427.5 -87.5 432.5 {name=VSS dir=inout}
-T {VSS} -65 424 0 0 0.2 0.2 {}
-T {@symname} 0 -466 0 0 0.2 0.2 {hcenter=true}
-T {@name} 72 -466 0 0 0.2 0.2 {}
+B 5 -92.5 407.5 -87.5 412.5 {name=VSS dir=inout}
+T {VSS} -65 404 0 0 0.2 0.2 {}
+T {@symname} 0 -446 0 0 0.2 0.2 {hcenter=true}
+T {@name} 72 -446 0 0 0.2 0.2 {}

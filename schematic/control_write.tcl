@@ -8,11 +8,11 @@
 # Cells, all from layout/params/control.tcl with the bitcell's, column's and
 # row's parameter files where a copy must match them:
 #   control_logic        input latches, SR flip-flop, precharge and select
-#                        timing, RWL path, detector and delay copy, SE gate,
+#                        timing, RWL path, detector and gate copy, SE gate,
 #                        latch and buffer, output-latch enable, write pulse,
 #                        standby header
-#   replica_column       replica bitline RBL cut at r of h rows, the dead
-#                        segment above the cut, and the delay copy's segment
+#   replica_column       replica bitline RBL cut at r of h rows and the dead
+#                        segment above the cut
 #   dummy_row            sixteen bitcell_dummy on one line
 #   write_replica_cell   a bitcell of the array's devices, its data latch and
 #                        its flip detector
@@ -33,11 +33,10 @@ source [file join $root schematic typeout.tcl]
 
 set controlPath [file join $root layout params control.tcl]
 
-# Replica geometry: h, r, n, c, m as whole numbers with 1 <= n <= r <= h and
-# 1 <= m <= c
+# Replica geometry: h, r, n as whole numbers with 1 <= n <= r <= h
 proc replica {} {
     set replica [params::read $::controlPath replica]
-    foreach key {h r n c m} {
+    foreach key {h r n} {
         if {![dict exists $replica $key]} {
             error "$::controlPath: replica has no $key"
         }
@@ -50,16 +49,13 @@ proc replica {} {
         if {$n > $r || $r > $h} {
             error "$::controlPath: replica needs n <= r <= h, not n $n r $r h $h"
         }
-        if {$m > $c} {
-            error "$::controlPath: replica needs m <= c, not m $m c $c"
-        }
     }
     return $replica
 }
 
 # Every entry of the control block, and the copies that must carry the size
 # of the row periphery's or the column's devices
-set entries {XLN XLP XKN XKP XFN XFP XTN XTP XEP XUN XUP XDN XDP XBN XBP XGN XGP XAN XAP XRN XRP XPC XRL XRK XH XVC}
+set entries {XLN XLP XKN XKP XFN XFP XTN XTP XEP XUN XUP XDN XDP XBN XBP XGN XGP XAN XAP XRN XRP XPC XH XVC}
 set copies {
     XAN {row XAN} XAP {row XAP} XRN {row XDN} XRP {row XDP} XPC {column XPC}
 }
@@ -143,18 +139,18 @@ proc latch {name d x xb {n XKN} {p XKP}} {
 set ports {
     control_logic {
         CLK in CE in WE in A0 in A1 in A2 in A3 in A4 in A5 in
-        RBL inout CBL inout OC in OCB in WDONE in
+        RBL inout OC in OCB in WDONE in
         AL2 out AL3 out AL4 out AL5 out
         SEL0 out SEL1 out SEL2 out SEL3 out SELB0 out SELB1 out SELB2 out SELB3 out
         SELW out SELWB out PRE out ACC out WEN out WENB out OPEN out OPENB out
-        WLEN out WLX out RWL out CWL out SE out LE out CEB out VVDD inout VDD inout VSS inout
+        WLEN out WLX out RWL out SE out LE out CEB out VVDD inout VDD inout VSS inout
     }
     write_replica_cell {
         BL inout BLB inout WL in OPEN in OPENB in WENB in D out WDONE out
         VDD inout VSS inout
     }
     replica_column {
-        RBL inout CBL inout RWL in CWL in VDD inout VSS inout
+        RBL inout RWL in VDD inout VSS inout
     }
     dummy_row {
         RWL in VDD inout VSS inout
@@ -175,7 +171,7 @@ set ports {
 set about {
     control_logic      "input latches, SR flip-flop, read and write timing, standby header"
     write_replica_cell "bitcell copy of the write replica, its data latch and flip detector"
-    replica_column     "replica bitline cut at r of h rows, dead segment, delay copy segment"
+    replica_column     "replica bitline cut at r of h rows and its dead segment"
     dummy_row          "sixteen dummy cells carrying one line"
     write_replica      "write replica: bitcell copy on a loaded column, written through a column slice"
     control            "control block of the macro with its replica column, dummy rows and write replica"
@@ -219,41 +215,36 @@ proc circuit {cell} {
             lappend d {*}[inv AD PREB ACC XBN XBP]
             lappend d {*}[nor CB {CE ACC} CEB XLN XLP]
             # RWL: a copy of a row's NAND and driver, on a read only, the
-            # driver on VVDD as in the row periphery. RWL reaches no main
-            # bitline, so it waits only for the replica bitlines' own
-            # precharge, which wl_en turns off; the main wordline waits for
-            # PRE.
-            lappend d {*}[nand RN {WL_EN WELB} RWLB XAN XAP]
+            # driver on VVDD as in the row periphery. RWL waits for PRE, as
+            # the main wordline does, so that the slow edge of PRE delays
+            # both lines alike.
+            lappend d {*}[nand RN {PRE WL_EN WELB} RWLB XAN XAP]
             lappend d {*}[inv RD RWLB RWL XRN XRP VVDD]
-            # CWL, the copy segment's wordline, from wl_en through the same
-            # NAND and driver but without a row's load, so that the copy
-            # starts before RWL by the time that the row NAND and driver
-            # take after WLEN
-            lappend d {*}[nand CN {WL_EN WELB} CWLB XAN XAP]
-            lappend d {*}[inv CW CWLB CWL XRN XRP VVDD]
-            # Replica and copy bitlines, precharged while wl_en is low, and
-            # their detectors
-            lappend d XPC XPR {RBL WL_EN VDD} XPC XPK {CBL WL_EN VDD}
-            # The main bitline's off lvt pfets leak into it at hot corners;
-            # XRK gives the replica bitline a like leakage, so that both
-            # slow down together
-            lappend d XRL XRL_ {VSS RBL VSS} XRK XRK_ {RBL VDD VDD}
-            # Each detector is three inverters, the first loaded by the
-            # second alone, so that the slow ramp of its bitline meets a
-            # light load. The first stays on VDD, because its current
-            # through the slow ramp would sag VVDD and move its trip.
+            # Replica bitline, precharged while wl_en is low, and its
+            # detector: three inverters, the first loaded by the second
+            # alone, so that the slow ramp of RBL meets a light load. The
+            # first stays on VDD, because its current through the slow ramp
+            # would sag VVDD and move its trip.
+            lappend d XPC XPR {RBL WL_EN VDD}
             lappend d {*}[inv DT1 RBL DT_1 XDN XDP]
             lappend d {*}[inv DT2 DT_1 DT_2 XTN XTP]
-            lappend d {*}[inv DT3 DT_2 DET XUN XUP]
-            lappend d {*}[inv DC1 CBL DC_1 XDN XDP]
-            lappend d {*}[inv DC2 DC_1 DC_2 XTN XTP]
-            lappend d {*}[inv DC3 DC_2 DETC XUN XUP]
-            # Main wordline enable: the copy's detector on a read, at once
+            lappend d {*}[inv DT3 DT_2 DET XBN XBP]
+            # Gate copy ahead of the main wordline: the RWL NAND, the
+            # detector's three inverters and, in the WLEN gate and driver,
+            # the SE gates, so that t_SE - t_WL is the replica's own
+            # discharge and the row NAND
+            lappend d {*}[nand GN {PRE WL_EN WELB} GCB XGN XAP]
+            lappend d {*}[inv GC1 GCB GC_1 XDN XDP]
+            lappend d {*}[inv GC2 GC_1 GC_2 XGN XTP]
+            lappend d {*}[inv GC3 GC_2 GC_3 XBN XBP]
+            lappend d {*}[inv GC4 GC_3 GC_4 XLN XLP]
+            lappend d {*}[inv GC5 GC_4 GCD XLN XLP]
+            # Main wordline enable: after the gate copy on a read, at once
             # on a write, and only while wl_en and PRE are high
-            lappend d XBN WEN1 {WLENB WL_EN WE_a} XBN WEN2 {WE_a PRE WE_b} \
-                      XBN WEN3 {WE_b DETC VSS} XBN WEN4 {WE_b WEL VSS} \
+            lappend d XGN WEN1 {WLENB WL_EN WE_a} XGN WEN2 {WE_a PRE WE_b} \
+                      XGN WEN3 {WE_b GCD VSS} XGN WEN4 {WE_b WEL VSS} \
                       XEP WEP1 {WLENB WL_EN VDD} XEP WEP2 {WLENB PRE VDD} \
-                      XTP WEP3 {WLENB DETC WE_c} XTP WEP4 {WE_c WEL VDD}
+                      XTP WEP3 {WLENB GCD WE_c} XTP WEP4 {WE_c WEL VDD}
             lappend d {*}[inv WD WLENB WLEN XGN XGP]
             # Wordline copy WLX: a row's NAND and driver
             lappend d {*}[nand XN {WLEN VDD VDD} WLXB XAN XAP]
@@ -342,13 +333,6 @@ proc instances {cell} {
                         lappend i bitcell_load xr$k {VDD VDD VSS VDD VSS}
                     }
                 }
-                for {set k 0} {$k < $c} {incr k} {
-                    if {$k < $m} {
-                        lappend i bitcell_replica xc$k {CBL VDD CWL VDD VSS}
-                    } else {
-                        lappend i bitcell_load xc$k {CBL VDD VSS VDD VSS}
-                    }
-                }
             }
         }
         dummy_row {
@@ -365,11 +349,11 @@ proc instances {cell} {
                 SELW VSS VSS VSS SELWB VDD VDD VDD VSS D CLK ACC WEN VSS WQ VDD VSS}
         }
         control {
-            lappend i control_logic xlogic {CLK CE WE A0 A1 A2 A3 A4 A5 RBL CBL OC OCB WDONE
+            lappend i control_logic xlogic {CLK CE WE A0 A1 A2 A3 A4 A5 RBL OC OCB WDONE
                 AL2 AL3 AL4 AL5 SEL0 SEL1 SEL2 SEL3 SELB0 SELB1 SELB2 SELB3 SELW SELWB
-                PRE ACC WEN WENB OPEN OPENB WLEN WLX RWL CWL SE LE CEB VVDD VDD VSS}
+                PRE ACC WEN WENB OPEN OPENB WLEN WLX RWL SE LE CEB VVDD VDD VSS}
             lappend i sense_amplifier xtiming {VDD VSS SE OC OCB VDD VSS}
-            lappend i replica_column xreplica {RBL CBL RWL CWL VDD VSS}
+            lappend i replica_column xreplica {RBL RWL VDD VSS}
             lappend i dummy_row xrwl {RWL VDD VSS}
             lappend i dummy_row xwlx {WLX VDD VSS}
             lappend i write_replica xwrite {WLX PRE SELW SELWB CLK ACC WEN WENB OPEN OPENB WDONE VDD VSS}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* replica_column.sch   replica bitline cut at r of h rows, dead segment, delay copy segment
+* replica_column.sch   replica bitline cut at r of h rows and its dead segment
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -10,21 +10,19 @@ S {}
 E {}
 T {Written by schematic/control_write.tcl from layout/params/control.tcl.} 0 -120 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=RBL}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=CBL}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=RWL}
-C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=CWL}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=RWL}
+C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VSS}
 C {bitcell_replica.sym} 400 0 0 0 {name=xr0}
 C {devices/lab_pin.sym} 320 -20 0 0 {name=l1 lab=RBL}
 C {devices/lab_pin.sym} 480 -20 0 1 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 320 20 0 0 {name=l3 lab=RWL}
 C {devices/lab_pin.sym} 400 -60 0 1 {name=l4 lab=VDD}
 C {devices/lab_pin.sym} 400 60 0 1 {name=l5 lab=VSS}
-C {bitcell_replica.sym} 800 0 0 0 {name=xr1}
+C {bitcell_load.sym} 800 0 0 0 {name=xr1}
 C {devices/lab_pin.sym} 720 -20 0 0 {name=l6 lab=RBL}
 C {devices/lab_pin.sym} 880 -20 0 1 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} 720 20 0 0 {name=l8 lab=RWL}
+C {devices/lab_pin.sym} 720 20 0 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 800 -60 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 800 60 0 1 {name=l10 lab=VSS}
 C {bitcell_load.sym} 1200 0 0 0 {name=xr2}
@@ -111,9 +109,3 @@ C {devices/lab_pin.sym} 6480 -20 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 6320 20 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 6400 -60 0 1 {name=l79 lab=VDD}
 C {devices/lab_pin.sym} 6400 60 0 1 {name=l80 lab=VSS}
-C {bitcell_replica.sym} 6800 0 0 0 {name=xc0}
-C {devices/lab_pin.sym} 6720 -20 0 0 {name=l81 lab=CBL}
-C {devices/lab_pin.sym} 6880 -20 0 1 {name=l82 lab=VDD}
-C {devices/lab_pin.sym} 6720 20 0 0 {name=l83 lab=CWL}
-C {devices/lab_pin.sym} 6800 -60 0 1 {name=l84 lab=VDD}
-C {devices/lab_pin.sym} 6800 60 0 1 {name=l85 lab=VSS}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* replica_column.sym   replica bitline cut at r of h rows, dead segment, delay copy segment
+* replica_column.sym   replica bitline cut at r of h rows and its dead segment
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -11,27 +11,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -70 -70 70 -70 {}
-L 4 70 -70 70 70 {}
-L 4 70 70 -70 70 {}
-L 4 -70 70 -70 -70 {}
-L 4 -90 -50 -70 -50 {}
-B 5 -92.5 -52.5 -87.5 -47.5 {name=RBL dir=inout}
-T {RBL} -65 -56 0 0 0.2 0.2 {}
+L 4 -70 -50 70 -50 {}
+L 4 70 -50 70 50 {}
+L 4 70 50 -70 50 {}
+L 4 -70 50 -70 -50 {}
 L 4 -90 -30 -70 -30 {}
-B 5 -92.5 -32.5 -87.5 -27.5 {name=CBL dir=inout}
-T {CBL} -65 -36 0 0 0.2 0.2 {}
+B 5 -92.5 -32.5 -87.5 -27.5 {name=RBL dir=inout}
+T {RBL} -65 -36 0 0 0.2 0.2 {}
 L 4 -90 -10 -70 -10 {}
 B 5 -92.5 -12.5 -87.5 -7.5 {name=RWL dir=in}
 T {RWL} -65 -16 0 0 0.2 0.2 {}
 L 4 -90 10 -70 10 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=CWL dir=in}
-T {CWL} -65 4 0 0 0.2 0.2 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=VDD dir=inout}
+T {VDD} -65 4 0 0 0.2 0.2 {}
 L 4 -90 30 -70 30 {}
-B 5 -92.5 27.5 -87.5 32.5 {name=VDD dir=inout}
-T {VDD} -65 24 0 0 0.2 0.2 {}
-L 4 -90 50 -70 50 {}
-B 5 -92.5 47.5 -87.5 52.5 {name=VSS dir=inout}
-T {VSS} -65 44 0 0 0.2 0.2 {}
-T {@symname} 0 -86 0 0 0.2 0.2 {hcenter=true}
-T {@name} 72 -86 0 0 0.2 0.2 {}
+B 5 -92.5 27.5 -87.5 32.5 {name=VSS dir=inout}
+T {VSS} -65 24 0 0 0.2 0.2 {}
+T {@symname} 0 -66 0 0 0.2 0.2 {hcenter=true}
+T {@name} 72 -66 0 0 0.2 0.2 {}

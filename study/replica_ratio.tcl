@@ -11,11 +11,12 @@
 # Needs `make netlist` and build/gds. Runs in build/study/replica_ratio:
 #   1. extracts the cells that have a layout (`signoff extract`);
 #   2. measures, per corner, the inputs of the hand analysis on small decks:
-#      C_bl and C_rbl (the imaginary part of each line's admittance at
-#      1 MHz, the line held at VDD - 0.1 V and VDD - 0.2 V, the middle of
-#      its swing in a read), I_cell and I_replica (operating point of the
-#      extracted frames with the wordline up), and V_trip (the detector's
-#      input where its output crosses VDD / 2, DC sweep);
+#      C_bl, C_rbl and C_rbl per row (the imaginary part of each line's
+#      admittance at 1 MHz, the line held at VDD - 0.1 V and VDD - 0.2 V,
+#      the middle of its swing in a read), both lines' leakage there,
+#      I_cell and I_replica (operating point of the extracted frames with
+#      the wordline up), and V_trip (the detector's input where its output
+#      crosses VDD / 2, DC sweep);
 #   3. gives r by hand (Section 2.2 of the plan) before the bench runs;
 #   4. runs the bench of one bit (bench/lib/readpath.tcl) at every corner,
 #      read, write of the opposite data, read, as drawn and with the replica
@@ -46,6 +47,10 @@ set spreadCount 100
 # Bench periods (CLK high, period) of the runs that find the cycle time:
 # long enough for the slowest access seen at each supply
 set generous {1.0 {12e-9 40e-9} 0.8 {30e-9 100e-9}}
+
+# DC trip of the detector at each corner, from the small decks; the bench
+# then times RBL's crossing of it
+set trips {}
 
 # With -reuse 1 the runs already in build/study/replica_ratio are read
 # again and nothing is simulated
@@ -90,14 +95,17 @@ proc measureDeck {corner} {
         lappend lines "xcell$r bl blb 0 vdd 0 bitcell_frame"
     }
     lappend lines "VBL bl 0 dc [expr {$vdd - 0.1}] ac 1"
-    # Replica bitline: the replica column, its precharge off, the detector
-    # and the control block's load on RBL
-    lappend lines "xrep rbl cbl 0 0 vdd 0 replica_column" \
-        "xpr rbl vdd vdd vdd sky130_fd_pr__[dict get $sizes XPC model] w=[dict get $sizes XPC w] l=[dict get $sizes XPC l]"
-    for {set f 1} {$f <= [dict get $sizes XRL fingers]} {incr f} {
-        lappend lines "xrl$f 0 rbl 0 0 sky130_fd_pr__[dict get $sizes XRL model] w=[dict get $sizes XRL w] l=[dict get $sizes XRL l]"
-    }
+    # Replica bitline: the replica column, its precharge off and the
+    # detector; a second line with four more load cells gives C_rbl per row
+    set precharge "sky130_fd_pr__[dict get $sizes XPC model] w=[dict get $sizes XPC w] l=[dict get $sizes XPC l]"
+    lappend lines "xrep rbl 0 vdd 0 replica_column" "xpr rbl vdd vdd vdd $precharge"
     lappend lines {*}[detectorLines $sizes rbl det]
+    lappend lines "xrep2 rb2 0 vdd 0 replica_column" "xpr2 rb2 vdd vdd vdd $precharge"
+    lappend lines {*}[detectorLines $sizes rb2 det2]
+    for {set k 0} {$k < 4} {incr k} {
+        lappend lines "xextra$k rb2 vdd 0 vdd 0 bitcell_load"
+    }
+    lappend lines "VRB2 rb2 0 dc [expr {$vdd - 0.2}] ac 1"
     lappend lines "VRBL rbl 0 dc [expr {$vdd - 0.2}] ac 1"
     set sets {}
     for {set r 0} {$r < 16} {incr r} {
@@ -112,12 +120,14 @@ proc measureDeck {corner} {
     lappend lines "VTR tin 0 $vdd" {*}[detectorLines $sizes tin tout]
     lappend lines ".control" \
         "op" "let icell = -i(VRB)" "let irep = -i(VPB)" "print icell irep" \
+        "let leakbl = i(VBL)" "let leakrbl = i(VRBL)" "print leakbl leakrbl" \
         "dc VTR $vdd 0 -0.002" \
         "meas dc vtrip find v(tin) when v(tout)=[expr {$vdd / 2}]" \
         "ac lin 1 1meg 1meg" \
         "let cbl = -imag(i(VBL)) / (2 * pi * 1e6)" \
         "let crbl = -imag(i(VRBL)) / (2 * pi * 1e6)" \
-        "print cbl crbl" ".endc" ".end" ""
+        "let crow = (-imag(i(VRB2)) / (2 * pi * 1e6) - crbl) / 4" \
+        "print cbl crbl crow" ".endc" ".end" ""
     join $lines \n
 }
 
@@ -207,7 +217,7 @@ proc cutNetlist {path r} {
     set skip 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+replica_column\s} $line]} {
-            lappend out ".subckt replica_column RBL CBL RWL CWL VDD VSS" {*}$lines ".ends"
+            lappend out ".subckt replica_column RBL RWL VDD VSS" {*}$lines ".ends"
             set found 1
             set skip 1
         } elseif {$skip} {
@@ -236,12 +246,18 @@ proc instancesOf {replica} {
     return $result
 }
 
+# Rows of the replica cut 30% short
+proc shortRows {r} {
+    expr {int(floor(0.7 * $r + 1e-9))}
+}
+
 proc runFolder {name corner sample netlist accesses high period stored {step 50e-12}} {
     set run [file join $::folder $name]
     file mkdir $run
     file copy -force [file join $::root .spiceinit] $run
     spit [file join $run cells.spice] [readpath::cells $netlist [file join $::folder extracted]]
-    spit [file join $run deck.spice] [readpath::deck $corner $sample $accesses $high $period $stored [replica] $step]
+    set vtrip [expr {[dict exists $::trips $corner] ? [dict get $::trips $corner] : ""}]
+    spit [file join $run deck.spice] [readpath::deck $corner $sample $accesses $high $period $stored [replica] $step $vtrip]
     return $run
 }
 
@@ -371,7 +387,7 @@ proc measureInputs {corners jobs} {
     dict set inputs standby [need [figures $standby] istandby $standby]
     foreach corner $corners run $runs spread $spreads {
         set values [figures $run]
-        foreach name {icell irep vtrip cbl crbl} {
+        foreach name {icell irep vtrip cbl crbl crow leakbl leakrbl} {
             dict set inputs $corner $name [need $values $name $run]
         }
         dict set inputs $corner spread [spreadFigures [figures $spread] $::spreadCount $n $spread]
@@ -418,7 +434,7 @@ proc benchRuns {tag corners netlist accesses sample periods {step 50e-12}} {
 proc accessFigures {values k run} {
     set tclk [need $values tclk_$k $run]
     set result [dict create]
-    foreach name {twl tse trwl tdet twlx tpre trec tq twlf tflip} {
+    foreach name {twl tse trwl tdet twlx tpre trec tq twlf tflip twlen tdt1 tgcd ttrip tsa} {
         if {[dict exists $values ${name}_$k]} {
             dict set result $name [expr {([dict get $values ${name}_$k] - $tclk) * 1e9}]
         }
@@ -459,7 +475,7 @@ proc fmt {value {digits 1}} {
 proc mainShort {count corners jobs report} {
     set table [params::read [file join $::root bench lib cycle_time.tcl] cycle_time]
     set netlist [file join $::root build netlist control.spice]
-    set rShort [expr {int(round(0.7 * [dict get [replica] r]))}]
+    set rShort [shortRows [dict get [replica] r]]
     file mkdir $::folder
     extract
     set cut [file join $::folder control_short.spice]
@@ -555,10 +571,13 @@ proc main {arguments} {
     set replica [replica]
     set n [dict get $replica n]
     set r [dict get $replica r]
-    set rShort [expr {int(round(0.7 * $r))}]
+    set rShort [shortRows $r]
 
     # Inputs and the hand value before any bench run, with t_res = 0
     set inputs [measureInputs $corners $jobs]
+    foreach corner $corners {
+        dict set ::trips $corner [dict get $inputs $corner vtrip]
+    }
 
     # Nominal runs, as drawn and with the replica cut 30% short
     set periods {}

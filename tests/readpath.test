@@ -180,6 +180,16 @@ test readpath-cut {the cut replica column keeps n replica cells and r - n loads 
     expr {[llength $lines] == 11 && [llength [lsearch -all $lines *bitcell_replica]] == [dict get [replica] n]}
 } -result 1
 
+test readpath-short-rows {the replica cut 30% short keeps floor(0.7 r) rows} -body {
+    list [shortRows 11] [shortRows 10] [shortRows 16] [shortRows 20]
+} -result {7 7 11 14}
+
+test readpath-trip-measure {RBL's crossing of the detector's trip is timed only where the trip is given} -body {
+    set with [readpath::measures 1.0 {{read 2}} 5e-9 10e-9 [lrepeat 16 0] 0.585]
+    set without [readpath::measures 1.0 {{read 2}} 5e-9 10e-9 [lrepeat 16 0]]
+    list [lsearch -inline $with {meas tran ttrip_0 *}] [llength [lsearch -all $without {meas tran ttrip_*}]]
+} -result {{meas tran ttrip_0 when v(rbl)=0.585 fall=1 td=1n} 0}
+
 test readpath-cut-missing {a netlist without the replica column fails} -body {
     message {cutNetlist [file join $cases garbled.txt] 11}
 } -match glob -result {no replica_column in *}

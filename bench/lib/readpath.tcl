@@ -129,12 +129,12 @@ proc readpath::storageNodes {path} {
 }
 
 # Initial levels of the control block's cells that hold data nobody writes:
-# the dummy rows, the load cells of the replica column and its copy
-# segment, and the write replica's column. Left to the operating point, a
+# the dummy rows, the load cells of the replica column and the write
+# replica's column. Left to the operating point, a
 # symmetric cell can sit at its metastable point and draw 2.3 nA. The
 # bitcell variants are wrapped extracted frames, whose storage nodes
 # readpath::cells finds; the write replica's own cell starts at Q = 0.
-# `replica` holds h, r, n, c and m.
+# `replica` holds h, r and n.
 proc readpath::cellStates {prefix replica vdd} {
     set cells {}
     foreach row {xrwl xwlx} {
@@ -145,9 +145,6 @@ proc readpath::cellStates {prefix replica vdd} {
     dict with replica {
         for {set k $n} {$k < $h} {incr k} {
             lappend cells $prefix.xreplica.xr$k
-        }
-        for {set k $m} {$k < $c} {incr k} {
-            lappend cells $prefix.xreplica.xc$k
         }
         for {set k 1} {$k < $h} {incr k} {
             lappend cells $prefix.xwrite.xl$k
@@ -270,7 +267,7 @@ proc readpath::lseq16 {} {
 #          its first rise through that level in the access), q (Q at the end)
 #   write: twl, twlf (wordline falling), tflip (cell's Q at 0.5 VDD), tpre,
 #          cell (cell's Q at the end of the access)
-proc readpath::measures {vdd accesses high period stored} {
+proc readpath::measures {vdd accesses high period stored {vtrip {}}} {
     variable t0
     variable edge
     set half [expr {$vdd / 2.0}]
@@ -287,7 +284,13 @@ proc readpath::measures {vdd accesses high period stored} {
         lappend lines "meas tran tpre_$k when v(pre)=$half fall=1 td=$td"
         if {$kind eq "read"} {
             set sense [expr {[lindex $data $row] ? 1 : -1}]
+            if {$vtrip ne ""} {
+                lappend lines "meas tran ttrip_$k when v(rbl)=$vtrip fall=1 td=$td"
+            }
             lappend lines "meas tran trwl_$k when v(xctl.rwl)=$half rise=1 td=$td" \
+                "meas tran twlen_$k when v(xctl.xlogic.wl_en)=$half rise=1 td=$td" \
+                "meas tran tdt1_$k when v(xctl.xlogic.dt_1)=$half rise=1 td=$td" \
+                "meas tran tgcd_$k when v(xctl.xlogic.gcd)=$half rise=1 td=$td" \
                 "meas tran tdet_$k when v(xctl.xlogic.det)=$half rise=1 td=$td" \
                 "meas tran twlx_$k when v(xctl.wlx)=$half rise=1 td=$td" \
                 "meas tran tse_$k when v(se)=$half rise=1 td=$td" \
@@ -295,6 +298,7 @@ proc readpath::measures {vdd accesses high period stored} {
                 "let split_$k = ($sense) * (bl_$k - blb_$k)" "print split_$k" \
                 "meas tran trec_$k when v([expr {$sense > 0 ? "blb" : "bl"}])=[expr {0.9 * $vdd}] rise=1 td=$td" \
                 "meas tran q_$k find v(q0) at=[format %.4gn [expr {$end * 1e9}]]" \
+                "meas tran tsa_$k when v(xs0.[expr {$sense > 0 ? "out" : "outb"}])=$half rise=1 td=$td" \
                 "meas tran tq_$k when v(q0)=$half cross=1 td=$td"
         } else {
             lset data $row $value
@@ -319,20 +323,21 @@ proc readpath::measures {vdd accesses high period stored} {
 # too small timestep at a CLK edge. The control section ends with quit,
 # because batch ngspice otherwise looks for an analysis of its own after a
 # long run and fails.
-proc readpath::deck {corner sample accesses high period stored replica {step 50e-12}} {
+proc readpath::deck {corner sample accesses high period stored replica {step 50e-12} {vtrip {}}} {
     lassign [corner $corner] process vdd temp
     set stop [expr {$::readpath::t0 + [llength $accesses] * $period}]
     set lines [header $corner $sample]
     lappend lines ".include cells.spice"
     lappend lines {*}[circuit $vdd $accesses $high $period $stored $replica]
     set saved {v(clk) v(wlen) v(se) v(pre) v(bl) v(blb) v(rbl) v(q0) v(len) v(wen) v(acc)
-               v(xctl.rwl) v(xctl.xlogic.det) v(xctl.wlx) v(xctl.xlogic.wel)}
+               v(xctl.rwl) v(xctl.xlogic.det) v(xctl.wlx) v(xctl.xlogic.wel) v(xctl.xlogic.wl_en)
+               v(xctl.xlogic.dt_1) v(xctl.xlogic.gcd) v(xs0.out) v(xs0.outb)}
     foreach access $accesses {
         lassign $access kind row
         lappend saved v(wl$row) v(xcell$row.x1_q)
     }
     lappend lines ".save [join [lsort -unique $saved]]" \
         [format ".tran %g %g" $step $stop] ".control" "run" \
-        {*}[measures $vdd $accesses $high $period $stored] "quit" ".endc" ".end" ""
+        {*}[measures $vdd $accesses $high $period $stored $vtrip] "quit" ".endc" ".end" ""
     return [join $lines \n]
 }

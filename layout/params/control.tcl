@@ -8,15 +8,13 @@
 # Replica column of h = 16 rows: the n cells nearest the column periphery
 # are bitcell_replica with their gates on RWL, the next r - n are
 # bitcell_load on the replica bitline RBL, and the h - r above the cut sit
-# on a dead bitline tied to VDD. The delay copy's own short segment CBL, in
-# the control block, holds m bitcell_replica on RWL and c - m bitcell_load.
+# on a dead bitline tied to VDD. RBL carries nothing else but its precharge
+# and the detector's input.
 
 set replica {
     h  16
     r  16
-    n  2
-    c  1
-    m  1
+    n  1
 }
 
 # Widths and lengths in um, per finger. The timing path from wl_en to the
@@ -32,9 +30,8 @@ set replica {
 #   XF  wl_en, the SR flip-flop's   XT  timing gates, output high in standby
 #       output                      XU  timing gates, output low in standby
 #   XEP pull-ups of the gates that end wl_en and WLEN
-#   XD  detectors                   XB  drivers of ACC, SEL, LE, WEN, SEB
+#   XD  detector and its copy       XB  drivers of ACC, SEL, LE, WEN, SEB
 #   XG  drivers of PRE, SE, WLEN    XPC replica bitline precharge
-#   XRL gate capacitance on RBL     XRK off pfets on RBL, leakage load
 #   XH  header of VVDD              XVC gate capacitance on VVDD
 
 set control_sizes {
@@ -43,25 +40,23 @@ set control_sizes {
     XKN  {model nfet_01v8      w 1.00  l 0.15  fingers 1}
     XKP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 1}
     XFN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
-    XFP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 5}
+    XFP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 8}
     XTN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XTP  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
     XEP  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 4}
     XUN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XUP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
-    XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 4}
-    XDP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 6}
+    XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
+    XDP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
     XBN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XBP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
-    XGN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 4}
-    XGP  {model pfet_01v8_lvt  w 2.00  l 0.50  fingers 6}
+    XGN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 6}
+    XGP  {model pfet_01v8_lvt  w 2.00  l 0.50  fingers 12}
     XAN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XAP  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
     XRN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XRP  {model pfet_01v8_lvt  w 3.00  l 0.35  fingers 1}
     XPC  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
-    XRL  {model nfet_01v8      w 2.00  l 1.00  fingers 5}
-    XRK  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 12}
-    XH   {model pfet_01v8      w 1.00  l 0.20  fingers 24}
-    XVC  {model nfet_01v8      w 2.00  l 1.00  fingers 36}
+    XH   {model pfet_01v8      w 1.00  l 0.20  fingers 32}
+    XVC  {model nfet_01v8      w 2.00  l 1.00  fingers 72}
 }

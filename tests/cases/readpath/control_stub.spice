@@ -1,7 +1,7 @@
 * replica column with r = 16, typed out by schematic/control_write.tcl for the cut test
 .subckt control_logic A B
 .ends
-.subckt replica_column RBL CBL RWL CWL VDD VSS
+.subckt replica_column RBL RWL VDD VSS
 xr0 RBL VDD RWL VDD VSS bitcell_replica
 xr1 RBL VDD VSS VDD VSS bitcell_load
 xr2 RBL VDD VSS VDD VSS bitcell_load
@@ -18,5 +18,4 @@ xr12 RBL VDD VSS VDD VSS bitcell_load
 xr13 RBL VDD VSS VDD VSS bitcell_load
 xr14 RBL VDD VSS VDD VSS bitcell_load
 xr15 RBL VDD VSS VDD VSS bitcell_load
-xc0 CBL VDD CWL VDD VSS bitcell_replica
 .ends
