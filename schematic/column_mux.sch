@@ -41,12 +41,12 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 lab=DLB}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=SEL0}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=BLB0}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=XMP0A W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=XMP0A W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l9 lab=DL}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l10 lab=SELB0}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l11 lab=BL0}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=XMP0B W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=XMP0B W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l13 lab=DLB}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=SELB0}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l15 lab=BLB0}
@@ -61,12 +61,12 @@ C {devices/lab_pin.sym} 1320 -30 0 1 {name=l21 lab=DLB}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=SEL1}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 lab=BLB1}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=XMP1A W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=XMP1A W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l25 lab=DL}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l26 lab=SELB1}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l27 lab=BL1}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=XMP1B W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=XMP1B W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l29 lab=DLB}
 C {devices/lab_pin.sym} 1680 0 0 0 {name=l30 lab=SELB1}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l31 lab=BLB1}
@@ -81,12 +81,12 @@ C {devices/lab_pin.sym} 520 370 0 1 {name=l37 lab=DLB}
 C {devices/lab_pin.sym} 480 400 0 0 {name=l38 lab=SEL2}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l39 lab=BLB2}
 C {devices/lab_pin.sym} 520 400 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=XMP2A W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=XMP2A W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l41 lab=DL}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l42 lab=SELB2}
 C {devices/lab_pin.sym} 720 370 0 1 {name=l43 lab=BL2}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=XMP2B W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=XMP2B W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l45 lab=DLB}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l46 lab=SELB2}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l47 lab=BLB2}
@@ -101,27 +101,27 @@ C {devices/lab_pin.sym} 1320 370 0 1 {name=l53 lab=DLB}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l54 lab=SEL3}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=l55 lab=BLB3}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=XMP3A W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=XMP3A W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1520 430 0 1 {name=l57 lab=DL}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l58 lab=SELB3}
 C {devices/lab_pin.sym} 1520 370 0 1 {name=l59 lab=BL3}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 400 0 0 {name=XMP3B W=1.00 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 400 0 0 {name=XMP3B W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1720 430 0 1 {name=l61 lab=DLB}
 C {devices/lab_pin.sym} 1680 400 0 0 {name=l62 lab=SELB3}
 C {devices/lab_pin.sym} 1720 370 0 1 {name=l63 lab=BLB3}
 C {devices/lab_pin.sym} 1720 400 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=XDCA W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=XDCA W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 320 830 0 1 {name=l65 lab=DL}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l66 lab=PRE_N}
 C {devices/lab_pin.sym} 320 770 0 1 {name=l67 lab=VDD}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=XDCB W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=XDCB W=1.50 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l69 lab=DLB}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l70 lab=PRE_N}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l71 lab=VDD}
 C {devices/lab_pin.sym} 520 800 0 1 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=XDE W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=XDE W=0.42 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l73 lab=DL}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l74 lab=PRE_N}
 C {devices/lab_pin.sym} 720 770 0 1 {name=l75 lab=DLB}

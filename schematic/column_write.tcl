@@ -121,26 +121,25 @@ proc circuit {cell} {
         }
         output_latch {
             # OUT and OUTB rest low and one rises when the amplifier
-            # decides; with LE high it sets or resets the NAND latch.
+            # decides. With LE high, OUT pulls Q up through NAND(OUT, LE)
+            # and XQ1P, and OUTB pulls Q down through a stack. The keeper's
+            # nfet side runs through SN, so that it lets go while XQ1P
+            # pulls Q up, and its pfet XK2P is a weak standard device that
+            # the stack overcomes. XK1P is lvt, because a standard pfet
+            # there left QBI at 0 V after Q fell at sf and -40 C.
             return {
-                XQN XS1N  {SN OUT SM}
-                XQN XS2N  {SM LE VSS}
-                XLP XS1P  {SN OUT VDD}
-                XLP XS2P  {SN LE VDD}
-                XQN XR1N  {RN OUTB RM}
-                XQN XR2N  {RM LE VSS}
-                XLP XR1P  {RN OUTB VDD}
-                XLP XR2P  {RN LE VDD}
-                XQN XQ1N  {QI SN QM}
-                XQN XQ2N  {QM QBI VSS}
-                XLP XQ1P  {QI SN VDD}
-                XLP XQ2P  {QI QBI VDD}
-                XQN XP1N  {QBI RN PM}
-                XQN XP2N  {PM QI VSS}
-                XLP XP1P  {QBI RN VDD}
-                XLP XP2P  {QBI QI VDD}
-                XBN XBN   {Q QBI VSS}
-                XBP XBP_  {Q QBI VDD}
+                XQN XS1N_ {SN OUT SM}
+                XQN XS2N_ {SM LE VSS}
+                XKP XS1P  {SN OUT VDD}
+                XKP XS2P  {SN LE VDD}
+                XQP XQ1P_ {Q SN VDD}
+                XQD XR1N_ {Q OUTB RM}
+                XQD XR2N_ {RM LE VSS}
+                XLN XK1N  {QBI Q VSS}
+                XKI XK1P  {QBI Q VDD}
+                XLN XK2N  {Q QBI KM}
+                XLN XK3N  {KM SN VSS}
+                XKP XK2P  {Q QBI VDD}
             }
         }
     }

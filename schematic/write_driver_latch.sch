@@ -248,22 +248,22 @@ C {devices/lab_pin.sym} 920 1730 0 1 {name=l181 lab=DLB}
 C {devices/lab_pin.sym} 880 1760 0 0 {name=l182 lab=GLB}
 C {devices/lab_pin.sym} 920 1790 0 1 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 920 1760 0 1 {name=l184 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1600 0 0 {name=XUL_1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1600 0 0 {name=XUL_1 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1120 1630 0 1 {name=l185 lab=DL}
 C {devices/lab_pin.sym} 1080 1600 0 0 {name=l186 lab=GLBN}
 C {devices/lab_pin.sym} 1120 1570 0 1 {name=l187 lab=VDD}
 C {devices/lab_pin.sym} 1120 1600 0 1 {name=l188 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1760 0 0 {name=XUL_2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1760 0 0 {name=XUL_2 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1120 1790 0 1 {name=l189 lab=DL}
 C {devices/lab_pin.sym} 1080 1760 0 0 {name=l190 lab=GLBN}
 C {devices/lab_pin.sym} 1120 1730 0 1 {name=l191 lab=VDD}
 C {devices/lab_pin.sym} 1120 1760 0 1 {name=l192 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1600 0 0 {name=XULB_1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1600 0 0 {name=XULB_1 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1320 1630 0 1 {name=l193 lab=DLB}
 C {devices/lab_pin.sym} 1280 1600 0 0 {name=l194 lab=GLN}
 C {devices/lab_pin.sym} 1320 1570 0 1 {name=l195 lab=VDD}
 C {devices/lab_pin.sym} 1320 1600 0 1 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1760 0 0 {name=XULB_2 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1760 0 0 {name=XULB_2 W=0.84 L=0.50 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=""}
 C {devices/lab_pin.sym} 1320 1790 0 1 {name=l197 lab=DLB}
 C {devices/lab_pin.sym} 1280 1760 0 0 {name=l198 lab=GLN}
 C {devices/lab_pin.sym} 1320 1730 0 1 {name=l199 lab=VDD}

@@ -89,8 +89,8 @@ value="* A DC operating point, because a transient settles for hundreds of
 * nodesets put each output latch in one of its states, xlow holding Q = 0
 * and xhigh Q = 1, since the operating point would otherwise sit on the
 * latch's balance point.
-.nodeset v(xlow.xol.qi)=0 v(xlow.xol.qbi)=\{vdd\}
-.nodeset v(xhigh.xol.qi)=\{vdd\} v(xhigh.xol.qbi)=0
+.nodeset v(q_low)=0 v(xlow.xol.qbi)=\{vdd\}
+.nodeset v(q_high)=\{vdd\} v(xhigh.xol.qbi)=0
 .control
 op
 let low = -i(vlow) * 1e12

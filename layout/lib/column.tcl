@@ -26,7 +26,7 @@ namespace eval column {
 
     # Sizes that the cells are drawn with, checked as the schematic writer
     # checks them
-    variable entries {XPC XEQ XMN XMP XDC XDE XWD XWP XLN XLP XKP XIP XCP XGN XSN XSP XQN XBN XBP}
+    variable entries {XPC XEQ XMN XMP XDC XDE XWD XWP XLN XLP XKP XIP XCP XGN XSN XSP XQN XQD XQP XKI}
 }
 
 # ----------------------------------------------------------------------------
@@ -386,7 +386,8 @@ proc column::draw {name cell} {
 # ----------------------------------------------------------------------------
 
 # Per column, the two precharge devices on one strip of shared VDD and the
-# equaliser beside it, on the column's inner side
+# equaliser beside it, on the column's inner side, 0.465 um apart whatever
+# their lengths
 proc column::precharge {name sizes geometry} {
     set spines [dict get $geometry spines]
     set pitch [dict get $geometry pitch]
@@ -397,7 +398,10 @@ proc column::precharge {name sizes geometry} {
         set sign [expr {$c % 2 == 0 ? 1 : -1}]
         set pre [column::strip $sizes XPC {PRE_N PRE_N} [list BL$c VDD BLB$c]]
         set equal [column::strip $sizes XEQ {PRE_N} [list BL$c BLB$c]]
-        lappend items $pre [expr {$middle - 0.75}] $equal [expr {$middle + 0.95}]
+        set preWidth [dict get [mos::stripPlan $pre] width]
+        set equalWidth [dict get [mos::stripPlan $equal] width]
+        lappend items $pre [expr {$middle + 0.025 - $preWidth / 2.0}] \
+                      $equal [expr {$middle + 0.49 + $equalWidth / 2.0}]
     }
     set band [column::centred $items]
     set fixed [dict filter $spines key BL* VDD]
@@ -536,17 +540,14 @@ proc column::write_driver {name sizes geometry} {
 
 proc column::output_latch {name sizes geometry} {
     set nStrips [list \
-        [column::strip $sizes XQN {OUT LE} {SN SM VSS}] \
-        [column::strip $sizes XQN {OUTB LE} {RN RM VSS}] \
-        [column::strip $sizes XQN {SN QBI} {QI QM VSS}] \
-        [column::strip $sizes XQN {RN QI} {QBI PM VSS}] \
-        [column::strip $sizes XBN {QBI} {Q VSS}]]
+        [column::stack $sizes XQN OUT LE SN SM] \
+        [column::strip $sizes XLN {Q SN QBI} {QBI VSS KM Q}] \
+        [column::stack $sizes XQD OUTB LE Q RM]]
     set pStrips [list \
-        [column::strip $sizes XLP {OUT LE} {SN VDD SN}] \
-        [column::strip $sizes XLP {OUTB LE} {RN VDD RN}] \
-        [column::strip $sizes XLP {SN QBI} {QI VDD QI}] \
-        [column::strip $sizes XLP {RN QI} {QBI VDD QBI}] \
-        [column::fingers $sizes XBP QBI Q VDD]]
+        [column::strip $sizes XKP {OUT LE} {SN VDD SN}] \
+        [column::strip $sizes XKI {Q} {QBI VDD}] \
+        [column::strip $sizes XKP {QBI} {VDD Q}] \
+        [column::fingers $sizes XQP SN Q VDD]]
     column::logic $name $sizes $geometry [list $nStrips] [list $pStrips] {OUT OUTB VDD VSS} {} {OUT OUTB} \
         {LE} {OUT OUTB LE Q VDD VSS}
 }

@@ -59,7 +59,7 @@ set control_sizes {
     XAP  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
     XRN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XRP  {model pfet_01v8_lvt  w 3.00  l 0.35  fingers 1}
-    XPC  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
+    XPC  {model pfet_01v8_lvt  w 1.50  l 0.50  fingers 1}
     XRL  {model nfet_01v8      w 2.00  l 1.00  fingers 5}
     XRK  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 12}
     XH   {model pfet_01v8      w 1.00  l 0.20  fingers 24}
