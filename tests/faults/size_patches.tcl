@@ -43,9 +43,9 @@ set faults {
         "The write replica's cell, typed out by schematic/control_write.tcl from the"
         "same parameter file, carries the same change."
     }
-    mux_pfet_halved column XMP {0.50 0.35} {
+    mux_pfet_halved column XMP {0.75 0.50} {
         "The column mux pfet XMP, on every bitline of the slice, is drawn at"
-        "0.50/0.35 instead of 1.00/0.35 in the column's parameter file, from which"
+        "0.75/0.50 instead of 1.50/0.50 in the column's parameter file, from which"
         "the layout generator draws it and schematic/column_write.tcl types out the"
         "schematics, so the faulted copy stays clean in LVS. The mux then joins"
         "each bitline to its data line with half the pfet's width beside the"
