@@ -15,7 +15,15 @@ equalise them, and a second set holds DL and DLB. No column is selected. For a r
 PRE_N rises, one column's pass gates (SELc high, SELBc low) join its bitlines to DL and DLB,
 the accessed cell discharges one side, and SE fires the amplifier. Its outputs OUT and OUTB
 rest low and one rises when it decides. The output latch takes that decision only while LE
-is high, so Q changes on a read alone (DR-13).
+is high, so Q changes on a read alone (DR-13). Q is driven directly: OUT pulls it up through
+NAND(OUT, LE) and the pfet XQ1P, and OUTB pulls it down through a stack of two nfets gated by
+OUTB and LE. A keeper holds Q while LE is low. Its inverter drives QBI, and its feedback nfets
+run through SN, the NAND's output, so that they let go while XQ1P pulls Q up, while its
+feedback pfet XK2P is a weak standard device that the nfet stack overcomes. The keeper's
+inverter pfet XKI is lvt, because a standard pfet there left QBI at 0 V after Q fell at sf
+and -40 C and let Q drift back up. The latch's inner nets are SN, SM, RM, KM and QBI, with
+QBI at VDD while Q is low. The earlier latch, a NAND latch of QI and QBI behind a Q buffer,
+took four gates from the amplifier's output to Q.
 
 The input latch is open while CLK and ACC are both low, ACC being high while an access is in
 progress, so that a clock that falls before a slow access ends cannot change its data
@@ -33,10 +41,16 @@ inverter after it, so that no edge of the write waits on two pfets in series.
 At 1.0 V a pfet_01v8 of 0.84/0.15 um carries 1.4 uA at sf and -40 C (Vgs = -1.0 V,
 Vds = -0.5 V), against 13.1 uA for a pfet_01v8_lvt of 0.84/0.35 um, 7.1 uA at 0.84/0.50 um
 and 66 uA for a nfet_01v8 of 0.84/0.15 um. Every pfet that drives an edge of the slice is
-therefore lvt. Those on in standby, or off with VDD at both ends (precharge, mux, data-line
-hold-high), are drawn at L = 0.35 um, and the logic pfets, which may be off in standby with
-the full supply across them, at 0.50 um. The latch keeper is a standard pfet at 0.42/0.20 um,
-which the pfet stacks overcome.
+therefore lvt, and every lvt pfet is drawn at L = 0.50 um. An off pfet_01v8_lvt of that length
+leaks 0.207 nA/um at tt with 1.0 V across it, against 2.25 nA/um at 0.35 um (a single device
+in ngspice at tt and 27 C). The precharge, equaliser, mux and hold-high pfets are off on the
+bitlines and data lines through a read, and at 0.35 um they took 2.3 to 2.8 uA from the main
+bitline and data line at fs and 125 C, a quarter of the cell's read current (T3-8). The
+bitline and data-line precharge pfets and the mux pfets are widened from 0.84 and 1.00 um to
+1.50 um, which keeps the precharge return and most of the read split. The equalisers and
+the hold-high pfets keep their widths, and the write's flip time grows by at most 0.19 ns at
+1.0 V and 0.54 ns at 0.8 V (section 6). The input latch's keeper is a standard pfet at 0.42/0.20 um, which the pfet
+stacks overcome.
 
 2. Devices
 ==========
@@ -56,29 +70,29 @@ finger. Every build checks that the committed schematics are the writer's output
    * - XPC, XEQ
      - Bitline precharge and equaliser, three a column
      - pfet_01v8_lvt
-     - 1 x 0.84 / 0.35, 1 x 0.42 / 0.35
+     - 1 x 1.50 / 0.50, 1 x 0.42 / 0.50
    * - XMN, XMP
      - Column pass gate, one nfet and one pfet a bitline
      - nfet_01v8, pfet_01v8_lvt
-     - 1 x 1.00 / 0.15, 1 x 1.00 / 0.35
+     - 1 x 1.00 / 0.15, 1 x 1.50 / 0.50
    * - XDC, XDE
      - Data-line precharge and equaliser
      - pfet_01v8_lvt
-     - 1 x 0.84 / 0.35, 1 x 0.42 / 0.35
+     - 1 x 1.50 / 0.50, 1 x 0.42 / 0.50
    * - XWD, XWP
      - Data-line pull-down and hold-high
      - nfet_01v8, pfet_01v8_lvt
-     - 2 x 1.00 / 0.15, 2 x 0.84 / 0.35
+     - 2 x 1.00 / 0.15, 2 x 0.84 / 0.50
    * - XSN, XSP
      - Latch write stacks
      - nfet_01v8, pfet_01v8_lvt
      - 2 x 1.00 / 0.15, 1 x 0.84 / 0.50
    * - XKP
-     - Latch keeper pfets
+     - Keeper pfets of both latches, output latch NAND pfets
      - pfet_01v8
      - 1 x 0.42 / 0.20
    * - XLN, XLP
-     - Logic nfets and pfets
+     - Logic nfets and pfets, output latch keeper nfets
      - nfet_01v8, pfet_01v8_lvt
      - 1 x 0.42 / 0.15, 1 x 0.84 / 0.50
    * - XIP, XCP
@@ -90,13 +104,21 @@ finger. Every build checks that the committed schematics are the writer's output
      - nfet_01v8
      - 1 x 0.84 / 0.15
    * - XQN
-     - Output latch NAND nfets
-     - nfet_01v8
-     - 1 x 0.84 / 0.15
-   * - XBN, XBP
-     - Q buffer
-     - nfet_01v8, pfet_01v8_lvt
-     - 1 x 0.84 / 0.15, 2 x 0.84 / 0.50
+     - Output latch NAND nfets, OUT and LE in series
+     - nfet_01v8_lvt
+     - 4 x 0.84 / 0.15
+   * - XQD
+     - Q pull-down stack, OUTB and LE in series
+     - nfet_01v8_lvt
+     - 2 x 0.84 / 0.15
+   * - XQP
+     - Q pull-up, gated by the NAND's output SN
+     - pfet_01v8_lvt
+     - 2 x 1.20 / 0.50
+   * - XKI
+     - Output latch keeper inverter pfet
+     - pfet_01v8_lvt
+     - 1 x 0.42 / 0.50
 
 3. Ports
 ========
@@ -153,7 +175,7 @@ bitline x, the data lines and amplifier outputs at the amplifier's spines, and t
 at one x each. The other spines are placed at the free slot nearest the middle of their
 contacts, and no spine comes within two pitches of a data line in the write driver. The
 dimensions and wiring loads are given in the following table; the loads are the summed
-capacitance of the extracted column_slice of the sign-off run of section 9.
+capacitance of the extracted column_slice of the sign-off run of section 10.
 
 .. list-table::
    :header-rows: 1
@@ -162,10 +184,10 @@ capacitance of the extracted column_slice of the sign-off run of section 9.
      - Width x height
      - Devices
    * - precharge
-     - 21.80 um x 3.95 um
+     - 21.80 um x 4.55 um
      - 12
    * - column_mux
-     - 21.80 um x 13.54 um
+     - 21.80 um x 14.02 um
      - 19
    * - write_driver_latch
      - 21.80 um x 24.17 um
@@ -174,11 +196,11 @@ capacitance of the extracted column_slice of the sign-off run of section 9.
      - 14.30 um x 27.32 um
      - 40
    * - output_latch
-     - 21.80 um x 12.74 um
-     - 19
+     - 21.80 um x 12.30 um
+     - 21
    * - column_slice
-     - 21.80 um x 83.20 um
-     - 140
+     - 21.80 um x 83.90 um
+     - 142
 
 .. list-table::
    :header-rows: 1
@@ -186,11 +208,13 @@ capacitance of the extracted column_slice of the sign-off run of section 9.
    * - Net
      - Wiring capacitance
    * - DL, DLB
-     - 20.68 fF, 19.21 fF (3.54 fF between them)
+     - 20.96 fF, 19.53 fF (3.55 fF between them)
    * - OUT, OUTB
-     - 11.03 fF, 10.19 fF
+     - 10.78 fF, 6.24 fF
+   * - Q
+     - 6.00 fF
    * - BL0 to BLB3
-     - 3.4 to 4.8 fF a bitline, over the precharge and the mux
+     - 3.5 to 5.1 fF a bitline, over the precharge and the mux
 
 The write driver's name is write_driver_latch, because a cell named write_driver on Magic's
 search path, from the kit's SRAM macros, would replace the drawn one in the GDS.
@@ -201,11 +225,12 @@ DLB lay on neighbouring tracks across the mux (4.7 fF between them). The amplifi
 turned upside down under the write driver, with its input pair next to the driver and its
 outputs next to the output latch; the data lines take the mux's first track rows with an
 empty row between them; and the drive of DL and DLB are mirror images centred on the two
-data lines. The outputs fell from 18.1 fF to 10.6 fF. The data lines' load adds to the
+data lines. The outputs fell from 18.1 fF to 10.6 fF, and OUTB fell again to 6.24 fF when
+the output latch's NAND on OUTB gave way to the Q pull-down stack. The data lines' load adds to the
 bitline's in every read and is an input of the read-path study.
 
 Every cell and the slice are clean in Magic's full rules and the kit's KLayout deck, match
-their schematics in LVS, and are extracted, in the sign-off run of section 9.
+their schematics in LVS, and are extracted, in the sign-off run of section 10.
 
 5. Input latch: setup and hold
 ==============================
@@ -216,8 +241,11 @@ definitions of Section IV of the reference: the data delay from D at 0.5 VDD to 
 0.2 VDD rising or 0.8 VDD falling, less the clock delay from CLK at 0.5 VDD to PC at
 0.8 VDD, is the setup time, and the clock delay less the data delay to N2 is the hold time.
 setup_ns and hold_ns are the larger of rising and falling data, and sum_ns is their sum.
-The figures in the following table come from ``signoff sim signoff/sram16x16.toml
-setup_hold --corner C`` on the extracted write_driver_latch.
+The sums in the following table come from the sign-off run of section 10 on the extracted
+write_driver_latch, and setup_ns and hold_ns from ``signoff sim signoff/sram16x16.toml
+setup_hold --corner C`` on the build before the pfets went to L = 0.50 um. The sign-off run at
+the present sizes gives the same sums to 0.1 ps at every corner, because no device of the
+latch changed.
 
 .. list-table::
    :header-rows: 1
@@ -369,55 +397,69 @@ same bitlines, storing the opposite data. The flip time runs from WEN at half su
 0.5 ns after the wordline, to the crossing of Q and QB, and ``written`` is 1 when both
 writes leave their data after the wordline falls and the precharge returns. The own binding
 row slice_write holds ``written`` to 1 at all twelve corners. The figures in the following
-table come from ``signoff sim signoff/sram16x16.toml slice_write --corner C`` on the
-extracted slice and frames.
+table come from the sign-off run of section 10 on the extracted slice and frames, beside
+those of the slice with its pfets at L = 0.35 um (``signoff sim signoff/sram16x16.toml
+slice_write --corner C``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Flip time (worse of both writes)
+     - Flip time, L = 0.35 um
+     - Flip time, L = 0.50 um
      - Written
    * - tt
      - 2.78 ns
+     - 2.88 ns
      - 1
    * - tt_cold
      - 2.95 ns
+     - 3.05 ns
      - 1
    * - tt_hot
      - 2.70 ns
+     - 2.82 ns
      - 1
    * - ss_cold
      - 4.31 ns
+     - 4.44 ns
      - 1
    * - ss_hot
      - 3.44 ns
+     - 3.58 ns
      - 1
    * - ff_cold
      - 2.12 ns
+     - 2.19 ns
      - 1
    * - ff_hot
      - 2.17 ns
+     - 2.25 ns
      - 1
    * - sf_cold
      - 2.54 ns
+     - 2.60 ns
      - 1
    * - sf_hot
      - 2.21 ns
+     - 2.29 ns
      - 1
    * - fs_cold
      - 4.53 ns
+     - 4.72 ns
      - 1
    * - fs_hot
      - 3.72 ns
+     - 3.79 ns
      - 1
    * - tt_0v8
      - 12.15 ns
+     - 12.69 ns
      - 1
 
 The write pulse of the control block must outlast these flip times at each corner, so the
 write replica copies the mux and the driver from this parameter file (DR-6, T2-9). The
-slowest corner at 1.0 V is fs and -40 C, 4.53 ns, where the slow nfets of the pull-down
+slowest corner at 1.0 V is fs and -40 C, 4.72 ns, where the slow nfets of the pull-down
 and the mux meet the fast pfets of the cell's pull-up. With the first driver, before the
 NAND gates, the lvt pfets and the hold-high devices, the extracted flip time was 30.9 ns at
 sf and -40 C.
@@ -428,7 +470,8 @@ in 0.340 ns for a 0 and 0.338 ns for a 1, against 1.380 ns and 1.379 ns through 
 Of the difference, 0.395 ns is the driver's gate from WEN to GL at half supply and
 0.809 ns the pull-down and mux bringing BL0 to half supply, and the bitline's slow fall
 near 0 V takes the rest. Replaying the slice's own bitline waveforms into the cell gives
-its flip time within 0.1%. The measuring code is checked in ``tests/slice_write.test``
+its flip time within 0.1%. The comparison was made with the pfets at L = 0.35 um and has not
+been run again at the present sizes. The measuring code is checked in ``tests/slice_write.test``
 with unequal flip times in both orders, a write that does not flip, a cell that flips
 back, held levels just past 0.2 and 0.8 VDD, and missing crossings and garbled tables.
 
@@ -444,64 +487,84 @@ cell 3 ns before SE, the amplifier 6 ns before LE and the output latch 5 ns of L
 only in the outer fifth of the supply on its side, and prints the smaller data-line split
 at SE of the two reads and the amplifier's reset time, from SE falling to OUT under
 0.2 VDD. The own binding row slice_read holds ``errors`` to 0 at all twelve corners. The
-figures in the following table come from ``signoff sim signoff/sram16x16.toml slice_read
---corner C`` on the extracted slice and frames.
+figures at L = 0.50 um in the following table come from the sign-off run of section 10 on the
+extracted slice and frames, and those at L = 0.35 um from ``signoff sim
+signoff/sram16x16.toml slice_read --corner C`` on the build before. Every read gave 0 wrong
+levels in both.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Wrong levels
-     - Split at SE after 3 ns
-     - Amplifier reset
+     - Split at SE, L = 0.35 um
+     - Split at SE, L = 0.50 um
+     - Amplifier reset, L = 0.35 um
+     - Amplifier reset, L = 0.50 um
    * - tt
-     - 0
      - 373.7 mV
+     - 340.6 mV
      - 2.66 ns
+     - 2.71 ns
    * - tt_cold
-     - 0
      - 356.9 mV
+     - 315.7 mV
      - 2.87 ns
-   * - tt_hot
-     - 0
-     - 346.0 mV
-     - 2.46 ns
-   * - ss_cold
-     - 0
-     - 270.9 mV
-     - 4.84 ns
-   * - ss_hot
-     - 0
-     - 296.0 mV
-     - 3.57 ns
-   * - ff_cold
-     - 0
-     - 458.3 mV
-     - 1.96 ns
-   * - ff_hot
-     - 0
-     - 353.3 mV
-     - 1.82 ns
-   * - sf_cold
-     - 0
-     - 291.3 mV
-     - 3.47 ns
-   * - sf_hot
-     - 0
-     - 410.6 mV
-     - 2.44 ns
-   * - fs_cold
-     - 0
-     - 306.8 mV
-     - 4.08 ns
-   * - fs_hot
-     - 0
-     - 174.0 mV
      - 2.93 ns
+   * - tt_hot
+     - 346.0 mV
+     - 330.7 mV
+     - 2.46 ns
+     - 2.49 ns
+   * - ss_cold
+     - 270.9 mV
+     - 239.8 mV
+     - 4.84 ns
+     - 4.94 ns
+   * - ss_hot
+     - 296.0 mV
+     - 272.3 mV
+     - 3.57 ns
+     - 3.63 ns
+   * - ff_cold
+     - 458.3 mV
+     - 404.3 mV
+     - 1.96 ns
+     - 2.00 ns
+   * - ff_hot
+     - 353.3 mV
+     - 371.4 mV
+     - 1.82 ns
+     - 1.84 ns
+   * - sf_cold
+     - 291.3 mV
+     - 247.7 mV
+     - 3.47 ns
+     - 3.54 ns
+   * - sf_hot
+     - 410.6 mV
+     - 371.2 mV
+     - 2.44 ns
+     - 2.48 ns
+   * - fs_cold
+     - 306.8 mV
+     - 283.4 mV
+     - 4.08 ns
+     - 4.26 ns
+   * - fs_hot
+     - 174.0 mV
+     - 209.9 mV
+     - 2.93 ns
+     - 2.94 ns
    * - tt_0v8
-     - 0
      - 99.4 mV
+     - 89.7 mV
      - 6.59 ns
+     - 6.83 ns
+
+The split rises by 21% at fs_hot, from 174.0 mV to 209.9 mV, where the leakage of the off
+pfets on the bitline and data line was largest, and by 5% at ff_hot. It falls by 4 to 15% at
+the other corners, most at sf_cold, because the mux pfet passes the falling bitline to the data line more weakly at the
+greater length. With XMP at 1.00 / 0.50 um the split at tt was 328.4 mV.
 
 The split after a fixed 3 ns is not the split of the self-timed read, which the read-path
 study sets, but it shows how the data lines' load slows the read: on the schematic,
@@ -516,55 +579,167 @@ amplifier are now pfet_01v8_lvt at 0.42/0.35 um, on in standby, and the reset ta
 undecided level, splits in both orders, a split of the wrong sense, and missing, repeated,
 unknown and garbled levels.
 
-8. Standby current
-==================
+8. Output latch delay
+=====================
 
-The slice_standby bench (``bench/slice_standby``) finds the DC operating point of two
-slices at rest, one with D and Q low and one with both high, each on its own supply, with
-precharge on, no column selected and CLK, ACC, WEN, SE and LE low. Nodesets put each output
-latch in its state, since the operating point would otherwise sit on the latch's balance
-point. The larger of the two currents is given in the following table, from ``signoff sim
-signoff/sram16x16.toml slice_standby --corner C`` on the extracted slice.
+The delay from the amplifier's decision to Q runs from OUT at 0.5 VDD to Q rising through
+0.5 VDD, or from OUTB to Q falling. It is measured by ``tclsh study/slice_timing.tcl C``
+after ``signoff sim signoff/sram16x16.toml slice_read --corner C``, on a copy of that run's
+deck on the extracted slice and frames, in which LE rises with SE as the control block
+raises it, so that the latch is open when the amplifier decides, and Q starts low. The
+figures are given in the following table, in ns, for the NAND latch of QI and QBI behind a
+Q buffer with the pfets at L = 0.35 um and for the present latch at L = 0.50 um.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Standby current of one slice
+     - Q rising, before
+     - Q falling, before
+     - Q rising, now
+     - Q falling, now
+   * - tt
+     - 2.415
+     - 2.077
+     - 0.659
+     - 0.313
+   * - tt_cold
+     - 2.715
+     - 2.293
+     - 0.757
+     - 0.339
+   * - tt_hot
+     - 2.168
+     - 1.930
+     - 0.570
+     - 0.305
+   * - ss_cold
+     - 4.063
+     - 3.401
+     - 1.215
+     - 0.556
+   * - ss_hot
+     - 2.759
+     - 2.393
+     - 0.800
+     - 0.434
+   * - ff_cold
+     - 1.941
+     - 1.673
+     - 0.506
+     - 0.221
+   * - ff_hot
+     - 1.769
+     - 1.615
+     - 0.405
+     - 0.216
+   * - sf_cold
+     - 3.062
+     - 2.864
+     - 0.972
+     - 0.367
+   * - sf_hot
+     - 2.048
+     - 1.871
+     - 0.536
+     - 0.234
+   * - fs_cold
+     - 3.245
+     - 2.519
+     - 0.760
+     - 0.409
+   * - fs_hot
+     - 2.517
+     - 2.233
+     - 0.644
+     - 0.440
+   * - tt_0v8
+     - 7.941
+     - 5.773
+     - 1.609
+     - 0.842
+
+Q falls in one stage, the OUTB and LE stack. Q rises in two, because OUT, whose pull-up in
+the amplifier is a single 0.84 / 0.50 um lvt pfet, rises slowly (0.66 ns from 0.2 to
+0.8 VDD at tt), and the NAND's lvt nfets switch SN at 0.42 ns after OUT's half-supply point.
+The NAND pfets are standard devices, so that they fight the nfet stack little while OUT is
+at mid-supply. Widening the NAND's nfets from two to four fingers took 0.03 ns from the rise
+at tt, and put 0.05 ns more on the amplifier's own delay from SE to OUT. The slowest corner
+at 1.0 V is ss_cold, 1.215 ns against 4.063 ns before.
+
+The same runs time the precharge's return after the write, from PRE_N falling to BL0 and
+DL at 0.9 VDD. At tt BL0 returns in 0.979 ns and DL in 1.699 ns, against 0.956 ns and
+1.614 ns with the pfets at L = 0.35 um, and at sf_cold, the slowest corner at 1.0 V, in
+1.798 ns and 3.452 ns against 1.590 ns and 3.113 ns. With the precharge pfets at 0.84 / 0.50
+um the return at tt took 1.552 ns and 2.316 ns, which set their width of 1.50 um.
+
+9. Standby current
+==================
+
+The slice_standby bench (``bench/slice_standby``) finds the DC operating point of two
+slices at rest, one with D and Q low and one with both high, each on its own supply, with
+precharge on, no column selected and CLK, ACC, WEN, SE and LE low. Nodesets put each output
+latch in its state through Q and QBI, since the operating point would otherwise sit on the
+latch's balance point. The larger of the two currents is given in the following table, from
+``signoff sim signoff/sram16x16.toml slice_standby --corner C`` on the extracted slice,
+before and after the present sizes and latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - Now
    * - tt
      - 2.34 nA
+     - 2.16 nA
    * - tt_cold
-     - 0.10 nA
+     - 95.1 pA
+     - 95.3 pA
    * - ss_cold
-     - 0.09 nA
+     - 89.2 pA
+     - 90.1 pA
    * - fs_cold
      - 2.57 nA
+     - 2.36 nA
    * - tt_0v8
      - 2.00 nA
+     - 1.85 nA
    * - tt_hot
      - 4.72 uA
+     - 0.25 uA
    * - fs_hot
      - 3.30 uA
+     - 2.91 uA
 
 At tt the current is that of the lvt pfets at L = 0.50 um that are off with the supply
-across them, 0.231 nA/um (Section 5.3 of the plan). Counted from the netlist for D and Q
-high they are the input inverter's pfets (1.68 um), the PC inverter's (1.68 um), one pfet
-of the D-gated stack (0.84 um), both write-gate inverters' (3.36 um), two of the output
-latch's NAND pfets (1.68 um) and the amplifier's two output pull-ups (1.68 um), 10.9 um in
-all, which gives 2.53 nA against the 2.34 nA simulated. The four slices of the macro take
-about 9.4 nA of the 100 nA standby row at tt. At 125 C the lvt leakage grows by three
+across them, 0.207 nA/um. The slice takes 2.16 nA with D and Q low and 2.05 nA with both
+high. Of the output latch, only the Q pull-up XQP (2.40 um) is off across the supply with Q
+low, and only the keeper inverter's pfet XKI (0.42 um) with Q high, against 3.36 um and
+1.68 um in the old latch. At tt_cold and ss_cold the current is 0.2 pA and
+0.9 pA higher than before, where the lvt nfets of the latch's stacks leak more than the
+standard ones they replace. The fall at tt_hot was not traced. The four slices of the macro
+take about 8.6 nA of the 100 nA standby row at tt. At 125 C the lvt leakage grows by three
 orders of magnitude, which no row limits.
 
-9. Sign-off run and open items
-==============================
+10. Sign-off run and open items
+===============================
 
-The DRC, LVS and extraction results and the rows slice_write and slice_read come from
-``signoff run signoff/sram16x16.toml -j 8``. The figures of sections 5 to 8 were taken with
-``signoff sim`` on the same build. The following are open:
+The DRC, LVS and extraction results, the rows slice_write and slice_read and the setup_hold
+sums come from ``signoff run signoff/sram16x16.toml -j 4`` at the present sizes, which ended
+SIGNOFF OPEN with only listed items failing. Every cell is clean in DRC and LVS and
+extracted, and slice_read and slice_write are met at all twelve corners. The figures of
+sections 8 and 9 were taken with ``signoff sim`` and the study of section 8 on the same
+build. The fault mux_pfet_halved, XMP at 0.75 / 0.50 um, leaves slice_read at 0 errors at
+every corner and the slice writing at every corner; the split falls by 0.4% (fs_cold) to
+10.8% (ss_cold), to 204.5 mV at fs_hot against 209.9 mV. The following are open:
 
 - The stretch row setup_hold is missed at four cold corners and at ss_hot (section 5),
   listed in ``signoff/pending``.
-- The slice is 83.20 um tall against about 44 um for sixteen rows of the array; the write
+- The control block's copy of the read path waits for a chain of five gates like the old
+  output latch's, and the read-path study's access of 11.18 ns at tt was taken with the old
+  latch. Neither has been brought to the present latch, of two gates.
+- The slice is 83.90 um tall against about 44 um for sixteen rows of the array; the write
   driver's four bands are the largest part.
 - The data lines' 19 to 21 fF, with the mux and driver junctions, add to the bitline's load
   in a read. The read-path study must take them from the extracted slice.

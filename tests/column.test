@@ -35,6 +35,21 @@ test column-sizes {the parameter file as drawn is accepted} -body {
     resized
 } -result accepted
 
+test column-lvt-length {every lvt pfet of the slice is drawn at L = 0.50 um} -body {
+    set short {}
+    dict for {entry size} $::column_sizes {
+        if {[dict get $size model] eq "pfet_01v8_lvt" && [dict get $size l] != 0.50} {
+            lappend short $entry
+        }
+    }
+    set short
+} -result {}
+
+test column-replica-precharge {the control block's replica precharge is the column's} -body {
+    set control [params::read [file join $root layout params control.tcl] control_sizes]
+    expr {[dict get $control XPC] eq [dict get $::column_sizes XPC]}
+} -result 1
+
 test column-missing {an entry with no size fails} -body {
     refusal {column::check [dict remove $::column_sizes XWD]}
 } -result {column: no size for XWD}
