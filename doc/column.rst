@@ -15,12 +15,12 @@ equalise them, and a second set holds DL and DLB. No column is selected. For a r
 PRE_N rises, one column's pass gates (SELc high, SELBc low) join its bitlines to DL and DLB,
 the accessed cell discharges one side, and SE fires the amplifier. Its outputs OUT and OUTB
 rest low and one rises when it decides. The output latch takes that decision only while LE
-is high, so Q changes on a read alone (DR-13). Q is driven directly: OUT pulls it up through
+is high, so Q changes on a read alone (DR-13). Q is driven directly. OUT pulls it up through
 NAND(OUT, LE) and the pfet XQ1P, and OUTB pulls it down through a stack of two nfets gated by
 OUTB and LE. A keeper holds Q while LE is low. Its inverter drives QBI, and its feedback nfets
-run through SN, the NAND's output, so that they let go while XQ1P pulls Q up, while its
-feedback pfet XK2P is a weak standard device that the nfet stack overcomes. The keeper's
-inverter pfet XKI is lvt, because a standard pfet there left QBI at 0 V after Q fell at sf
+run through SN, the NAND's output, so that they let go while XQ1P pulls Q up. Its feedback
+pfet XK2P is a weak standard device that the nfet stack overcomes. The keeper's inverter
+pfet (entry XKI) is lvt, because a standard pfet there left QBI at 0 V after Q fell at sf
 and -40 C and let Q drift back up. The latch's inner nets are SN, SM, RM, KM and QBI, with
 QBI at VDD while Q is low. The earlier latch, a NAND latch of QI and QBI behind a Q buffer,
 took four gates from the amplifier's output to Q.
