@@ -56,7 +56,7 @@ set control_sizes {
     XAP  {model pfet_01v8_lvt  w 0.42  l 0.35  fingers 1}
     XRN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XRP  {model pfet_01v8_lvt  w 3.00  l 0.35  fingers 1}
-    XPC  {model pfet_01v8_lvt  w 0.84  l 0.35  fingers 1}
+    XPC  {model pfet_01v8_lvt  w 1.50  l 0.50  fingers 1}
     XH   {model pfet_01v8      w 1.00  l 0.20  fingers 32}
     XVC  {model nfet_01v8      w 2.00  l 1.00  fingers 72}
 }
