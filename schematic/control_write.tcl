@@ -237,8 +237,12 @@ proc circuit {cell} {
             lappend d {*}[inv GC1 GCB GC_1 XDN XDP]
             lappend d {*}[inv GC2 GC_1 GC_2 XGN XTP]
             lappend d {*}[inv GC3 GC_2 GC_3 XBN XBP]
-            lappend d {*}[inv GC4 GC_3 GC_4 XLN XLP]
-            lappend d {*}[inv GC5 GC_4 GCD XLN XLP]
+            lappend d {*}[inv GC4 GC_3 GC_4 XTN XTP]
+            lappend d {*}[inv GC5 GC_4 GC_5 XUN XUP]
+            lappend d {*}[inv GC6 GC_5 GC_6 XTN XTP]
+            lappend d {*}[inv GC7 GC_6 GC_7 XUN XUP]
+            lappend d {*}[inv GC8 GC_7 GC_8 XGN XTP]
+            lappend d {*}[inv GC9 GC_8 GCD XBN XBP]
             # Main wordline enable: after the gate copy on a read, at once
             # on a write, and only while wl_en and PRE are high
             lappend d XGN WEN1 {WLENB WL_EN WE_a} XGN WEN2 {WE_a PRE WE_b} \

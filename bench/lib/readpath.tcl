@@ -244,7 +244,7 @@ proc readpath::circuit {vdd accesses high period stored replica} {
         }
     }
     # Q of the first slice starts at 0, so that every read changes it
-    lappend ics "v(xs0.xol_qbi)=$vdd" "v(xs0.xol_qi)=0"
+    lappend ics "v(xs0.xol_qbi)=$vdd" "v(q0)=0"
     # The control block starts idle: no access, SE latch reset
     lappend ics "v(xctl.xlogic.wl_en)=0" "v(xctl.xlogic.qr)=$vdd" "v(se)=0" \
         "v(xctl.xlogic.seib)=$vdd" "v(xctl.xlogic.dn)=0"

@@ -46,7 +46,7 @@ set control_sizes {
     XEP  {model pfet_01v8_lvt  w 1.00  l 0.35  fingers 4}
     XUN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 1}
     XUP  {model pfet_01v8_lvt  w 0.84  l 0.50  fingers 1}
-    XDN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
+    XDN  {model nfet_01v8_lvt  w 0.84  l 0.30  fingers 3}
     XDP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
     XBN  {model nfet_01v8_lvt  w 0.84  l 0.15  fingers 2}
     XBP  {model pfet_01v8_lvt  w 1.00  l 0.50  fingers 3}
