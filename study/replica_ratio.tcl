@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 #
 #   tclsh study/replica_ratio.tcl ?-samples N? ?-corners {C ...}? ?-jobs J?
-#                                 ?-report PATH?
+#                                 ?-report PATH? ?-resume 1? ?-interleave 1?
 #   tclsh study/replica_ratio.tcl -short N ?-corners {C ...}? ?-jobs J?
 #                                 ?-report PATH?
 #
@@ -23,8 +23,9 @@
 #      cut 30% short;
 #   5. with -samples N (and -resume 1 to keep the mismatch runs already
 #      made), N mismatch samples (seeds 1 to N) at every 1.0 V
-#      corner and at tt_0v8, each a read and a write, at a 100 ps step
-#      (the split of a fs_hot sample moved by 0.3 mV from 50 ps);
+#      corner and at tt_0v8, each a read and a write, at a 50 ps step
+#      (at 100 ps the split of a tt sample moved by 7.5 mV,
+#      study/read_cost.md);
 #   6. writes the report (default study/replica_ratio.md) and the cycle-time
 #      table bench/lib/cycle_time.tcl.
 # With -short N, it runs N samples of the replica cut 30% short at the
@@ -48,6 +49,11 @@ set spreadCount 100
 # long enough for the slowest access seen at each supply
 set generous {1.0 {12e-9 40e-9} 0.8 {30e-9 100e-9}}
 
+# Nominal split (mV) that the hand choice of r aims at the corner of least
+# split, so that the least of 50 samples, about 0.77 of it at a 10% sigma,
+# lands near 110 mV
+set aim 140
+
 # DC trip of the detector at each corner, from the small decks; the bench
 # then times RBL's crossing of it
 set trips {}
@@ -55,6 +61,11 @@ set trips {}
 # With -reuse 1 the runs already in build/study/replica_ratio are read
 # again and nothing is simulated
 set reuse 0
+
+# With -interleave 1 the mismatch runs go seed by seed over the corners
+# instead of corner by corner, so that a run cut short leaves every corner
+# with its first seeds
+set interleave 0
 
 # With -resume 1 the mismatch runs whose log is already written are kept
 # and only the others are run; the folder must hold runs of the same design
@@ -405,6 +416,19 @@ proc handSplit {input n tres vdd} {
     }
 }
 
+# Rows r that give the split `aim` (V) at one corner by hand: the window
+# I_cell / C_bl must last, less t_fix (s), is the replica's discharge
+# C_rbl (VDD - V_trip) / (n I_replica), and C_rbl is the fixed part of the
+# line measured with `rows` rows plus r rows
+proc handRows {input n tfix vdd aim rows} {
+    dict with input {
+        set discharge [expr {$aim * $cbl / $icell - $tfix}]
+        set need [expr {$discharge * $n * $irep / ($vdd - $vtrip)}]
+        set fixed [expr {$crbl - $rows * $crow}]
+        return [expr {($need - $fixed) / $crow}]
+    }
+}
+
 # Residual t_res of a read (ns): t_SE - t_WL less the replica's own
 # discharge C_rbl (VDD - V_trip) / (n I_replica)
 proc residual {input read n vdd} {
@@ -522,7 +546,7 @@ proc mainShort {count corners jobs report} {
 # split first, then tt, the other 1.0 V corners, and 0.8 V last
 proc mcOrder {corners} {
     set order {}
-    foreach corner {fs_cold fs_hot tt sf_cold tt_hot ss_hot ff_hot sf_hot ff_cold tt_cold ss_cold tt_0v8} {
+    foreach corner {fs_hot fs_cold tt sf_cold tt_hot ss_hot ff_hot sf_hot ff_cold tt_cold ss_cold tt_0v8} {
         if {$corner in $corners} {
             lappend order $corner
         }
@@ -556,6 +580,7 @@ proc main {arguments} {
             -report {set report $value}
             -reuse {set ::reuse $value}
             -resume {set ::resume $value}
+            -interleave {set ::interleave $value}
             default {error "unknown option $key"}
         }
     }
@@ -621,9 +646,15 @@ proc main {arguments} {
             lassign [dict get $cycle $corner] high low
             dict set mcPeriods $corner [list [expr {$high * 1e-9}] [expr {($high + $low) * 1e-9}]]
         }
-        foreach corner [mcOrder $corners] {
+        if {$::interleave} {
             for {set s 1} {$s <= $samples} {incr s} {
-                lappend runs {*}[benchRuns samples [list $corner] $netlist $::sampleAccesses $s $mcPeriods 100e-12]
+                lappend runs {*}[benchRuns samples [mcOrder $corners] $netlist $::sampleAccesses $s $mcPeriods 50e-12]
+            }
+        } else {
+            foreach corner [mcOrder $corners] {
+                for {set s 1} {$s <= $samples} {incr s} {
+                    lappend runs {*}[benchRuns samples [list $corner] $netlist $::sampleAccesses $s $mcPeriods 50e-12]
+                }
             }
         }
         set failed [simulateAll $runs $jobs]
@@ -698,6 +729,26 @@ proc summarise {samples vdd} {
         margin [least $margins] latch [tcl::mathfunc::max {*}$latches] written $written count [llength $splits]
 }
 
+# Parts of a read's t_SE - t_WL (ns): the replica's discharge from RWL to
+# the detector's trip, the detector's lag past it, the SE gates, the lead of
+# RWL on the wordline, t_fix (the window less the discharge) and the share
+# of the discharge in the window
+proc stages {read} {
+    foreach name {trwl twl ttrip tdet tse} {
+        if {![dict exists $read $name]} {
+            error "the read has no $name"
+        }
+        set $name [dict get $read $name]
+    }
+    set gap [expr {$tse - $twl}]
+    if {$gap <= 0} {
+        error "SE is not after the wordline"
+    }
+    set trbl [expr {$ttrip - $trwl}]
+    dict create trbl $trbl lag [expr {$tdet - $ttrip}] gates [expr {$tse - $tdet}] \
+        wordline [expr {$twl - $trwl}] gap $gap tfix [expr {$gap - $trbl}] share [expr {$trbl / $gap}]
+}
+
 # Corner whose least split is smallest
 proc worstCorner {summaries} {
     set worst {}
@@ -740,15 +791,19 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         "cells (bench/lib/readpath.tcl). h = 16, r = $r, n = $n; the replica cut 30% short has" \
         "r = $rShort." ""]
     lappend L "## Inputs of the hand analysis, measured on small decks" "" \
-        "| Corner | I_cell (uA) | I_replica (uA) | V_trip (mV) | C_bl (fF) | C_rbl (fF) | Slope I_cell / C_bl (mV/ps) |" \
-        "|---|---|---|---|---|---|---|"
+        "C_rbl holds the r cells, the precharge and the detector's input; C_rbl per row is the" \
+        "step from four more load cells, and the fixed part is C_rbl less r rows. The leakage of" \
+        "each line is the current that flows into it from the off devices with the line held at" \
+        "VDD - 0.1 V (bitline) or VDD - 0.2 V (RBL), given as the slope it alone would cause." "" \
+        "| Corner | I_cell (uA) | I_replica (uA) | V_trip (mV) | C_bl (fF) | C_rbl (fF) | C_rbl per row (fF) | Fixed part (fF) | Slope I_cell / C_bl (mV/ns) | Bitline leakage / C_bl (mV/ns) | RBL leakage / C_rbl (mV/ns) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
-        dict with inputs $corner {}
         set in [dict get $inputs $corner]
-        lappend L [format "| %s | %.2f | %.2f | %.0f | %.1f | %.1f | %.3f |" $corner \
-            [expr {[dict get $in icell] * 1e6}] [expr {[dict get $in irep] * 1e6}] [expr {[dict get $in vtrip] * 1e3}] \
-            [expr {[dict get $in cbl] * 1e15}] [expr {[dict get $in crbl] * 1e15}] \
-            [expr {[dict get $in icell] / [dict get $in cbl] * 1e-9}]]
+        dict with in {}
+        lappend L [format "| %s | %.2f | %.2f | %.0f | %.1f | %.1f | %.2f | %.1f | %.0f | %.1f | %.1f |" $corner \
+            [expr {$icell * 1e6}] [expr {$irep * 1e6}] [expr {$vtrip * 1e3}] [expr {$cbl * 1e15}] \
+            [expr {$crbl * 1e15}] [expr {$crow * 1e15}] [expr {($crbl - $r * $crow) * 1e15}] \
+            [expr {$icell / $cbl * 1e-6}] [expr {$leakbl / $cbl * 1e-6}] [expr {$leakrbl / $crbl * 1e-6}]]
     }
     lappend L "" "Read currents under mismatch (\`spreadDeck\`): $::spreadCount extracted cells and [expr {$n * $::spreadCount}] replica" \
         "cells at one operating point, seed 1. Cell against replica is the sigma of one cell's" \
@@ -770,9 +825,11 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         "The hand value with t_res = 0 is the first term of the formula of Section 2.2. t_res is" \
         "then taken from the run as (t_SE - t_WL) - C_rbl (VDD - V_trip) / (n I_replica), and the" \
         "hand value with it is I_cell (t_SE - t_WL) / C_bl, the split of a linear discharge from" \
-        "the wordline's 0.5 VDD crossing to SE's." "" \
-        "| Corner | Hand, t_res = 0 (mV) | t_SE - t_WL (ns) | t_res (ns) | Hand with t_res (mV) | Simulated (mV) | 30% short (mV) | Second read (mV) |" \
-        "|---|---|---|---|---|---|---|---|"
+        "the wordline's 0.5 VDD crossing to SE's. The hand choice of r takes t_fix from the run" \
+        "(the stages below) and the discharge at the hand rate; the run's t_rbl over the hand" \
+        "discharge shows how far the replica's ramp lags that rate, chiefly by RWL's slow rise." "" \
+        "| Corner | Hand, t_res = 0 (mV) | t_SE - t_WL (ns) | t_res (ns) | Hand with t_res (mV) | Simulated (mV) | 30% short (mV) | Second read (mV) | t_rbl, run over hand | r by hand for $::aim mV |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
     foreach corner $corners {
         lassign [readpath::corner $corner] process vdd temp
         set in [dict get $inputs $corner]
@@ -781,10 +838,14 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         set gap [expr {[dict get $read tse] - [dict get $read twl]}]
         set tres [residual $in $read $n $vdd]
         set hand [handSplit $in $n [expr {$tres * 1e-9}] $vdd]
-        lappend L [format "| %s | %.0f | %.2f | %.2f | %.0f | %.0f | %.0f | %.0f |" $corner [expr {$term * 1e3}] \
+        set parts [stages $read]
+        set rows [handRows $in $n [expr {[dict get $parts tfix] * 1e-9}] $vdd [expr {$::aim * 1e-3}] $r]
+        set handDischarge [expr {[dict get $in crbl] * ($vdd - [dict get $in vtrip]) / ($n * [dict get $in irep]) * 1e9}]
+        lappend L [format "| %s | %.0f | %.2f | %.2f | %.0f | %.0f | %.0f | %.0f | %.2f | %.1f |" $corner [expr {$term * 1e3}] \
             $gap $tres [expr {$hand * 1e3}] [expr {[dict get $read split] * 1e3}] \
             [expr {[dict get $nominal $corner short split] * 1e3}] \
-            [expr {[dict get $nominal $corner again split] * 1e3}]]
+            [expr {[dict get $nominal $corner again split] * 1e3}] \
+            [expr {[dict get $parts trbl] / $handDischarge}] $rows]
     }
     lappend L "" "## Timing of the nominal runs (ns from CLK rising)" "" \
         "WE latch is the time from WE's change, 0.1 ns after CLK fell, to the latched WEL at 0.5 VDD." \
@@ -803,6 +864,33 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
             [dict get $read tse] $tq [dict get $read tpre] [dict get $write twl] [dict get $write tflip] \
             [dict get $write twlf] [expr {[dict get $write twlf] - [dict get $write tflip]}] [dict get $write latch]]
     }
+    lappend L "" "## Stages of the read and the fixed time" "" \
+        "Times of the first read's stages at 0.5 VDD from CLK rising (ns); RBL at V_trip is RBL's" \
+        "crossing of the detector's DC trip. t_rbl is RBL's time from RWL to V_trip, the lag runs" \
+        "from there to DET, and the SE gates from DET to SE. t_fix is t_SE - t_WL less t_rbl, and" \
+        "f is the share of t_rbl in t_SE - t_WL." "" \
+        "| Corner | wl_en | Gate copy | RWL | Wordline | RBL at V_trip | DET | SE | Amplifier | Q | t_rbl | Lag | SE gates | WL - RWL | t_SE - t_WL | t_fix | f |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        set read [dict get $nominal $corner read]
+        foreach name {twlen tgcd trwl twl ttrip tdet tse tsa tq} {
+            set $name [expr {[dict exists $read $name] ? [dict get $read $name] : "nan"}]
+        }
+        set row [list $corner]
+        foreach value [list $twlen $tgcd $trwl $twl $ttrip $tdet $tse $tsa $tq] {
+            lappend row [expr {$value eq "nan" ? "-" : [fmt $value 2]}]
+        }
+        if {$ttrip ne "nan"} {
+            set parts [stages $read]
+            dict with parts {
+                lappend row [fmt $trbl 2] [fmt $lag 2] [fmt $gates 2] [fmt $wordline 2] [fmt $gap 2] \
+                    [fmt $tfix 2] [fmt $share 2]
+            }
+        } else {
+            lappend row - - - - - - -
+        }
+        lappend L "| [join $row { | }] |"
+    }
     lappend L "" "Levels at the end of each access (V): the read of 1 leaves Q, the write leaves the cell, the" \
         "read of 0 leaves Q." "" "| Corner | Q after read of 1 | Cell after write of 0 | Q after read of 0 |" "|---|---|---|---|"
     foreach corner $corners {
@@ -820,8 +908,8 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
             "cell holds the new data at the end of the access. The figures are over the samples whose run" \
             "completed; a failed run (listed below) is a miss, and a sample not run was left out when" \
             "the run was stopped." "" \
-            "| Corner | Least split (mV) | Least of first 10 | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Latest WE latch (ns) | Written | Runs failed | Not run |" \
-            "|---|---|---|---|---|---|---|---|---|---|---|---|"
+            "| Corner | Least split (mV) | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Latest WE latch (ns) | Written | Runs failed | Not run |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|"
         set summaries {}
         foreach corner $corners {
             lassign [readpath::corner $corner] process vdd temp
@@ -833,22 +921,20 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
                 }
             }
             if {![dict exists $mc $corner]} {
-                lappend L "| $corner | not run | | | | | | | | | $failedRuns | $notRun |"
+                lappend L "| $corner | not run | | | | | | | | $failedRuns | $notRun |"
                 continue
             }
             set summary [summarise [dict get $mc $corner] $vdd]
             dict set summaries $corner $summary
             dict with summary {
-                lappend L [format "| %s | %.1f | %.1f | %.1f | %.1f | %d | %.2f, %.3f | %.2f | %.2f | %d of %d | %d | %d |" $corner \
-                    $least $first $mean $sigma $early $gapMean $gapSigma $margin $latch $written $count $failedRuns $notRun]
+                lappend L [format "| %s | %.1f | %.1f | %.1f | %d | %.2f, %.3f | %.2f | %.2f | %d of %d | %d | %d |" $corner \
+                    $least $mean $sigma $early $gapMean $gapSigma $margin $latch $written $count $failedRuns $notRun]
             }
         }
         set worst [worstCorner [dict filter $summaries script {corner summary} {
             expr {[lindex [readpath::corner $corner] 1] == 1.0}
         }]]
-        set worst [list $worst [dict get $summaries $worst least] [dict get $summaries $worst first]]
-        lappend L "" "Corner of least split at 1.0 V among those run: [lindex $worst 0], [fmt [lindex $worst 1]] mV" \
-            "(first ten samples: [fmt [lindex $worst 2]] mV)."
+        lappend L "" "Corner of least split at 1.0 V among those run: $worst, [fmt [dict get $summaries $worst least]] mV."
         # The budget of Section 5.2 of the plan with the measured terms
         lappend L "" "## Budget of Section 5.2 of the plan, measured" "" \
             "Slope, DC trip and cell against replica come from the small decks above, t_res from the" \

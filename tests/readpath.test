@@ -279,4 +279,30 @@ test readpath-resume {a resumed pool keeps finished runs and reports their error
     list [dict keys $failed] [string trim [dict get $failed $broken]]
 } -result [list [list [file join $::scratch broken]] {Error: measure  tflip_1  when(WHEN) : out of interval}]
 
+# RWL at 3.0, trip at 5.5, DET at 6.5, SE at 7.0 and the wordline at 4.5:
+# 2.5 ns of discharge in a 2.5 ns window, so t_fix is 0 and the share 1
+test readpath-stages {the stages of a read split its window} -body {
+    set parts [stages {trwl 3.0 twl 4.5 ttrip 5.5 tdet 6.5 tse 7.0}]
+    lmap name {trbl lag gates wordline gap tfix share} {format %.2f [dict get $parts $name]}
+} -result {2.50 1.00 0.50 1.50 2.50 0.00 1.00}
+
+test readpath-stages-late-wordline {a wordline later than SE fails} -body {
+    message {stages {trwl 3.0 twl 7.5 ttrip 5.5 tdet 6.5 tse 7.0}}
+} -result {SE is not after the wordline}
+
+test readpath-stages-missing {a read without its trip crossing fails} -body {
+    message {stages {trwl 3.0 twl 4.5 tdet 6.5 tse 7.0}}
+} -result {the read has no ttrip}
+
+# 140 mV on 50 fF at 10 uA takes 0.7 ns; less 0.2 ns of t_fix, 0.5 ns of
+# discharge through 0.5 V at 10 uA needs 10 fF, which with 4 fF fixed (14 fF
+# measured at 10 rows of 1 fF) is 6 rows
+test readpath-hand-rows {the rows by hand match a hand calculation} -body {
+    format %.2f [handRows {icell 10e-6 irep 10e-6 vtrip 0.5 cbl 50e-15 crbl 14e-15 crow 1e-15} 1 0.2e-9 1.0 0.14 10]
+} -result 6.00
+
+test readpath-hand-rows-n {two replica cells need twice the rows' capacitance} -body {
+    format %.2f [handRows {icell 10e-6 irep 10e-6 vtrip 0.5 cbl 50e-15 crbl 14e-15 crow 1e-15} 2 0.2e-9 1.0 0.14 10]
+} -result 16.00
+
 cleanupTests
