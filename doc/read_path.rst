@@ -6,25 +6,31 @@ Read path and control block (sram16x16)
 =========
 
 The control block turns a rising edge of CLK into one self-timed access. An SR flip-flop,
-set by CLK while the latched CE is high, raises wl_en. wl_en turns the bitline precharge off
-(PRE high) and fires RWL, the wordline of the dummy row, which opens the n active cells of
-the replica column onto the replica bitline RBL. On a read the main wordline enable WLEN
-follows a delay copy: a short segment of its own, CBL, with m replica cells on a copy
-wordline CWL, a detector like the replica's, and the WLEN gate and driver. The row NAND and
-wordline driver after WLEN take the time that the RWL NAND and driver, copies of them, took
-before RBL, so that SE follows the main wordline by the replica's own discharge time.
+set by CLK while the latched CE is high, raises wl_en. wl_en turns the precharge of the
+replica bitline RBL off and, through a NOR and a large inverter, raises PRE, which turns
+the bitline precharge off. On a read, RWL, the wordline of the dummy row, rises once wl_en
+and PRE are both high, through a copy of a row's NAND and driver. It opens the n replica
+cells of the replica column onto RBL, which holds nothing else but r - n load cells, the
+precharge and the detector's input, so every load on it but those two scales with r.
+
+The main wordline starts from the same edge. A copy of the RWL NAND feeds a gate copy of
+nine inverters, which stands for the detector's three inverters and the time the detector
+takes to answer RBL's slow ramp, and then the WLEN gate and driver, which stand for the SE
+gate and driver. The row NAND and driver after WLEN take the time that the RWL NAND and
+driver took. The bitline's split at SE is then the replica's own discharge, from RWL to
+the detector's trip, with only a small fixed time t_fix on top of it, so that it follows
+r and the cells' current.
 
 When RBL falls through the detector's trip point, the detector output DET resets the
 flip-flop, which ends wl_en, and with it RWL and the main wordline. DET also sets SE through
 a NAND gate whose other input is WLX, a copy of a row's NAND and driver loaded like a
 wordline and driven from WLEN. SE therefore rises only after a wordline copy has risen,
-whatever the delay copy did (R2-1). SE is held in a latch whose set side is SE's own driver,
+whatever the gate copy did (R2-1). SE is held in a latch whose set side is SE's own driver,
 until a copy of the sense amplifier, fed with the full supply difference, has decided and a
-chain of five gates like the output latch's has passed. The output latch enable LE is SE
-gated by the read. The precharge returns only after wl_en, SE, RWL and WLX have all fallen
-(DR-9).
+chain of five gates has passed. The output latch enable LE is SE gated by the read. The
+precharge returns only after wl_en, SE, RWL and WLX have all fallen (DR-9).
 
-On a write, RWL and the copy segment stay low, so no replica detector can end a write
+On a write, RWL and the gate copy stay low, so no replica detector can end a write
 (T2-8). WLEN rises as soon as PRE is high, the write pulse WEN with it, and the write drivers
 pull the selected data line low. The write replica, a cell of the array's devices on a column
 of fifteen load cells, is written through a column_slice of its own, the column's own
@@ -37,10 +43,10 @@ The input latches of A, WE and CE, and the write drivers' data latches, are open
 CLK is low and the access is over, that is with wl_en, SE, RWL and WLX low (ACC low), so that
 a clock that falls early or an input that changes after CLK falls cannot reach the access in
 progress (DR-10, R2-3). The latch of WE keeps its own node, and a buffer drives WELB to the
-eleven gates of the timing path that read it; OPEN and OPENB, which clock eight latches, have
+gates of the timing path that read it; OPEN and OPENB, which clock eight latches, have
 drivers of their own size. A second flip-flop, DN, keeps a second access out of one high phase
-of CLK. With CE low the flip-flop cannot be set and the header of the RWL, CWL and WLX
-drivers is off.
+of CLK. With CE low the flip-flop cannot be set and the header of the RWL and WLX drivers is
+off.
 
 2. Devices
 ==========
@@ -55,10 +61,11 @@ or the column's precharge device. The write replica's cell takes the bitcell's s
 
 The timing path from wl_en to the wordline and to SE is lvt (T2-1). A lvt pfet that is off
 in standby with the supply across it is drawn at L = 0.50 um; one that is on in standby at
-0.35 um. The NAND and driver of RWL, CWL and WLX are the row periphery's, and the drivers sit
-on VVDD behind a header as in the row periphery, with more gate capacitance, because three of
-them switch at once. The large drivers of PRE, SE, WLEN, ACC, SEL, LE and WEN sit on VDD,
-because the first run with them on VVDD sagged it to 0.65 V and left the precharge half on.
+0.35 um. The NAND and driver of RWL and WLX are the row periphery's, and the drivers sit on
+VVDD behind a header as in the row periphery. The header and the gate capacitance on VVDD
+are twice the row periphery's share for one wordline, because two lines switch at once;
+with half of that, VVDD sagged to 0.84 V at sf_cold and RWL reached 0.83 V against the
+wordline's 0.93 V. The large drivers of PRE, SE, WLEN, ACC, SEL, LE and WEN sit on VDD.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +85,7 @@ because the first run with them on VVDD sagged it to 0.65 V and left the prechar
    * - XFN, XFP
      - wl_en NAND of the flip-flop
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 2 x 0.84 / 0.15, 5 x 1.00 / 0.50
+     - 2 x 0.84 / 0.15, 8 x 1.00 / 0.50
    * - XTN, XTP
      - Timing gates whose output is high in standby
      - nfet_01v8_lvt, pfet_01v8_lvt
@@ -92,44 +99,37 @@ because the first run with them on VVDD sagged it to 0.65 V and left the prechar
      - nfet_01v8_lvt, pfet_01v8_lvt
      - 1 x 0.84 / 0.15, 1 x 0.84 / 0.50
    * - XDN, XDP
-     - First inverter of each detector
+     - First inverter of the detector and of the gate copy
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 4 x 0.84 / 0.15, 6 x 1.00 / 0.50
+     - 3 x 0.84 / 0.30, 3 x 1.00 / 0.50
    * - XBN, XBP
-     - Drivers of ACC, SEL, LE, WEN, WELB, OPEN and OPENB
+     - Drivers of ACC, SEL, LE, WEN, WELB, OPEN and OPENB, the detector's last inverter
      - nfet_01v8_lvt, pfet_01v8_lvt
      - 2 x 0.84 / 0.15, 3 x 1.00 / 0.50
    * - XGN, XGP
-     - Drivers of PRE, SE and WLEN, and the pull-down of the SE set gate
+     - Drivers of PRE, SE and WLEN, the pull-downs of the SE and WLEN gates and of the
+       gate copy's NAND
      - nfet_01v8_lvt, pfet_01v8_lvt
-     - 4 x 0.84 / 0.15, 6 x 2.00 / 0.50
+     - 6 x 0.84 / 0.15, 12 x 2.00 / 0.50
    * - XAN, XAP, XRN, XRP
-     - NAND and driver of RWL, CWL and WLX, the row periphery's
+     - NAND and driver of RWL and WLX, the row periphery's
      - nfet_01v8_lvt, pfet_01v8_lvt
      - as XAN, XAP, XDN, XDP of the row periphery
    * - XPC
-     - Precharge of RBL and CBL, the column's
+     - Precharge of RBL, the column's
      - pfet_01v8_lvt
-     - 1 x 0.84 / 0.35
-   * - XRL
-     - Gate capacitance on RBL
-     - nfet_01v8
-     - 5 x 2.00 / 1.00
-   * - XRK
-     - Off pfets on RBL, a leakage load like the main bitline's
-     - pfet_01v8_lvt
-     - 12 x 1.00 / 0.35
+     - 1 x 1.50 / 0.50
    * - XH, XVC
      - Header of VVDD and gate capacitance on it
      - pfet_01v8, nfet_01v8
-     - 24 x 1.00 / 0.20, 36 x 2.00 / 1.00
+     - 32 x 1.00 / 0.20, 72 x 2.00 / 1.00
 
-The replica geometry is given in the same file: h = 16 rows, r = 16 on RBL with n = 2
-active bitcell_replica and r - n = 14 bitcell_load, and the copy segment with c = 1 and
-m = 1. With two replica cells, XRL doubles the replica bitline's capacitance and more, and
-XRK doubles its leakage, so that the discharge time is that of one cell on the old line while
-the replica current is the mean of two cells. The dummy row carries RWL over sixteen bitcell_dummy, and a second dummy row carries
-WLX.
+The replica geometry is given in the same file: h = 16 rows, r = 16 on RBL with n = 1
+active bitcell_replica and r - n = 15 bitcell_load. The gate copy is nine inverters: a
+first of the detector's own devices, then a XGN/XTP inverter, a driver like the detector's
+last, two pairs of timing inverters and a fast pair; its length was set by the nominal and
+mismatch runs at fs_hot (section 6). The dummy row carries RWL over sixteen bitcell_dummy,
+and a second dummy row carries WLX.
 
 3. Ports
 ========
