@@ -598,9 +598,10 @@ configuration.
        signed-off check passes, and the split reaching the amplifier through the mux is
        measured nowhere.
      - The fault mux_pfet_halved is an entry of the configuration, patched in the
-       column's parameter file and the typed-out mux schematic. It stays listed with
-       its figures: slice_read 0 errors and slice_write written at all twelve corners,
-       the data-line split of slice_read 2.3% (ff_cold) to 13.4% (ss_cold) lower. The
-       macro's read bench is to report the split at the amplifier's inputs.
+       column's parameter file and the typed-out mux schematic. With the mux pfet now at
+       1.50/0.50 the fault halves it to 0.75/0.50. It stays listed with its figures:
+       slice_read 0 errors and slice_write written at all twelve corners, the data-line
+       split of slice_read 0.4% (fs_cold) to 10.8% (ss_cold) lower. The macro's read
+       bench is to report the split at the amplifier's inputs.
      - The faults check of the sign-off run; held by
        ``sram16x16:faults:mux_pfet_halved``.
