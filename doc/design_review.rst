@@ -1,6 +1,6 @@
-=====================
+======================
 Design review findings
-=====================
+======================
 
 1. Scope
 ========
@@ -9,7 +9,7 @@ The plan of record was reviewed once before any design work, and a second review
 plan added three cases (R2-1 to R2-3). The first signed-off cell was then reviewed with
 the plan, which added nine cases (T2-1 to T2-9), and the read path on schematics was
 reviewed with the revised plan, which added nine more (T3-1 to T3-9); section 8 holds those
-that the wider bitcell settles or covers, and the others follow with the read path. Each
+that the wider bitcell settles or covers, and section 9 those of the read path. Each
 finding below gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it. Where the
 part that a finding concerns is not built yet, the last column names the open row of
@@ -310,8 +310,9 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        a 220 mV mean at tt, more rows than the column has.
      - n is 1 or 2, and the access device goes to 0.42/0.45 for its lower spread and
        bitline slope.
-     - n = 2, r = 16 (``layout/params/control.tcl``), with XRL at five fingers and XRK
-       at twelve, chosen in ``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``); the attempts with n = 1 are in
+     - Now n = 1, r = 16 with no fixed load on RBL (T3-2, section 9). Before: n = 2,
+       r = 16 (``layout/params/control.tcl``), with XRL at five fingers and XRK at twelve,
+       chosen in ``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``); the attempts with n = 1 are in
        ``doc/read_path.rst`` section 5.
    * - T2-6
      - serious
@@ -327,7 +328,8 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
        155.0 mV against 174.5 mV at r = 16 (``study/replica_ratio_short.md``). Catching it would
        need the least of the first ten at r = 16 within about 10% of 100 mV while the
        least of fifty stays above it, which no sizing can aim at. The fault itself comes
-       with the macro: ``unbuilt:fault:replica_short``.
+       with the macro: ``unbuilt:fault:replica_short``. Superseded by T3-2 (section 9):
+       the first-ten row is retired, and bl_diff_mc_worst is at fs_hot.
    * - T2-7
      - serious
      - Sixteen wordline drivers with 2 um pfet_01v8_lvt pull-ups at L = 0.35 um leak
@@ -605,3 +607,79 @@ configuration.
        bench is to report the split at the amplifier's inputs.
      - The faults check of the sign-off run; held by
        ``sram16x16:faults:mux_pfet_halved``.
+
+9. Cases of the review of the read path, settled on schematics
+==============================================================
+
+The cases below come from the same review and are mended in the control block and replica
+column on schematics (``doc/read_path.rst``). Their runs are those of
+``study/replica_ratio.md``, ``study/replica_ratio_short.md`` and ``study/read_cost.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - T3-1
+     - serious
+     - Access was 11.18 ns at tt on the bench of one bit against 10 ns after extraction:
+       the copy segment put the wordline 3.0 ns after RWL, and the output latch took
+       2.4 ns from the amplifier's decision to Q.
+     - The copy segment is gone; RWL and a gate copy of nine inverters both wait for
+       PRE, and the output latch passes the decision to Q in 0.66 ns at tt. Access is
+       9.79 ns at tt, under the 10 ns row and over the 6.5 ns aimed at; the rest lies
+       in PRE and RWL before the replica starts and in the amplifier, and stays open.
+     - The nominal runs of the study; held by ``sram16x16:spec:access``.
+   * - T3-2
+     - serious
+     - replica_short could not fail bl_diff_mc_first10, because gate and leakage loads on
+       RBL made three quarters of C_rbl and a 30% cut moved the split by 0 to 10%.
+     - RBL carries the cells, precharge and detector input only; n = 1, r = 16, and the
+       cut has floor(0.7 r) = 11 rows. At fs_hot, the corner of least split, the same 50
+       seeds give a least of 116.7 mV at r = 16 and 83.0 mV at r = 11.
+       bl_diff_mc_first10 and its pending row are retired; bl_diff_mc_worst is set to
+       fs_hot.
+     - ``tclsh study/replica_ratio.tcl -short 50 -corners fs_hot``; the fault itself
+       waits for the macro's read bench (``unbuilt:fault:replica_short``).
+   * - T3-4
+     - moderate
+     - The mismatch runs skipped ss_cold, tt_0v8 and 24 samples of tt_cold.
+     - Every 1.0 V corner and tt_0v8 is in the run list, seed by seed over the corners,
+       and a sample not run counts as a miss in the report. 367 of the 600 samples ran (all 50 at fs_hot, 28 or 29 at each other corner), no run failed, and the 233 not run are misses.
+     - ``study/replica_ratio.md``, mismatch table; the samples not run are held by
+       ``unbuilt:study:replica_ratio``.
+   * - T3-6
+     - moderate
+     - One run of the bench of one bit took 129 s and 1.21 GB at tt, too slow for the
+       macro's read rows.
+     - A read-only sample that ends 0.5 ns after the amplifier's decision takes 23.0 s
+       and 1.28 GB at tt at a 50 ps step, the coarsest step within 1 mV (100 ps moves
+       the split by 7.5 mV).
+     - ``tclsh study/read_cost.tcl`` (``study/read_cost.md``), tests/read_cost.test.
+   * - T3-7
+     - serious
+     - t_fix was 1.06 ns at tt and 1.37 ns at fs_cold, so the split followed gate delays
+       and not r.
+     - The gate copy stands for the detector's lag and the SE gates; t_fix is
+       -0.81 to 0.03 ns at 1.0 V and the share of t_rbl in t_SE - t_WL is 0.99 to
+       1.37, measured at every corner with r by hand beside it; r_short = floor(0.7 r).
+     - The stages table of the study; tests readpath-stages and readpath-hand-rows.
+   * - T3-8
+     - serious
+     - At fs_hot the bitline and data line lost 2.3 to 2.8 uA through off lvt pfets at
+       L = 0.35 um while RBL lost 0.3 uA.
+     - Every read-off pfet of the column (XPC, XEQ, XMP, XDC, XDE, XWP) is drawn at
+       L = 0.50 um; at fs_hot the bitline's leakage is 11.6 mV/ns of its 120 mV/ns slope
+       and RBL's 5.3 mV/ns, and fs_hot and ff_hot are in the mismatch runs.
+     - The inputs table of the study; slice_read and slice_write of the sign-off run.
+   * - T3-9
+     - serious
+     - At 60 s a sample the sign-off run would take at least 270 core-minutes.
+     - A read sample is aimed at 30 s; it takes 23.0 s at tt (T3-6). The macro's
+       benches and the whole run's core-minutes come with the macro.
+     - ``study/read_cost.md``; the macro's cost is held by
+       ``sram16x16:spec:bl_diff_mc_worst``.

@@ -182,166 +182,691 @@ The ports of control are listed in the following table.
 4. Results on schematics
 ========================
 
-The figures below come from ``tclsh study/replica_ratio.tcl -samples 50 -resume 1``, which
-wrote ``study/replica_ratio.md`` and ``bench/lib/cycle_time.tcl``. Its bench holds one bit
-of the macro: the control block on schematics, and the column slices, row periphery,
-bitcell and bitcell variants as extracted cells. Each nominal run reads a stored 1 from
-row 15, writes a 0 into it and reads it back; each mismatch run is a read and a write at
-the cycle time found. The mismatch runs went corner by corner, the corners of least
-nominal split first, and were stopped at the end of the working session; the report was
-then written again from the runs made (``-reuse 2``) and states for each corner how many
-samples ran.
+The figures below come from ``tclsh study/replica_ratio.tcl -samples 50`` on one build, run
+in parts: the small decks and nominal runs; the mismatch runs corner by corner
+(``-reuse 1``), stopped once fs_hot had its 50 samples; the rest seed by seed over the
+other corners (``-reuse 1 -resume 1 -interleave 1``), stopped at the end of the working
+session; and the report ``study/replica_ratio.md`` and ``bench/lib/cycle_time.tcl``
+written from the runs made (``-reuse 2``). Its bench
+holds one bit of the macro: the control block on schematics, and the column slices, row
+periphery, bitcell and bitcell variants as extracted cells. Each nominal run reads a
+stored 1 from row 15, writes a 0 into it and reads it back, at a 50 ps step.
 
-These runs were made with the bitcell at access 0.42/0.45 and pull-down 0.64/0.15, the
-column slice at 19.44 um and the wordline driver's pull-up at 2.00 um. The bitcell is now
-drawn at access 0.63/0.90 (``doc/bitcell.rst`` section 10), and the study has not been run
-again on it, so the figures of this section and of ``study/replica_ratio.md`` describe the
-earlier cell.
+The stages of the read at tt are given in the following table, each at 0.5 VDD.
 
-The split at SE is given in the following table, nominal, with the replica cut 30% short
-(r = 11), and the least of the mismatch samples.
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - From
+     - Delay (ns)
+     - Time from CLK (ns)
+   * - wl_en
+     - CLK
+     - 0.86
+     - 0.86
+   * - RWL
+     - wl_en, through PRE and the RWL NAND and driver
+     - 2.18
+     - 3.04
+   * - Wordline
+     - RWL, through the gate copy, WLEN and the row
+     - 2.24
+     - 5.28
+   * - RBL at V_trip
+     - RWL
+     - 2.89
+     - 5.93
+   * - DET
+     - RBL at V_trip
+     - 1.21
+     - 7.14
+   * - SE
+     - DET
+     - 0.63
+     - 7.77
+   * - Amplifier's output
+     - SE
+     - 1.37
+     - 9.14
+   * - Q
+     - amplifier's output
+     - 0.65
+     - 9.79
+
+Access from CLK to Q is 9.79 ns at tt on the bench of one bit, over the 6.5 ns aimed at
+for this bench and under the 10 ns of the access row, which the macro's wiring has yet to
+be added to; it is 15.35 ns at ss_cold. About 3 ns of it come before the replica starts:
+PRE, which the wordlines wait for, and the NAND and driver of RWL, whose slow rise on the
+dummy row also holds the replica's first current. The attempts on it are in section 7.
+
+The split at SE, nominal and with the replica cut to r = 11 (floor(0.7 r)), is given in the
+following table with the hand value of Section 2.2 of the plan. The hand value counts the
+replica's discharge at the full cell current from RWL's 0.5 VDD crossing; the run's t_rbl is
+1.9 to 3.0 times that, because RWL rises over about 1.5 ns and the cell's current with it,
+and the same holds for the main wordline. The last column gives r by hand for a split of
+140 mV, with t_fix from the run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Split (mV)
+     - Hand, t_res = 0 (mV)
+     - Simulated (mV)
      - 30% short (mV)
-     - Least of 50 samples (mV)
-     - Least of the first ten (mV)
+     - t_rbl, run over hand
+     - r by hand for 140 mV
    * - tt
-     - 371
-     - 341
-     - 213.6
-     - 294.9
+     - 209
+     - 278
+     - 209
+     - 2.13
+     - 15.3
    * - tt_cold
-     - 551
-     - 497
-     - 395.4 (26 samples)
-     - 395.4
-   * - tt_hot
-     - 287
-     - 264
-     - 203.4
-     - 228.5
-   * - ss_cold
-     - 642
-     - 568
-     - not run
-     - not run
-   * - ss_hot
-     - 271
-     - 247
-     - 170.7
-     - 228.0
-   * - ff_cold
-     - 497
-     - 458
-     - 321.9
-     - 426.0
-   * - ff_hot
-     - 323
-     - 301
-     - 226.2
-     - 279.2
-   * - sf_cold
-     - 803
-     - 801
-     - 767.9
-     - 779.5
-   * - sf_hot
-     - 465
-     - 432
-     - 346.1
-     - 405.9
-   * - fs_cold
-     - 241
      - 217
-     - 122.8
-     - 174.5
-   * - fs_hot
-     - 243
+     - 353
+     - 251
+     - 2.40
+     - 9.0
+   * - tt_hot
+     - 210
+     - 241
+     - 186
+     - 1.99
+     - 18.2
+   * - ss_cold
      - 229
-     - 162.9
-     - 189.7
+     - 386
+     - 255
+     - 2.41
+     - 6.8
+   * - ss_hot
+     - 206
+     - 229
+     - 171
+     - 1.95
+     - 18.8
+   * - ff_cold
+     - 208
+     - 325
+     - 245
+     - 2.45
+     - 12.3
+   * - ff_hot
+     - 220
+     - 248
+     - 197
+     - 2.02
+     - 16.7
+   * - sf_cold
+     - 267
+     - 499
+     - 359
+     - 3.04
+     - 9.7
+   * - sf_hot
+     - 237
+     - 298
+     - 230
+     - 2.13
+     - 16.1
+   * - fs_cold
+     - 174
+     - 230
+     - 169
+     - 2.05
+     - 15.2
+   * - fs_hot
+     - 191
+     - 159
+     - 121
+     - 1.88
+     - 22.1
    * - tt_0v8
-     - 224
-     - 200
-     - not run
-     - not run
+     - 150
+     - 246
+     - 183
+     - 2.23
+     - 12.6
 
-No sample had SE before the wordline, and every sample run wrote its cell before the write
-replica ended the pulse. Over the 476 samples run at 1.0 V the least split is 122.8 mV, at
-fs_cold, where one cell's read current spreads by 19.6% (one sigma) against 9.1% at tt; the
-own rows bl_diff_mc_worst and bl_diff_mc_first10 stay at fs_cold, pending until the macro's
-read bench exists. Not run in mismatch: ss_cold and tt_0v8, and 24 of the 50 samples at
-tt_cold; their nominal splits are 642, 224 and 551 mV. The writes at tt_0v8 in mismatch
-are therefore not shown. The ff stretch row (at most 300 mV) is missed: 497 mV at ff_cold
-and 323 mV at ff_hot nominal.
+The replica's share of the window is given in the following table. t_rbl runs from RWL to
+RBL's crossing of the detector's DC trip, the lag from there to DET, and the SE gates from
+DET to SE. t_fix, t_SE - t_WL less t_rbl, lies between -0.81 and 0.03 ns at 1.0 V, and
+the share f of t_rbl in t_SE - t_WL is 0.99 to 1.37 (T3-7): the gate copy cancels the
+detector's lag and the SE gates, and at most corners a little more.
 
-The replica cut 30% short moves the nominal split by 0 to 10%, because the fixed loads on
-RBL (XRL, XRK and the detector; by the shift with r, about three quarters of C_rbl) do not
-shrink with r. In mismatch, the first ten seeds with r = 11 at fs_cold (``tclsh study/replica_ratio.tcl -short
-10 -corners fs_cold``, ``study/replica_ratio_short.md``) give a least split of 155.0 mV (mean 218.4 mV), against 174.5 mV for the same seeds at
-r = 16. So the short
-replica does not fail the 100 mV row and the replica_short fault would not be caught. To
-catch it, the least of the first ten samples at r = 16 would have to lie within about 10%
-of 100 mV while the least of fifty stayed above 100 mV, which no sizing can aim at.
+.. list-table::
+   :header-rows: 1
 
-The hand value of Section 2.2 of the plan, from C_bl and C_rbl measured on the extracted
-cells (57.0 fF and 103.7 fF at tt) and the detector's DC trip, gives 377 mV at tt against
-371 mV simulated, and 284 mV against 241 mV at fs_cold. The residual t_res taken from the
-run is positive at every corner, 0.08 ns at ss_hot to 3.15 ns at sf_cold, not small: the
-detector answers the slow ramp of RBL later than its DC trip says, while the copy's own
-segment ramps faster. The budget of Section 5.2 of the plan, with the measured slope, trip,
-cell-against-replica spread and spreads of t_SE - t_WL, is a table of the report.
+   * - Corner
+     - t_rbl
+     - Lag
+     - SE gates
+     - WL - RWL
+     - t_SE - t_WL
+     - t_fix
+     - f
+   * - tt
+     - 2.89
+     - 1.21
+     - 0.63
+     - 2.25
+     - 2.49
+     - -0.40
+     - 1.16
+   * - tt_cold
+     - 3.27
+     - 1.63
+     - 0.65
+     - 2.34
+     - 3.21
+     - -0.06
+     - 1.02
+   * - tt_hot
+     - 2.84
+     - 0.93
+     - 0.65
+     - 2.19
+     - 2.24
+     - -0.61
+     - 1.27
+   * - ss_cold
+     - 4.47
+     - 2.52
+     - 0.97
+     - 3.46
+     - 4.50
+     - 0.03
+     - 0.99
+   * - ss_hot
+     - 3.39
+     - 1.31
+     - 0.85
+     - 2.92
+     - 2.63
+     - -0.77
+     - 1.29
+   * - ff_cold
+     - 2.50
+     - 1.07
+     - 0.48
+     - 1.71
+     - 2.33
+     - -0.17
+     - 1.07
+   * - ff_hot
+     - 2.44
+     - 0.69
+     - 0.51
+     - 1.67
+     - 1.97
+     - -0.48
+     - 1.24
+   * - sf_cold
+     - 3.80
+     - 1.77
+     - 0.81
+     - 2.83
+     - 3.54
+     - -0.26
+     - 1.07
+   * - sf_hot
+     - 2.79
+     - 0.95
+     - 0.61
+     - 2.09
+     - 2.25
+     - -0.54
+     - 1.24
+   * - fs_cold
+     - 3.11
+     - 1.61
+     - 0.76
+     - 2.62
+     - 2.87
+     - -0.24
+     - 1.09
+   * - fs_hot
+     - 2.99
+     - 1.02
+     - 0.76
+     - 2.59
+     - 2.19
+     - -0.81
+     - 1.37
+   * - tt_0v8
+     - 9.19
+     - 4.02
+     - 1.58
+     - 5.24
+     - 9.54
+     - 0.35
+     - 0.96
 
-Access from CLK to Q is 11.18 ns at tt, over the 10 ns row, and 18.92 ns at ss_cold. In a
-copy of the study's tt deck that saves the inner nodes, wl_en rises at 0.78 ns, RWL at
-1.71 ns, the wordline at 4.70 ns, DET at 6.37 ns, SE at 7.24 ns, the amplifier's output at
-8.77 ns and Q at 11.18 ns, so the column slice's amplifier and output latch take 3.94 ns
-of it. The cycle time, CLK high and low, is 18.0 and 7.5 ns at tt, 28.5 and 19.0 ns at
-ss_cold, and 46.5 and 18.5 ns at tt_0v8; the low phases hold the WE latch time of the
-nominal runs, which there includes the wait for the read's precharge. In the nominal runs
-the wordline of a write falls 3.6 to 6.4 ns after the cell has flipped at 1.0 V and
-11.9 ns at tt_0v8. The control block takes 25.5 nA in standby at tt.
+The inputs of the hand analysis are given in the following table. C_rbl holds the sixteen
+cells, the precharge and the detector's input, whose fixed part is 8.9 to 13.8 fF against
+1.31 to 1.47 fF a row. With every read-off pfet of the column at L = 0.50 um, the bitline's
+leakage at fs_hot is 11.6 mV/ns of its 120 mV/ns slope and RBL's 5.3 mV/ns (T3-8); at the
+other corners both are under 1 mV/ns but at ff_hot (5.1 and 2.4 mV/ns).
 
-5. Attempts
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_cell (uA)
+     - I_replica (uA)
+     - V_trip (mV)
+     - C_bl (fF)
+     - C_rbl (fF)
+     - C_rbl per row (fF)
+     - Fixed part (fF)
+     - Slope I_cell / C_bl (mV/ns)
+     - Bitline leakage / C_bl (mV/ns)
+     - RBL leakage / C_rbl (mV/ns)
+   * - tt
+     - 10.42
+     - 10.42
+     - 555
+     - 67.7
+     - 31.7
+     - 1.39
+     - 9.5
+     - 154
+     - 0.0
+     - 0.0
+   * - tt_cold
+     - 10.70
+     - 10.70
+     - 539
+     - 67.1
+     - 31.6
+     - 1.38
+     - 9.4
+     - 159
+     - 0.0
+     - 0.0
+   * - tt_hot
+     - 10.14
+     - 10.14
+     - 569
+     - 68.9
+     - 33.6
+     - 1.40
+     - 11.3
+     - 147
+     - 0.9
+     - 0.5
+   * - ss_cold
+     - 8.37
+     - 8.37
+     - 520
+     - 67.7
+     - 32.3
+     - 1.43
+     - 9.4
+     - 124
+     - 0.0
+     - 0.0
+   * - ss_hot
+     - 8.33
+     - 8.33
+     - 563
+     - 70.3
+     - 33.2
+     - 1.44
+     - 10.1
+     - 119
+     - 0.1
+     - 0.1
+   * - ff_cold
+     - 13.43
+     - 13.42
+     - 555
+     - 65.8
+     - 30.8
+     - 1.33
+     - 9.5
+     - 204
+     - 0.0
+     - 0.0
+   * - ff_hot
+     - 12.17
+     - 12.17
+     - 570
+     - 66.9
+     - 34.3
+     - 1.35
+     - 12.8
+     - 182
+     - 5.1
+     - 2.4
+   * - sf_cold
+     - 13.70
+     - 13.70
+     - 443
+     - 64.0
+     - 30.7
+     - 1.31
+     - 9.8
+     - 214
+     - -0.0
+     - -0.0
+   * - sf_hot
+     - 12.13
+     - 12.13
+     - 487
+     - 67.1
+     - 31.0
+     - 1.32
+     - 9.9
+     - 181
+     - 0.0
+     - 0.0
+   * - fs_cold
+     - 7.87
+     - 7.87
+     - 634
+     - 68.6
+     - 32.6
+     - 1.45
+     - 9.3
+     - 115
+     - 0.0
+     - 0.0
+   * - fs_hot
+     - 8.25
+     - 8.25
+     - 647
+     - 68.8
+     - 37.3
+     - 1.47
+     - 13.8
+     - 120
+     - 11.6
+     - 5.3
+   * - tt_0v8
+     - 2.45
+     - 2.45
+     - 479
+     - 67.3
+     - 31.5
+     - 1.41
+     - 8.9
+     - 36
+     - 0.0
+     - 0.0
+
+The nominal split at ff_cold is 325 mV, over the 300 mV of the bl_diff_ff stretch row,
+and 248 mV at ff_hot. In the nominal runs the wordline of a write falls
+4.0 to 7.2 ns after the cell has flipped at 1.0 V. The control block takes
+35.90 nA in standby at tt, against 25.5 nA before, the rise coming from the wider pull-ups
+of the PRE, SE and WLEN drivers and the wl_en NAND, which are off in standby with the supply
+across them.
+
+5. Mismatch
 ===========
 
-The design above is the last of these attempts, each run in the bench of one bit at tt and
-the skew corners.
+Each mismatch sample is a read of the stored 1 and a write of 0 at the cycle time of the
+corner, at a 50 ps step, with the kit's mismatch on and seed s for sample s. The split of
+the samples is given in the following table. A sample not run counts as a miss; the
+mismatch runs were stopped at the end of the working session, and the table says how many
+ran at each corner.
 
-- Copy segment driven by RWL and SE chain of four stages after the detector: the SE gate
-  bound at every corner and the split was set by gate delays (104 to 190 mV), not by r.
-- Copy segment on its own wordline CWL, r = 16 and XRL: split 467 mV at tt and 169 mV at
-  fs_hot; the detector's slow ramp and the bitline leakage at fs_hot made the spread.
-- Leakage load XRK on RBL: fs_hot 129 to 270 mV, but sf_cold 829 mV.
-- First detector stage on VVDD with a wide pfet: VVDD sagged through its crowbar current at
-  sf_cold and its trip fell to 0.15 V; moved back to VDD.
-- Precharge, mux and data-line pfets at L = 0.50 um on the schematic slice: 28% more split
-  at fs_hot; not applied to the signed-off slice.
-- n = 1, r = 16, XRL one finger (the first mismatch run, 417 samples of 600): least split
-  77.8 mV at fs_cold, t_SE - t_WL spread by 0.96 ns there, and 10 of 50 writes at fs_cold
-  failed. The failed writes were traced in sample 1: WEL reached only 0.39 V by the next
-  CLK edge, because the WE latch's two nfet_01v8 of 0.42 / 0.15 um in series drove the
-  eleven gates on WELB, so no write pulse came. The latch now has wider devices and a
-  buffered WELB, and the cycle table's low phase covers the WE latch time of each run.
-- Output-latch enable from ACC instead of SE, so that the enable is up before the
-  amplifier decides: access at tt unchanged (10.63 against 10.56 ns), because Q waits for
-  the amplifier's output and the four gates of the output latch, not for LE. Withdrawn.
-- n = 2 with XRL at four fingers and XRK at six: split 92 mV at fs_hot, because the
-  replica's leakage load no longer matched the main bitline's against twice the current.
-  XRK went to twelve fingers.
-- n = 2, XRL at five fingers, XRK at twelve, detector's first inverter of one nfet finger
-  and six pfet fingers: least split 89.9 mV at fs_hot and 110.9 mV at fs_cold in 50
-  samples each, no SE before the wordline, every write done. The detector's DC trip at
-  fs_hot was 771 mV, so only 229 mV of the replica's swing counted there.
-- The detector's first inverter at two nfet and two pfet fingers, whose DC trip is 677 mV
-  at fs_hot and 573 mV at tt (DC sweeps of the inverter alone on the kit's corner models),
-  and XRL at seven fingers to make up the detector's smaller gate on RBL: the weaker
-  pull-up answered the slow ramp of RBL so late that the split at tt rose to 663 mV and
-  access to 12.05 ns (nominal runs, stopped before the mismatch runs).
-- The detector's first inverter at four nfet fingers and six pfet fingers, DC trip 698 mV
-  at fs_hot and 585 mV at tt by the same sweeps, XRL back at five fingers: the design
-  above.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least split (mV)
+     - Mean
+     - Sigma
+     - SE before WL
+     - t_SE - t_WL mean, sigma (ns)
+     - Least pulse - flip (ns)
+     - Latest WE latch (ns)
+     - Written
+     - Runs failed
+     - Not run
+   * - tt
+     - 209.7
+     - 261.0
+     - 25.8
+     - 0
+     - 2.48, 0.086
+     - 4.57
+     - 2.68
+     - 29 of 29
+     - 0
+     - 21
+   * - tt_cold
+     - 197.9
+     - 273.6
+     - 34.2
+     - 0
+     - 3.19, 0.143
+     - 4.55
+     - 2.94
+     - 29 of 29
+     - 0
+     - 21
+   * - tt_hot
+     - 158.2
+     - 229.7
+     - 24.5
+     - 0
+     - 2.23, 0.070
+     - 4.74
+     - 2.48
+     - 29 of 29
+     - 0
+     - 21
+   * - ss_cold
+     - 187.8
+     - 284.2
+     - 49.7
+     - 0
+     - 4.47, 0.230
+     - 6.42
+     - 4.28
+     - 28 of 28
+     - 0
+     - 22
+   * - ss_hot
+     - 164.2
+     - 212.2
+     - 25.5
+     - 0
+     - 2.61, 0.093
+     - 6.26
+     - 3.07
+     - 29 of 29
+     - 0
+     - 21
+   * - ff_cold
+     - 216.8
+     - 280.2
+     - 48.7
+     - 0
+     - 2.33, 0.092
+     - 3.44
+     - 2.17
+     - 29 of 29
+     - 0
+     - 21
+   * - ff_hot
+     - 177.8
+     - 238.1
+     - 24.0
+     - 0
+     - 1.96, 0.061
+     - 3.65
+     - 2.08
+     - 29 of 29
+     - 0
+     - 21
+   * - sf_cold
+     - 184.9
+     - 321.8
+     - 87.3
+     - 0
+     - 3.46, 0.174
+     - 4.84
+     - 4.09
+     - 29 of 29
+     - 0
+     - 21
+   * - sf_hot
+     - 198.0
+     - 270.4
+     - 32.0
+     - 0
+     - 2.23, 0.070
+     - 4.59
+     - 2.73
+     - 29 of 29
+     - 0
+     - 21
+   * - fs_cold
+     - 167.9
+     - 221.3
+     - 26.3
+     - 0
+     - 2.88, 0.150
+     - 5.13
+     - 5.43
+     - 29 of 29
+     - 0
+     - 21
+   * - fs_hot
+     - 116.7
+     - 153.6
+     - 15.0
+     - 0
+     - 2.18, 0.102
+     - 5.10
+     - 2.57
+     - 50 of 50
+     - 0
+     - 0
+   * - tt_0v8
+     - 144.0
+     - 230.1
+     - 34.9
+     - 0
+     - 9.56, 0.664
+     - 6.85
+     - 8.54
+     - 28 of 28
+     - 0
+     - 22
+
+Of the 600 samples, 367 ran before the runs were stopped: all 50 at fs_hot, which went
+first, and 28 or 29 seeds (1 to 28 or 29) at every other corner; the other 233 are misses
+of the study and stay in ``signoff/pending``. No run failed. Every sample run has its split
+above 100 mV, the least being 116.7 mV at fs_hot, where the nominal split is also least; no
+sample had SE before the wordline, and every write run, those at tt_0v8 included, flipped
+its cell before the write replica ended the pulse, at least 3.4 ns before it at 1.0 V and
+6.9 ns at tt_0v8. The split's sigma is 9.8% of its mean at fs_hot, twice the 4.9% of a cell
+against its replica cell; the rest is the detector's trip and the timing chains.
+
+With the replica cut to r = 11 (``tclsh study/replica_ratio.tcl -short 50 -corners
+fs_hot``, ``study/replica_ratio_short.md``), the same 50 seeds at fs_hot give a least split
+of 83.0 mV (mean 115.5 mV, sigma 13.5 mV), under 100 mV, against
+116.7 mV at r = 16. The row bl_diff_mc_worst is set to fs_hot; the fault replica_short
+is to fail it once the macro's read bench exists (T3-2).
+
+6. Cost of a read sample
+========================
+
+The cost of one mismatch read, as the macro's read bench is to run it, is given in the
+following table (``tclsh study/read_cost.tcl``, ``study/read_cost.md``): one read of a
+stored 1 at tt with seed 1, from t = 0 to 0.5 ns after the amplifier's output crossed
+0.5 VDD in the nominal run, one ngspice at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step (ps)
+     - Split (mV)
+     - Set-up (s)
+     - Analysis (s)
+     - Wall (s)
+     - Peak memory (MB)
+   * - 50
+     - 233.20
+     - 8.4
+     - 14.6
+     - 23.0
+     - 1276
+   * - 100
+     - 225.68
+     - 4.0
+     - 12.4
+     - 16.4
+     - 1275
+   * - 200
+     - 222.32
+     - 4.0
+     - 10.7
+     - 14.7
+     - 1275
+   * - 400
+     - 223.13
+     - 3.7
+     - 11.1
+     - 14.8
+     - 1276
+
+At 100 ps the split moves by 7.5 mV from the 50 ps run and at 200 and 400 ps by about
+10 mV, so 50 ps is the coarsest step that stays within 1 mV, and the mismatch runs above
+use it. A read sample then takes 23.0 s and 1.28 GB, within the 30 s and 2 GB aimed at
+(T3-6, T3-9), of which about 4 to 8 s is set-up.
+
+7. Attempts
+===========
+
+The design above is the last of the attempts below. Each was run in the bench of one bit
+with one read of a stored 1 at the corners named; the mismatch probes are 14 or 21 seeds at
+fs_hot, read only at a 100 ps step, and for each the nominal split is given with r = 16
+and r = 11.
+
+- No copy segment, a gate copy of three inverters from wl_en, RWL not waiting for PRE,
+  n = 1, r = 11: split 240 mV at tt, 169 mV at tt_hot, 403 mV at tt_cold and 526 mV at
+  ss_cold. The wordline waited for PRE and RWL did not, so the wordline lagged RWL by
+  2.3 ns that nothing on the SE side copied.
+- RWL and the gate copy waiting for PRE: 279 mV at tt, 101 mV at fs_hot, 793 mV at
+  sf_cold. VVDD of the RWL and WLX drivers sagged to 0.84 V at sf_cold, where RWL reached
+  0.83 V and the wordline 0.93 V; the header went to 32 fingers and the gate capacitance
+  on VVDD to 72 fingers, after which sf_cold gave 564 mV at r = 11.
+- PRE, SE and WLEN drivers at twelve pfet and six nfet fingers, the wl_en NAND at eight
+  pfet fingers and the detector's last inverter a driver: access 10.41 ns at tt against
+  11.15 ns, with the old output latch.
+- WLEN gate and the copy's NAND on XGN: the wordline came 0.7 ns earlier at every corner,
+  and r from 7 to 16 moved the split at fs_hot only from 140 to 189 mV, because RWL's slow
+  rise gives the replica's discharge about 1.4 ns that does not grow with r.
+- Detectors on a linear ramp of 0.3 V/ns at tt, each loaded like DET (small decks, not
+  kept): the lag past the DC trip was 1.12 ns for a first inverter of two nfet fingers of
+  0.84/0.15 and three pfet fingers of 1.00/0.50, 0.90 ns with its pfets at L = 0.35 um,
+  0.95 ns with a wider third inverter and 1.43 ns with one finger each. At half the slope the lag grew by only
+  0.24 ns, so most of it is the three gates' own delay, which the gate copy cancels; the
+  pfets at L = 0.35 um would leak about 2 nA/um in standby, so the detector stayed at
+  L = 0.50 um.
+- Gate copy of five, seven, nine and eleven inverters, with the column slice of
+  ``doc/column.rst``: at fs_hot 157/122 mV nominal (r = 16/11) with five; 143/110 mV with
+  seven, probe mean 133 and sigma 20.8 mV; 182/143 mV with seven and the detector's
+  nfets at three fingers of 0.84/0.30 instead of two of 0.84/0.15, probe mean 167 and sigma 16.2 mV; 146/109 mV
+  with nine, probe mean 134 and sigma 17.5 mV (21 seeds), short probe mean 96 mV; 112/80 mV
+  with eleven, probe mean 108 and sigma 14.0 mV. The probes' sigma lay between 9 and 16%
+  of their mean, and 14 or 21 seeds are too few to rank the designs by it; the detector's
+  nfets stayed at L = 0.30 um in three fingers, where their threshold spread is under half
+  that of two fingers at 0.15 um.
+- Nine inverters with the last pair fast (the design above): 159/121 mV nominal at
+  fs_hot, probes of mean 153 and 115 mV (sigma 13.5 and 12.5 mV, 21 seeds each).
+- The output latch of the column slice that passes the decision to Q in 0.66 ns instead
+  of 2.42 ns (``doc/column.rst``): Q follows the amplifier by 0.65 ns at tt in the design
+  above, against 2.41 ns with the old latch in the same bench.
+
+Access at tt stays over 6.5 ns after the three attempts on it above; about 3 ns of the rest
+lies in PRE and RWL before the replica starts and 1.4 ns in the amplifier after SE, and is
+left open in ``signoff/pending``. The ff_cold split stays over the 300 mV stretch: the
+eleven-inverter copy that gave 245 mV there left fs_hot at 112 mV nominal, under the least
+that the mismatch needs.

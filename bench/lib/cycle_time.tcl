@@ -9,16 +9,16 @@
 # 0.5 ns. Read by the macro's command benches.
 
 set cycle_time {
-    tt       {high  18.0  low   7.5}
-    tt_cold  {high  19.5  low   8.0}
-    tt_hot   {high  17.5  low   7.0}
-    ss_cold  {high  28.5  low  19.0}
-    ss_hot   {high  22.5  low  11.5}
-    ff_cold  {high  14.5  low   6.0}
-    ff_hot   {high  14.5  low   6.0}
-    sf_cold  {high  22.5  low  12.5}
-    sf_hot   {high  17.0  low   7.0}
-    fs_cold  {high  22.0  low  10.5}
-    fs_hot   {high  23.0  low  11.0}
-    tt_0v8   {high  46.5  low  18.5}
+    tt       {high  20.5  low   9.0}
+    tt_cold  {high  21.5  low  10.5}
+    tt_hot   {high  20.5  low   8.5}
+    ss_cold  {high  30.5  low  21.0}
+    ss_hot   {high  26.0  low  15.0}
+    ff_cold  {high  16.5  low   6.5}
+    ff_hot   {high  17.0  low   7.0}
+    sf_cold  {high  24.5  low  15.0}
+    sf_hot   {high  20.0  low   8.5}
+    fs_cold  {high  24.0  low  12.5}
+    fs_hot   {high  24.0  low  11.5}
+    tt_0v8   {high  50.0  low  20.0}
 }
