@@ -649,7 +649,7 @@ column on schematics (``doc/read_path.rst``). Their runs are those of
      - moderate
      - The mismatch runs skipped ss_cold, tt_0v8 and 24 samples of tt_cold.
      - Every 1.0 V corner and tt_0v8 is in the run list, seed by seed over the corners,
-       and a sample not run counts as a miss in the report. 367 of the 600 samples ran (all 50 at fs_hot, 28 or 29 at each other corner), no run failed, and the 233 not run are misses.
+       and a sample not run counts as a miss in the report. 427 of the 600 samples ran (all 50 at fs_hot, 33 to 35 at each other corner), no run failed, and the 173 not run are misses.
      - ``study/replica_ratio.md``, mismatch table; the samples not run are held by
        ``unbuilt:study:replica_ratio``.
    * - T3-6

@@ -627,115 +627,115 @@ ran at each corner.
      - Runs failed
      - Not run
    * - tt
-     - 209.7
-     - 261.0
-     - 25.8
+     - 202.3
+     - 260.9
+     - 28.6
      - 0
-     - 2.48, 0.086
+     - 2.48, 0.094
      - 4.57
      - 2.68
-     - 29 of 29
+     - 35 of 35
      - 0
-     - 21
+     - 15
    * - tt_cold
      - 197.9
-     - 273.6
-     - 34.2
+     - 280.3
+     - 40.9
      - 0
-     - 3.19, 0.143
+     - 3.19, 0.158
      - 4.55
      - 2.94
-     - 29 of 29
+     - 34 of 34
      - 0
-     - 21
+     - 16
    * - tt_hot
      - 158.2
-     - 229.7
-     - 24.5
+     - 229.2
+     - 24.7
      - 0
-     - 2.23, 0.070
+     - 2.23, 0.072
      - 4.74
      - 2.48
-     - 29 of 29
+     - 35 of 35
      - 0
-     - 21
+     - 15
    * - ss_cold
      - 187.8
-     - 284.2
-     - 49.7
+     - 287.1
+     - 52.4
      - 0
-     - 4.47, 0.230
+     - 4.48, 0.260
      - 6.42
      - 4.28
-     - 28 of 28
+     - 33 of 33
      - 0
-     - 22
+     - 17
    * - ss_hot
      - 164.2
-     - 212.2
-     - 25.5
+     - 213.2
+     - 24.2
      - 0
-     - 2.61, 0.093
+     - 2.61, 0.100
      - 6.26
      - 3.07
-     - 29 of 29
+     - 35 of 35
      - 0
-     - 21
+     - 15
    * - ff_cold
      - 216.8
-     - 280.2
-     - 48.7
+     - 283.6
+     - 49.1
      - 0
-     - 2.33, 0.092
+     - 2.34, 0.099
      - 3.44
      - 2.17
-     - 29 of 29
+     - 34 of 34
      - 0
-     - 21
+     - 16
    * - ff_hot
      - 177.8
-     - 238.1
-     - 24.0
+     - 237.4
+     - 24.2
      - 0
-     - 1.96, 0.061
+     - 1.96, 0.065
      - 3.65
      - 2.08
-     - 29 of 29
+     - 34 of 34
      - 0
-     - 21
+     - 16
    * - sf_cold
      - 184.9
-     - 321.8
-     - 87.3
+     - 324.7
+     - 84.6
      - 0
-     - 3.46, 0.174
+     - 3.48, 0.209
      - 4.84
      - 4.09
-     - 29 of 29
+     - 34 of 34
      - 0
-     - 21
+     - 16
    * - sf_hot
      - 198.0
-     - 270.4
-     - 32.0
+     - 271.0
+     - 34.0
      - 0
-     - 2.23, 0.070
+     - 2.23, 0.076
      - 4.59
      - 2.73
-     - 29 of 29
+     - 34 of 34
      - 0
-     - 21
+     - 16
    * - fs_cold
      - 167.9
-     - 221.3
-     - 26.3
+     - 222.7
+     - 27.4
      - 0
-     - 2.88, 0.150
+     - 2.87, 0.161
      - 5.13
      - 5.43
-     - 29 of 29
+     - 35 of 35
      - 0
-     - 21
+     - 15
    * - fs_hot
      - 116.7
      - 153.6
@@ -749,18 +749,18 @@ ran at each corner.
      - 0
    * - tt_0v8
      - 144.0
-     - 230.1
-     - 34.9
+     - 228.9
+     - 36.6
      - 0
-     - 9.56, 0.664
+     - 9.50, 0.726
      - 6.85
      - 8.54
-     - 28 of 28
+     - 34 of 34
      - 0
-     - 22
+     - 16
 
-Of the 600 samples, 367 ran before the runs were stopped: all 50 at fs_hot, which went
-first, and 28 or 29 seeds (1 to 28 or 29) at every other corner; the other 233 are misses
+Of the 600 samples, 427 ran before the runs were stopped: all 50 at fs_hot, which went
+first, and 33 to 35 seeds (from seed 1) at every other corner; the other 173 are misses
 of the study and stay in ``signoff/pending``. No run failed. Every sample run has its split
 above 100 mV, the least being 116.7 mV at fs_hot, where the nominal split is also least; no
 sample had SE before the wordline, and every write run, those at tt_0v8 included, flipped

@@ -163,18 +163,18 @@ the run was stopped.
 
 | Corner | Least split (mV) | Mean | Sigma | SE before WL | t_SE - t_WL mean, sigma (ns) | Least pulse - flip (ns) | Latest WE latch (ns) | Written | Runs failed | Not run |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 209.7 | 261.0 | 25.8 | 0 | 2.48, 0.086 | 4.57 | 2.68 | 29 of 29 | 0 | 21 |
-| tt_cold | 197.9 | 273.6 | 34.2 | 0 | 3.19, 0.143 | 4.55 | 2.94 | 29 of 29 | 0 | 21 |
-| tt_hot | 158.2 | 229.7 | 24.5 | 0 | 2.23, 0.070 | 4.74 | 2.48 | 29 of 29 | 0 | 21 |
-| ss_cold | 187.8 | 284.2 | 49.7 | 0 | 4.47, 0.230 | 6.42 | 4.28 | 28 of 28 | 0 | 22 |
-| ss_hot | 164.2 | 212.2 | 25.5 | 0 | 2.61, 0.093 | 6.26 | 3.07 | 29 of 29 | 0 | 21 |
-| ff_cold | 216.8 | 280.2 | 48.7 | 0 | 2.33, 0.092 | 3.44 | 2.17 | 29 of 29 | 0 | 21 |
-| ff_hot | 177.8 | 238.1 | 24.0 | 0 | 1.96, 0.061 | 3.65 | 2.08 | 29 of 29 | 0 | 21 |
-| sf_cold | 184.9 | 321.8 | 87.3 | 0 | 3.46, 0.174 | 4.84 | 4.09 | 29 of 29 | 0 | 21 |
-| sf_hot | 198.0 | 270.4 | 32.0 | 0 | 2.23, 0.070 | 4.59 | 2.73 | 29 of 29 | 0 | 21 |
-| fs_cold | 167.9 | 221.3 | 26.3 | 0 | 2.88, 0.150 | 5.13 | 5.43 | 29 of 29 | 0 | 21 |
+| tt | 202.3 | 260.9 | 28.6 | 0 | 2.48, 0.094 | 4.57 | 2.68 | 35 of 35 | 0 | 15 |
+| tt_cold | 197.9 | 280.3 | 40.9 | 0 | 3.19, 0.158 | 4.55 | 2.94 | 34 of 34 | 0 | 16 |
+| tt_hot | 158.2 | 229.2 | 24.7 | 0 | 2.23, 0.072 | 4.74 | 2.48 | 35 of 35 | 0 | 15 |
+| ss_cold | 187.8 | 287.1 | 52.4 | 0 | 4.48, 0.260 | 6.42 | 4.28 | 33 of 33 | 0 | 17 |
+| ss_hot | 164.2 | 213.2 | 24.2 | 0 | 2.61, 0.100 | 6.26 | 3.07 | 35 of 35 | 0 | 15 |
+| ff_cold | 216.8 | 283.6 | 49.1 | 0 | 2.34, 0.099 | 3.44 | 2.17 | 34 of 34 | 0 | 16 |
+| ff_hot | 177.8 | 237.4 | 24.2 | 0 | 1.96, 0.065 | 3.65 | 2.08 | 34 of 34 | 0 | 16 |
+| sf_cold | 184.9 | 324.7 | 84.6 | 0 | 3.48, 0.209 | 4.84 | 4.09 | 34 of 34 | 0 | 16 |
+| sf_hot | 198.0 | 271.0 | 34.0 | 0 | 2.23, 0.076 | 4.59 | 2.73 | 34 of 34 | 0 | 16 |
+| fs_cold | 167.9 | 222.7 | 27.4 | 0 | 2.87, 0.161 | 5.13 | 5.43 | 35 of 35 | 0 | 15 |
 | fs_hot | 116.7 | 153.6 | 15.0 | 0 | 2.18, 0.102 | 5.10 | 2.57 | 50 of 50 | 0 | 0 |
-| tt_0v8 | 144.0 | 230.1 | 34.9 | 0 | 9.56, 0.664 | 6.85 | 8.54 | 28 of 28 | 0 | 22 |
+| tt_0v8 | 144.0 | 228.9 | 36.6 | 0 | 9.50, 0.726 | 6.85 | 8.54 | 34 of 34 | 0 | 16 |
 
 Corner of least split at 1.0 V among those run: fs_hot, 116.7 mV.
 
@@ -186,29 +186,29 @@ spread of t_SE - t_WL holds the replica's own discharge as well as the copy's re
 
 | Corner | Slope (mV/ps) | VDD - V_trip (mV) | Cell against replica | t_res nominal (ns) | t_SE - t_WL sigma (ns) | Split sigma / mean |
 |---|---|---|---|---|---|---|
-| tt | 0.154 | 445 | 4.9% | 1.13 | 0.086 | 9.9% |
-| tt_cold | 0.159 | 461 | 6.0% | 1.85 | 0.143 | 12.5% |
-| tt_hot | 0.147 | 431 | 4.1% | 0.81 | 0.070 | 10.7% |
-| ss_cold | 0.124 | 480 | 6.8% | 2.65 | 0.230 | 17.5% |
-| ss_hot | 0.119 | 437 | 4.4% | 0.89 | 0.093 | 12.0% |
-| ff_cold | 0.204 | 445 | 5.4% | 1.31 | 0.092 | 17.4% |
-| ff_hot | 0.182 | 430 | 3.9% | 0.76 | 0.061 | 10.1% |
-| sf_cold | 0.214 | 557 | 4.9% | 2.29 | 0.174 | 27.1% |
-| sf_hot | 0.181 | 513 | 3.7% | 0.94 | 0.070 | 11.8% |
-| fs_cold | 0.115 | 366 | 8.6% | 1.35 | 0.150 | 11.9% |
+| tt | 0.154 | 445 | 4.9% | 1.13 | 0.094 | 10.9% |
+| tt_cold | 0.159 | 461 | 6.0% | 1.85 | 0.158 | 14.6% |
+| tt_hot | 0.147 | 431 | 4.1% | 0.81 | 0.072 | 10.8% |
+| ss_cold | 0.124 | 480 | 6.8% | 2.65 | 0.260 | 18.3% |
+| ss_hot | 0.119 | 437 | 4.4% | 0.89 | 0.100 | 11.4% |
+| ff_cold | 0.204 | 445 | 5.4% | 1.31 | 0.099 | 17.3% |
+| ff_hot | 0.182 | 430 | 3.9% | 0.76 | 0.065 | 10.2% |
+| sf_cold | 0.214 | 557 | 4.9% | 2.29 | 0.209 | 26.1% |
+| sf_hot | 0.181 | 513 | 3.7% | 0.94 | 0.076 | 12.5% |
+| fs_cold | 0.115 | 366 | 8.6% | 1.35 | 0.161 | 12.3% |
 | fs_hot | 0.120 | 353 | 4.9% | 0.59 | 0.102 | 9.8% |
-| tt_0v8 | 0.036 | 321 | 15.4% | 5.41 | 0.664 | 15.2% |
+| tt_0v8 | 0.036 | 321 | 15.4% | 5.41 | 0.726 | 16.0% |
 
 Samples whose run failed or was not run, each counted as a miss:
 
-- tt: 21 samples not run
-- tt_cold: 21 samples not run
-- tt_hot: 21 samples not run
-- ss_cold: 22 samples not run
-- ss_hot: 21 samples not run
-- ff_cold: 21 samples not run
-- ff_hot: 21 samples not run
-- sf_cold: 21 samples not run
-- sf_hot: 21 samples not run
-- fs_cold: 21 samples not run
-- tt_0v8: 22 samples not run
+- tt: 15 samples not run
+- tt_cold: 16 samples not run
+- tt_hot: 15 samples not run
+- ss_cold: 17 samples not run
+- ss_hot: 15 samples not run
+- ff_cold: 16 samples not run
+- ff_hot: 16 samples not run
+- sf_cold: 16 samples not run
+- sf_hot: 16 samples not run
+- fs_cold: 15 samples not run
+- tt_0v8: 16 samples not run
