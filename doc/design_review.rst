@@ -613,7 +613,8 @@ configuration.
 
 The cases below come from the same review and are mended in the control block and replica
 column on schematics (``doc/read_path.rst``). Their runs are those of
-``study/replica_ratio.md``, ``study/replica_ratio_short.md`` and ``study/read_cost.md``.
+the reports Replica ratio of the read path, Replica cut 30% short and Cost of one mismatch
+read sample.
 
 .. list-table::
    :header-rows: 1
@@ -650,7 +651,7 @@ column on schematics (``doc/read_path.rst``). Their runs are those of
      - The mismatch runs skipped ss_cold, tt_0v8 and 24 samples of tt_cold.
      - Every 1.0 V corner and tt_0v8 is in the run list, seed by seed over the corners,
        and a sample not run counts as a miss in the report. 427 of the 600 samples ran (all 50 at fs_hot, 33 to 35 at each other corner), no run failed, and the 173 not run are misses.
-     - ``study/replica_ratio.md``, mismatch table; the samples not run are held by
+     - The mismatch table of the study; the samples not run are held by
        ``unbuilt:study:replica_ratio``.
    * - T3-6
      - moderate
@@ -659,7 +660,7 @@ column on schematics (``doc/read_path.rst``). Their runs are those of
      - A read-only sample that ends 0.5 ns after the amplifier's decision takes 23.0 s
        and 1.28 GB at tt at a 50 ps step, the coarsest step within 1 mV (100 ps moves
        the split by 7.5 mV).
-     - ``tclsh study/read_cost.tcl`` (``study/read_cost.md``), tests/read_cost.test.
+     - ``tclsh study/read_cost.tcl`` and tests/read_cost.test.
    * - T3-7
      - serious
      - t_fix was 1.06 ns at tt and 1.37 ns at fs_cold, so the split followed gate delays
@@ -681,5 +682,5 @@ column on schematics (``doc/read_path.rst``). Their runs are those of
      - At 60 s a sample the sign-off run would take at least 270 core-minutes.
      - A read sample is aimed at 30 s; it takes 23.0 s at tt (T3-6). The macro's
        benches and the whole run's core-minutes come with the macro.
-     - ``study/read_cost.md``; the macro's cost is held by
+     - ``tclsh study/read_cost.tcl``; the macro's cost is held by
        ``sram16x16:spec:bl_diff_mc_worst``.

@@ -13,8 +13,8 @@ and PRE are both high, through a copy of a row's NAND and driver. It opens the n
 cells of the replica column onto RBL, which holds nothing else but r - n load cells, the
 precharge and the detector's input, so every load on it but those two scales with r.
 
-The main wordline starts from the same edge. A copy of the RWL NAND feeds a gate copy of
-nine inverters, which stands for the detector's three inverters and the time the detector
+The main wordline starts from the same edge. A NAND of the RWL NAND's inputs, with wider
+pull-downs, feeds a gate copy of nine inverters, which stands for the detector's three inverters and the time the detector
 takes to answer RBL's slow ramp, and then the WLEN gate and driver, which stand for the SE
 gate and driver. The row NAND and driver after WLEN take the time that the RWL NAND and
 driver took. The bitline's split at SE is then the replica's own discharge, from RWL to
@@ -186,7 +186,7 @@ The figures below come from ``tclsh study/replica_ratio.tcl -samples 50`` on one
 in parts: the small decks and nominal runs; the mismatch runs corner by corner
 (``-reuse 1``), stopped once fs_hot had its 50 samples; the rest seed by seed over the
 other corners (``-reuse 1 -resume 1 -interleave 1``), stopped at the end of the working
-session; and the report ``study/replica_ratio.md`` and ``bench/lib/cycle_time.tcl``
+session; and the report (Replica ratio of the read path) and ``bench/lib/cycle_time.tcl``
 written from the runs made (``-reuse 2``). Its bench
 holds one bit of the macro: the control block on schematics, and the column slices, row
 periphery, bitcell and bitcell variants as extracted cells. Each nominal run reads a
@@ -769,7 +769,7 @@ its cell before the write replica ended the pulse, at least 3.4 ns before it at 
 against its replica cell; the rest is the detector's trip and the timing chains.
 
 With the replica cut to r = 11 (``tclsh study/replica_ratio.tcl -short 50 -corners
-fs_hot``, ``study/replica_ratio_short.md``), the same 50 seeds at fs_hot give a least split
+fs_hot``, report Replica cut 30% short), the same 50 seeds at fs_hot give a least split
 of 83.0 mV (mean 115.5 mV, sigma 13.5 mV), under 100 mV, against
 116.7 mV at r = 16. The row bl_diff_mc_worst is set to fs_hot; the fault replica_short
 is to fail it once the macro's read bench exists (T3-2).
@@ -778,7 +778,7 @@ is to fail it once the macro's read bench exists (T3-2).
 ========================
 
 The cost of one mismatch read, as the macro's read bench is to run it, is given in the
-following table (``tclsh study/read_cost.tcl``, ``study/read_cost.md``): one read of a
+following table (``tclsh study/read_cost.tcl``, report Cost of one mismatch read sample): one read of a
 stored 1 at tt with seed 1, from t = 0 to 0.5 ns after the amplifier's output crossed
 0.5 VDD in the nominal run, one ngspice at a time.
 
@@ -851,7 +851,7 @@ and r = 11.
   pfets at L = 0.35 um would leak about 2 nA/um in standby, so the detector stayed at
   L = 0.50 um.
 - Gate copy of five, seven, nine and eleven inverters, with the column slice of
-  ``doc/column.rst``: at fs_hot 157/122 mV nominal (r = 16/11) with five; 143/110 mV with
+  Column periphery of one bit: at fs_hot 157/122 mV nominal (r = 16/11) with five; 143/110 mV with
   seven, probe mean 133 and sigma 20.8 mV; 182/143 mV with seven and the detector's
   nfets at three fingers of 0.84/0.30 instead of two of 0.84/0.15, probe mean 167 and sigma 16.2 mV; 146/109 mV
   with nine, probe mean 134 and sigma 17.5 mV (21 seeds), short probe mean 96 mV; 112/80 mV
@@ -862,7 +862,7 @@ and r = 11.
 - Nine inverters with the last pair fast (the design above): 159/121 mV nominal at
   fs_hot, probes of mean 153 and 115 mV (sigma 13.5 and 12.5 mV, 21 seeds each).
 - The output latch of the column slice that passes the decision to Q in 0.66 ns instead
-  of 2.42 ns (``doc/column.rst``): Q follows the amplifier by 0.65 ns at tt in the design
+  of 2.42 ns (Column periphery of one bit, section 8): Q follows the amplifier by 0.65 ns at tt in the design
   above, against 2.41 ns with the old latch in the same bench.
 
 Access at tt stays over 6.5 ns after the three attempts on it above; about 3 ns of the rest

@@ -229,10 +229,11 @@ proc circuit {cell} {
             lappend d {*}[inv DT1 RBL DT_1 XDN XDP]
             lappend d {*}[inv DT2 DT_1 DT_2 XTN XTP]
             lappend d {*}[inv DT3 DT_2 DET XBN XBP]
-            # Gate copy ahead of the main wordline: the RWL NAND, the
-            # detector's three inverters and, in the WLEN gate and driver,
-            # the SE gates, so that t_SE - t_WL is the replica's own
-            # discharge and the row NAND
+            # Gate copy ahead of the main wordline: nine inverters stand for
+            # the detector and its lag on RBL's slow ramp, and the WLEN gate
+            # and driver for the SE gates, so that t_SE - t_WL is the
+            # replica's own discharge. The last pair and the NAND's
+            # pull-downs are wide to trim the copy's length at fs_hot.
             lappend d {*}[nand GN {PRE WL_EN WELB} GCB XGN XAP]
             lappend d {*}[inv GC1 GCB GC_1 XDN XDP]
             lappend d {*}[inv GC2 GC_1 GC_2 XGN XTP]

@@ -11,8 +11,6 @@
 # of the 50 ps run.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set argv0Saved $argv0
-set argv0 [file join $root study read_cost.tcl]
 source [file join $root study replica_ratio.tcl]
 
 set steps {50e-12 100e-12 200e-12 400e-12}
@@ -110,7 +108,7 @@ proc costMain {arguments} {
     spit [dict get $options -report] [join $L \n]
 }
 
-if {[file normalize $argv0Saved] eq [file normalize [info script]]} {
+if {[file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {costMain $argv} message]} {
         puts stderr "read_cost: $message"
         exit 1

@@ -24,8 +24,8 @@
 #   5. with -samples N (and -resume 1 to keep the mismatch runs already
 #      made), N mismatch samples (seeds 1 to N) at every 1.0 V
 #      corner and at tt_0v8, each a read and a write, at a 50 ps step
-#      (at 100 ps the split of a tt sample moved by 7.5 mV,
-#      study/read_cost.md);
+#      (at 100 ps the split of a tt read moved by 7.5 mV in the cost
+#      study of one read sample);
 #   6. writes the report (default study/replica_ratio.md) and the cycle-time
 #      table bench/lib/cycle_time.tcl.
 # With -short N, it runs N samples of the replica cut 30% short at the
@@ -432,8 +432,12 @@ proc handRows {input n tfix vdd aim rows} {
 # Residual t_res of a read (ns): t_SE - t_WL less the replica's own
 # discharge C_rbl (VDD - V_trip) / (n I_replica)
 proc residual {input read n vdd} {
-    set trbl [expr {[dict get $input crbl] * ($vdd - [dict get $input vtrip]) / ($n * [dict get $input irep]) * 1e9}]
-    expr {[dict get $read tse] - [dict get $read twl] - $trbl}
+    expr {[dict get $read tse] - [dict get $read twl] - [handDischarge $input $n $vdd]}
+}
+
+# The replica's discharge by hand, C_rbl (VDD - V_trip) / (n I_replica), ns
+proc handDischarge {input n vdd} {
+    expr {[dict get $input crbl] * ($vdd - [dict get $input vtrip]) / ($n * [dict get $input irep]) * 1e9}
 }
 
 # Accesses of the runs: a read of row 15 holding 1, a write of 0 into it,
@@ -729,10 +733,13 @@ proc summarise {samples vdd} {
         margin [least $margins] latch [tcl::mathfunc::max {*}$latches] written $written count [llength $splits]
 }
 
-# Parts of a read's t_SE - t_WL (ns): the replica's discharge from RWL to
-# the detector's trip, the detector's lag past it, the SE gates, the lead of
-# RWL on the wordline, t_fix (the window less the discharge) and the share
-# of the discharge in the window
+# Parts of a read's window t_SE - t_WL (ns)
+#   trbl      RBL from RWL to the detector's trip
+#   lag       trip to DET
+#   gates     DET to SE
+#   wordline  RWL to the wordline
+#   tfix      window less trbl
+#   share     trbl over the window
 proc stages {read} {
     foreach name {trwl twl ttrip tdet tse} {
         if {![dict exists $read $name]} {
@@ -840,7 +847,7 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         set hand [handSplit $in $n [expr {$tres * 1e-9}] $vdd]
         set parts [stages $read]
         set rows [handRows $in $n [expr {[dict get $parts tfix] * 1e-9}] $vdd [expr {$::aim * 1e-3}] $r]
-        set handDischarge [expr {[dict get $in crbl] * ($vdd - [dict get $in vtrip]) / ($n * [dict get $in irep]) * 1e9}]
+        set handDischarge [handDischarge $in $n $vdd]
         lappend L [format "| %s | %.0f | %.2f | %.2f | %.0f | %.0f | %.0f | %.0f | %.2f | %.1f |" $corner [expr {$term * 1e3}] \
             $gap $tres [expr {$hand * 1e3}] [expr {[dict get $read split] * 1e3}] \
             [expr {[dict get $nominal $corner short split] * 1e3}] \
@@ -937,24 +944,26 @@ proc writeReport {path corners inputs nominal cycle mc mcFailed samples r rShort
         lappend L "" "Corner of least split at 1.0 V among those run: $worst, [fmt [dict get $summaries $worst least]] mV."
         # The budget of Section 5.2 of the plan with the measured terms
         lappend L "" "## Budget of Section 5.2 of the plan, measured" "" \
-            "Slope, DC trip and cell against replica come from the small decks above, t_res from the" \
-            "nominal run, and the spread of t_SE - t_WL and of the split from the mismatch runs. The" \
-            "spread of t_SE - t_WL holds the replica's own discharge as well as the copy's residual." "" \
-            "| Corner | Slope (mV/ps) | VDD - V_trip (mV) | Cell against replica | t_res nominal (ns) | t_SE - t_WL sigma (ns) | Split sigma / mean |" \
-            "|---|---|---|---|---|---|---|"
+            "Slope, DC trip and cell against replica come from the small decks above, t_fix and f" \
+            "from the nominal run's stages, and the spread of t_SE - t_WL and of the split from the" \
+            "mismatch runs. The spread of t_SE - t_WL holds the replica's own discharge as well as" \
+            "the gate copy's." "" \
+            "| Corner | Slope (mV/ps) | VDD - V_trip (mV) | Cell against replica | t_fix nominal (ns) | f | t_SE - t_WL sigma (ns) | Split sigma / mean |" \
+            "|---|---|---|---|---|---|---|---|"
         foreach corner $corners {
             lassign [readpath::corner $corner] process vdd temp
             set in [dict get $inputs $corner]
-            set tres [residual $in [dict get $nominal $corner read] $n $vdd]
+            set parts [stages [dict get $nominal $corner read]]
             set gapSigma "not run"
             set ratio "not run"
             if {[dict exists $summaries $corner]} {
                 set gapSigma [fmt [dict get $summaries $corner gapSigma] 3]
                 set ratio [format "%.1f%%" [expr {100.0 * [dict get $summaries $corner sigma] / [dict get $summaries $corner mean]}]]
             }
-            lappend L [format "| %s | %.3f | %.0f | %.1f%% | %.2f | %s | %s |" $corner \
+            lappend L [format "| %s | %.3f | %.0f | %.1f%% | %.2f | %.2f | %s | %s |" $corner \
                 [expr {[dict get $in icell] / [dict get $in cbl] * 1e-9}] [expr {($vdd - [dict get $in vtrip]) * 1e3}] \
-                [expr {[dict get $in spread against] * 100}] $tres $gapSigma $ratio]
+                [expr {[dict get $in spread against] * 100}] [dict get $parts tfix] [dict get $parts share] \
+                $gapSigma $ratio]
         }
         if {[dict size $mcFailed] > 0} {
             lappend L "" "Samples whose run failed or was not run, each counted as a miss:" ""

@@ -180,24 +180,25 @@ Corner of least split at 1.0 V among those run: fs_hot, 116.7 mV.
 
 ## Budget of Section 5.2 of the plan, measured
 
-Slope, DC trip and cell against replica come from the small decks above, t_res from the
-nominal run, and the spread of t_SE - t_WL and of the split from the mismatch runs. The
-spread of t_SE - t_WL holds the replica's own discharge as well as the copy's residual.
+Slope, DC trip and cell against replica come from the small decks above, t_fix and f
+from the nominal run's stages, and the spread of t_SE - t_WL and of the split from the
+mismatch runs. The spread of t_SE - t_WL holds the replica's own discharge as well as
+the gate copy's.
 
-| Corner | Slope (mV/ps) | VDD - V_trip (mV) | Cell against replica | t_res nominal (ns) | t_SE - t_WL sigma (ns) | Split sigma / mean |
-|---|---|---|---|---|---|---|
-| tt | 0.154 | 445 | 4.9% | 1.13 | 0.094 | 10.9% |
-| tt_cold | 0.159 | 461 | 6.0% | 1.85 | 0.158 | 14.6% |
-| tt_hot | 0.147 | 431 | 4.1% | 0.81 | 0.072 | 10.8% |
-| ss_cold | 0.124 | 480 | 6.8% | 2.65 | 0.260 | 18.3% |
-| ss_hot | 0.119 | 437 | 4.4% | 0.89 | 0.100 | 11.4% |
-| ff_cold | 0.204 | 445 | 5.4% | 1.31 | 0.099 | 17.3% |
-| ff_hot | 0.182 | 430 | 3.9% | 0.76 | 0.065 | 10.2% |
-| sf_cold | 0.214 | 557 | 4.9% | 2.29 | 0.209 | 26.1% |
-| sf_hot | 0.181 | 513 | 3.7% | 0.94 | 0.076 | 12.5% |
-| fs_cold | 0.115 | 366 | 8.6% | 1.35 | 0.161 | 12.3% |
-| fs_hot | 0.120 | 353 | 4.9% | 0.59 | 0.102 | 9.8% |
-| tt_0v8 | 0.036 | 321 | 15.4% | 5.41 | 0.726 | 16.0% |
+| Corner | Slope (mV/ps) | VDD - V_trip (mV) | Cell against replica | t_fix nominal (ns) | f | t_SE - t_WL sigma (ns) | Split sigma / mean |
+|---|---|---|---|---|---|---|---|
+| tt | 0.154 | 445 | 4.9% | -0.40 | 1.16 | 0.094 | 10.9% |
+| tt_cold | 0.159 | 461 | 6.0% | -0.06 | 1.02 | 0.158 | 14.6% |
+| tt_hot | 0.147 | 431 | 4.1% | -0.61 | 1.27 | 0.072 | 10.8% |
+| ss_cold | 0.124 | 480 | 6.8% | 0.03 | 0.99 | 0.260 | 18.3% |
+| ss_hot | 0.119 | 437 | 4.4% | -0.77 | 1.29 | 0.100 | 11.4% |
+| ff_cold | 0.204 | 445 | 5.4% | -0.17 | 1.07 | 0.099 | 17.3% |
+| ff_hot | 0.182 | 430 | 3.9% | -0.48 | 1.24 | 0.065 | 10.2% |
+| sf_cold | 0.214 | 557 | 4.9% | -0.26 | 1.07 | 0.209 | 26.1% |
+| sf_hot | 0.181 | 513 | 3.7% | -0.54 | 1.24 | 0.076 | 12.5% |
+| fs_cold | 0.115 | 366 | 8.6% | -0.24 | 1.09 | 0.161 | 12.3% |
+| fs_hot | 0.120 | 353 | 4.9% | -0.81 | 1.37 | 0.102 | 9.8% |
+| tt_0v8 | 0.036 | 321 | 15.4% | 0.35 | 0.96 | 0.726 | 16.0% |
 
 Samples whose run failed or was not run, each counted as a miss:
 
