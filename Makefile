@@ -21,7 +21,7 @@ LAYOUTS    := bitcell_frame bitcell_array2x2 $(EDGES:%=bitcell_frame_%) $(EDGES:
 SCHEMATICS := bitcell bitcell_frame bitcell_array2x2 sense_amplifier \
               bitcell_replica bitcell_load bitcell_dummy bitcell_replica_frame bitcell_load_frame bitcell_dummy_frame \
               precharge column_mux write_driver_latch output_latch column_slice \
-              row_driver row_nand predecoder wordline_header row_periphery control
+              row_driver row_nand predecoder wordline_header row_periphery control sram16x16
 BENCHES    := snm write offset sense setup_hold slice_write slice_read slice_standby wordline wakeup row_standby
 
 GENERATORS := $(wildcard layout/lib/*.tcl layout/params/*.tcl) layout/build.tcl
@@ -48,7 +48,7 @@ build/layout.stamp: $(GENERATORS)
 # ----------------------------------------------------------------------------
 
 netlist: $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/sizes.stamp build/netlist/sense_amplifier.stamp \
-         build/netlist/column.stamp build/netlist/row.stamp build/netlist/control.stamp \
+         build/netlist/column.stamp build/netlist/row.stamp build/netlist/control.stamp build/netlist/macro.stamp \
          $(EDGES:%=build/netlist/bitcell_frame_%.spice) $(EDGES:%=build/netlist/bitcell_array2x2_%.spice)
 
 # A netlist holds every schematic below it, so each one depends on all sheets
@@ -94,6 +94,13 @@ build/netlist/control.stamp: schematic/control_write.tcl schematic/typeout.tcl l
                              $(wildcard schematic/control*.* schematic/write_replica*.* schematic/replica_column.* \
                                         schematic/dummy_row.*)
 	tclsh schematic/control_write.tcl check
+	@mkdir -p build/netlist
+	@touch $@
+
+# The committed macro schematic must be what its writer types out
+build/netlist/macro.stamp: schematic/macro_write.tcl schematic/typeout.tcl layout/params/macro.tcl layout/lib/params.tcl \
+                           schematic/sram16x16.sch schematic/sram16x16.sym
+	tclsh schematic/macro_write.tcl check
 	@mkdir -p build/netlist
 	@touch $@
 
