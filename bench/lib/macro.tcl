@@ -147,12 +147,13 @@ proc macro::sources {vdd accesses high period {change 0.1e-9} {highs {}}} {
 # a symmetric cell left to the operating point can sit at its metastable
 # point. The control block starts idle.
 #
-# The cells are set by a current of `push` into each storage node that
-# ends at 0.4 ns, not by .ic: in this deck an .ic on the 650 storage nodes
-# took 60 to 165 s of matrix loads in the operating point, against under
-# 20 s for the whole run with the currents. The currents only choose the
-# state that the operating point settles in, and are gone before CLK rises.
-proc macro::initial {vdd stored word {push 2e-6}} {
+# The cells are set by a current drawn out of each cell's low node until
+# 0.4 ns, not by .ic: in this deck an .ic on the 650 storage nodes took 60
+# to 165 s of matrix loads in the operating point, against under 20 s for
+# the whole run with the currents. The current is larger than a pull-up
+# can give at any corner, so the operating point has no other solution:
+# at 2 uA into both nodes, 154 cells settled the wrong way at ff_hot.
+proc macro::initial {vdd stored word {push 50e-6}} {
     set shape [shape]
     if {[llength $stored] != [dict get $shape rows]} {
         error "stored data has [llength $stored] rows, not [dict get $shape rows]"
@@ -191,10 +192,8 @@ proc macro::initial {vdd stored word {push 2e-6}} {
     set index 0
     set amount [format %g $push]
     foreach {cell bit} $levels {
-        set sign [expr {$bit ? "" : "-"}]
-        set other [expr {$bit ? "-" : ""}]
-        lappend lines "Ipush[incr index] 0 $cell.q pwl(0 $sign$amount 0.3n $sign$amount 0.4n 0)" \
-                      "Ipush[incr index] 0 $cell.qb pwl(0 $other$amount 0.3n $other$amount 0.4n 0)"
+        set low [expr {$bit ? "qb" : "q"}]
+        lappend lines "Ipush[incr index] $cell.$low 0 pwl(0 $amount 0.3n $amount 0.4n 0)"
     }
     set ics {}
     for {set b 0} {$b < [dict get $shape bits]} {incr b} {
@@ -309,4 +308,41 @@ proc macro::need {values name} {
         error "figure $name is '$value', not a number"
     }
     return $value
+}
+
+# Fails unless the operating point that the log prints holds every cell of
+# `stored` in its state
+proc macro::checkStates {text stored vdd} {
+    set start [string first "Initial Transient Solution" $text]
+    if {$start < 0} {
+        error "the log prints no initial transient solution"
+    }
+    set levels {}
+    foreach line [split [string range $text $start end] \n] {
+        if {[regexp {^xmacro\.xr(\d+)c(\d+)\.q\s+(\S+)\s*$} $line -> r c level]} {
+            dict set levels $r,$c $level
+        }
+    }
+    set wrong {}
+    set r 0
+    foreach row $stored {
+        set c 0
+        foreach bit $row {
+            if {![dict exists $levels $r,$c]} {
+                error "the initial solution has no level of cell r${r}c$c"
+            }
+            set level [dict get $levels $r,$c]
+            if {![string is double -strict $level]} {
+                error "cell r${r}c$c starts at '$level', not a number"
+            }
+            if {($level > $vdd / 2.0) != $bit} {
+                lappend wrong r${r}c$c
+            }
+            incr c
+        }
+        incr r
+    }
+    if {[llength $wrong] > 0} {
+        error "[llength $wrong] cells start in the wrong state, first [lindex $wrong 0]"
+    }
 }

@@ -63,6 +63,15 @@ proc read::deck {run} {
         lappend measures [format "meas tran charge integ i(vvdd) from=%.4gn to=%.4gn" \
             [expr {$start * 1e9}] [expr {$stop * 1e9}]]
         set control [list run]
+        foreach {name net} [list wlen xmacro.xctl.xlogic.wl_en rwl xmacro.xctl.rwl wl xmacro.wl$row \
+                det xmacro.xctl.xlogic.det le xmacro.le] {
+            lappend saved v($net)
+            lappend measures "meas tran t$name when v($net)=$half rise=1"
+        }
+        for {set b 0} {$b < $bits} {incr b} {
+            set out [expr {(($word >> $b) & 1) ? "out" : "outb"}]
+            lappend measures "meas tran tsa$b when v(xmacro.xs$b.$out)=$half rise=1"
+        }
     }
     lappend lines ".save [join $saved]" [format ".tran %g %g" $step $stop] ".control" \
         {*}$control {*}$measures quit ".endc" ".end"
@@ -86,8 +95,27 @@ proc read::figures {values vdd sample} {
         for {set b 0} {$b < $bits} {incr b} {
             lappend times [macro::need $values tq$b]
         }
-        dict set figures access_ns [expr {1e9 * ([tcl::mathfunc::max {*}$times] - $clock)}]
-        dict set figures energy_pj [expr {-1e12 * $vdd * [macro::need $values charge]}]
+        set last [tcl::mathfunc::max {*}$times]
+        if {[tcl::mathfunc::min {*}$times] <= $clock} {
+            error "Q changed before CLK rose"
+        }
+        set charge [macro::need $values charge]
+        if {$charge >= 0} {
+            error "the supply took no charge in the cycle ($charge C)"
+        }
+        dict set figures access_ns [expr {1e9 * ($last - $clock)}]
+        dict set figures energy_pj [expr {-1e12 * $vdd * $charge}]
+
+        # Stage times from CLK, for the datasheet
+        set amplifiers {}
+        for {set b 0} {$b < $bits} {incr b} {
+            lappend amplifiers [macro::need $values tsa$b]
+        }
+        foreach {name time} [list wl_en [macro::need $values twlen] rwl [macro::need $values trwl] \
+                wl [macro::need $values twl] det [macro::need $values tdet] se [macro::need $values tse] \
+                amplifier [tcl::mathfunc::max {*}$amplifiers] le [macro::need $values tle]] {
+            dict set figures t_${name}_ns [expr {1e9 * ($time - $clock)}]
+        }
     }
     return $figures
 }
@@ -96,6 +124,7 @@ proc read::main {} {
     set run [macro::environment]
     set sample [expr {[dict get $run seed] ne ""}]
     set log [macro::simulate [dict get $run folder] [deck $run]]
+    macro::checkStates $log [macro::readArray $read::address $read::word] [dict get $run vdd]
     dict for {name value} [figures [macro::values $log] [dict get $run vdd] $sample] {
         puts [format "%s = %.6g" $name $value]
     }
