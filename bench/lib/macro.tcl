@@ -276,7 +276,7 @@ proc macro::simulate {folder deck} {
     puts $channel $deck
     close $channel
     set log [file join $folder run.log]
-    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b -o run.log deck.spice" >@ stdout 2>@ stderr} message]} {
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b -o run.log deck.spice >console.log 2>&1"} message]} {
         error "ngspice failed in $folder: $message"
     }
     set channel [open $log r]
