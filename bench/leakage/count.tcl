@@ -21,22 +21,23 @@ namespace eval count {
 # other element that is not a subcircuit call fails.
 proc count::parse {text} {
     set lines {}
+    set number 0
     foreach line [split $text \n] {
+        incr number
         if {[string index $line 0] eq "+"} {
             if {![llength $lines]} {
                 error "a continuation line starts the netlist"
             }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
+            lset lines end end "[lindex $lines end end] [string range $line 1 end]"
         } else {
-            lappend lines $line
+            lappend lines [list $number $line]
         }
     }
 
     set cells [dict create]
     set current ""
-    set number 0
-    foreach line $lines {
-        incr number
+    foreach entry $lines {
+        lassign $entry number line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue

@@ -72,11 +72,15 @@ proc leakage::settled {log} {
     }
 }
 
+proc leakage::standby {log} {
+    settled $log
+    figures [macro::values $log]
+}
+
 proc leakage::main {} {
     set run [macro::environment]
     set log [macro::simulate [dict get $run folder] [deck $run]]
-    settled $log
-    dict for {name value} [figures [macro::values $log]] {
+    dict for {name value} [standby $log] {
         puts [format "%s = %.6g" $name $value]
     }
 }
