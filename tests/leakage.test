@@ -187,6 +187,16 @@ test leakage-macro {the macro netlist settles in standby with bitlines high and 
     lmap net {xmacro.bl0 xmacro.blb15 xmacro.wl0 xmacro.wl15} {dict get $levels $net}
 } -result {1 1 0 0}
 
+test leakage-blocks {devices are grouped by the block of the macro} -body {
+    lmap name {xmacro.xr15c3.xpg1 xmacro.xs2.xwd.xp xmacro.xctl.xlogic.xh_1 xmacro.xrow.xheader.xh_1} {
+        count::Block $name
+    }
+} -result {array slices control row}
+
+test leakage-block-unknown {a device outside the blocks of the macro fails} -body {
+    failure {count::Block xmacro.xspare.xn}
+} -result {device xmacro.xspare.xn is in no block of the macro}
+
 # ----------------------------------------------------------------------------
 # Off currents and the sum
 # ----------------------------------------------------------------------------

@@ -349,6 +349,36 @@ proc count::terms {counts currents} {
     lsort -real -decreasing -index 3 $terms
 }
 
+# Share of the count in each block of the macro
+proc count::blocks {devices levels currents} {
+    set shares [dict create]
+    foreach device $devices {
+        set found [classify [list $device] $levels]
+        dict for {kind number} [dict get $found counts] {
+            set block [Block [lindex $device 0]]
+            if {![dict exists $shares $block]} {
+                dict set shares $block 0.0
+            }
+            dict set shares $block [expr {[dict get $shares $block] + $number * [dict get $currents $kind]}]
+        }
+    }
+    return $shares
+}
+
+proc count::Block {name} {
+    set part [lindex [split $name .] 1]
+    if {[regexp {^xr\d+c\d+$} $part]} {
+        return array
+    } elseif {[regexp {^xs\d+$} $part]} {
+        return slices
+    }
+    set blocks {xctl control xrow row}
+    if {![dict exists $blocks $part]} {
+        error "device $name is in no block of the macro"
+    }
+    dict get $blocks $part
+}
+
 proc count::total {terms} {
     set sum 0.0
     foreach term $terms {
@@ -410,6 +440,9 @@ proc count::main {arguments} {
         lassign $term kind number current product
         puts [format "%-28s %-12s %4d x %8.4f pA = %8.4f nA" [lindex $kind 0] [Size $kind] $number \
             [expr {1e12 * $current}] [expr {1e9 * $product}]]
+    }
+    dict for {block share} [blocks $devices $levels $currents] {
+        puts [format "%s_na = %.6g" $block [expr {1e9 * $share}]]
     }
     puts [format "devices = %d" [llength $devices]]
     puts [format "not_modelled = %d" [llength [dict get $found open]]]
