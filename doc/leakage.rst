@@ -107,10 +107,10 @@ at its source and VDD on its drain, each in a run folder of its own. The count i
 over the kinds of the number of devices times their off current.
 
 The following are not modelled: devices whose gate or channel terminal has no known level
-(519 of the 3,540 devices, among them the stacks of two off devices, the loads of VVDD and
-the middle nodes of the dummy and replica rows), the junction leakage of devices that are
-not counted, gate leakage, and the lower drain-induced leakage of a device whose drain sits
-a threshold short of the rail.
+(519 of the 3,540 devices, among them the stacks of two off devices and the headers and
+loads of the switched rails, which float between the rails in standby), the junction
+leakage of devices that are not counted, gate leakage, and the lower leakage of a device
+whose drain sits a threshold short of a rail.
 
 The count at tt is given in the following table, largest term first, from ``tclsh
 bench/leakage/count.tcl 44.1115`` with the SIGNOFF variables set to the tt header without

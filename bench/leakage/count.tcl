@@ -100,11 +100,7 @@ proc count::parse {text} {
 
 # Words of a line, with a quoted expression kept whole
 proc count::Words {line} {
-    set words {}
-    foreach {whole} [regexp -all -inline {(?:[^\s']|'[^']*')+} $line] {
-        lappend words $whole
-    }
-    return $words
+    regexp -all -inline {(?:[^\s']|'[^']*')+} $line
 }
 
 # Devices of `cell` placed as `name` on `nets`, each {name model polarity d g
@@ -269,10 +265,10 @@ proc count::levels {devices seeds} {
 # parameters), and the devices left out. A device is counted when its gate
 # is at the level of one channel terminal and the other terminal is at the
 # other rail. Not modelled: devices with a gate or channel terminal of
-# unknown level (stacks of two off devices, the loads of VVDD, whose
-# current the off header already carries), junction leakage of devices
-# that are not counted, gate leakage, and any current of devices at a
-# level between the rails.
+# unknown level (stacks of two off devices, and the headers and loads of
+# the switched rails VVDD, which float between the rails in standby),
+# junction leakage of devices that are not counted, gate leakage, and the
+# lower leakage of a device whose drain sits a threshold short of a rail.
 proc count::classify {devices levels} {
     set counts [dict create]
     set open {}
