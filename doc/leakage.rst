@@ -201,20 +201,21 @@ ngspice's analysis time, and the analysis holds the operating point and the tran
    * - Step
      - Time (s)
    * - Set-up
-     - 7.2
-   * - Operating point
-     - 11.9
+     - 6.6
+   * - Operating point, 145 iterations
+     - 7.8
    * - Transient, 67 time points
-     - 2.2
+     - 2.4
    * - Wall
-     - 21.3
-   * - Peak memory
-     - 2,330 MB
+     - 16.8
 
-The bench takes one core for about 0.36 core-minutes at each corner. The wall time depends
-on the load of the machine: the same deck at a 50 ps step took 27.9 s, and the whole
-``signoff sim`` run of section 3 took 15.1 s. The count runs thirteen one-device decks and
-takes 2.7 s in all.
+The peak resident size was 2,330 MB, and the bench takes one core for about 0.28
+core-minutes at each corner. The times depend on the load of the machine, which ran other
+simulations on its other cores: the whole ``signoff sim`` run of section 3 took 15.2 s,
+with 6.7 s of analysis. The operating point starts with gmin stepping, because at tt the
+plain Newton start failed and cost 101 of 246 iterations. KLU is chosen as the solver,
+which took 31 s of CPU time against 51 s for Sparse 1.3 in a 12 ns run. The count runs
+thirteen one-device decks and takes 2.6 s in all.
 
 6. Open items
 =============

@@ -34,10 +34,13 @@ proc leakage::deck {run} {
     lappend lines "xmacro [join $pins] q0 q1 q2 q3 vdd 0 sram16x16"
     lappend lines {*}[macro::initial $vdd [macro::checkerboard] 0]
 
-    # Solver and GMIN
-    # KLU takes the run from 51 s to 31 s against Sparse 1.3 at tt. GMIN is
-    # cut from 1 pS, which would put about 1 pA across every junction.
-    lappend lines ".option klu" ".option gmin=1e-15"
+    # Solver, operating point and GMIN
+    # KLU took 31 s of CPU time against 51 s for Sparse 1.3 in a 12 ns run
+    # at tt. The operating point goes straight to gmin stepping, because
+    # the plain Newton start failed there and cost 101 of its 246
+    # iterations. GMIN is cut from 1 pS, which would put about 1 pA across
+    # every junction.
+    lappend lines ".option klu noopiter" ".option gmin=1e-15"
 
     lappend lines ".save i(vvdd)" [format ".tran %g %g" $step $stop] ".control" run \
         [format "meas tran early avg i(vvdd) from=%.4gn to=%.4gn" [expr {$early * 1e9}] [expr {$late * 1e9}]] \
