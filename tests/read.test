@@ -5,7 +5,8 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set argv0 [file join $root tests read.test]
 source [file join $root bench read run.tcl]
 
 # Values of a nominal run at tt, as the log prints them
