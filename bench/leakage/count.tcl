@@ -175,7 +175,7 @@ proc count::Device {name model nets parameters} {
 # ----------------------------------------------------------------------------
 
 # Logic levels that the bench sets: the rails, the low inputs, and the
-# cells and latches that macro::initial pushes or sets with .ic
+# cells and latches that macro::initial pulls low or sets with .ic
 proc count::seeds {vdd} {
     variable low
     set levels [dict create vdd 1 0 0]
@@ -183,8 +183,10 @@ proc count::seeds {vdd} {
         dict set levels $pin 0
     }
     foreach line [macro::initial $vdd [macro::checkerboard] 0] {
-        if {[regexp {^Ipush\d+ 0 (\S+) pwl\(0 (-?)} $line -> net sign]} {
-            dict set levels [string tolower $net] [expr {$sign eq "-" ? 0 : 1}]
+        if {[regexp {^Ipush\d+ (\S+)\.(q|qb) 0 pwl\(0 [0-9.e+-]+ } $line -> cell low]} {
+            set cell [string tolower $cell]
+            dict set levels $cell.$low 0
+            dict set levels $cell.[expr {$low eq "q" ? "qb" : "q"}] 1
         } elseif {[string match .ic* $line]} {
             foreach {- net value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $line] {
                 dict set levels [string tolower $net] [expr {$value > $vdd / 2.0}]

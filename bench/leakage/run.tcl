@@ -84,6 +84,7 @@ proc leakage::standby {log} {
 proc leakage::main {} {
     set run [macro::environment]
     set log [macro::simulate [dict get $run folder] [deck $run]]
+    macro::checkStates $log [macro::checkerboard] [dict get $run vdd]
     dict for {name value} [standby $log] {
         puts [format "%s = %.6g" $name $value]
     }
