@@ -20,10 +20,10 @@ are off with the supply across them.
 The leakage bench (``bench/leakage/run.tcl``) is a command bench of the cell sram16x16. It
 writes one deck into the run folder, runs it with one ngspice thread and prints
 standby_na. VDD is a source at the corner's supply, and CLK, CE, WE, A[5:0] and D[3:0] are
-held at 0 V from t = 0. A checkerboard is stored, cell (r, c) holding (r + c) mod 2, through
-the push currents of the library of the macro benches, which end at 0.4 ns. GMIN is cut
-from 1 pS to 1 fS, because at the default ngspice puts about 1 pA across every junction.
-The transient runs to 10 ns at a 200 ps step and saves only the supply current.
+held at 0 V from t = 0. A checkerboard is stored, cell (r, c) holding (r + c) mod 2, by the
+library of the macro benches, which draws 50 uA out of each cell's low node until 0.4 ns.
+GMIN is cut from 1 pS to 1 fS, because at the default ngspice puts about 1 pA across every
+junction. The transient runs to 10 ns at a 50 ps step and saves only the supply current.
 
 The rules that the bench applies to its log are given in the following table. A run that
 breaks one of them exits non-zero and prints no figure.
@@ -35,6 +35,8 @@ breaks one of them exits non-zero and prints no figure.
      - Limit
    * - Operating point
      - Reached without falling back on a transient
+   * - Cells at the operating point
+     - Every cell of the array in its stored state
    * - Supply current, 8 to 9 ns and 9 to 10 ns
      - Delivered by VDD in both windows
    * - Change between the two windows
@@ -42,42 +44,46 @@ breaks one of them exits non-zero and prints no figure.
    * - standby_na
      - Mean supply current from 9 to 10 ns, in nA
 
-After the push currents end, the storage nodes return from past the rails through the
-cells' weak devices, and the supply current takes about 8 ns to come within 0.5% of its
-level. The settling is shown in the following table, from a run of the same deck at a
-50 ps step to 12 ns with the current averaged over each nanosecond. A negative value is
-current that flows back into VDD.
+After the pull-down currents end, the low nodes return from below ground, and the supply
+current comes within 0.1% of its level by 8 ns. The settling is shown in the following
+table, from a run of the same deck to 14 ns with the current averaged over each
+nanosecond. A negative value is current that flows back into VDD.
 
 .. list-table::
    :header-rows: 1
 
    * - Window (ns)
      - Supply current (nA)
+   * - 3 to 4
+     - -217.21
    * - 4 to 5
-     - -61.12
+     - 1.46
    * - 5 to 6
-     - 25.68
+     - 37.03
    * - 6 to 7
-     - 40.57
+     - 42.97
    * - 7 to 8
-     - 43.34
+     - 44.00
    * - 8 to 9
-     - 43.93
+     - 44.19
    * - 9 to 10
-     - 44.07
+     - 44.22
    * - 10 to 11
-     - 44.12
-   * - 11 to 12
-     - 44.13
+     - 44.22
+   * - 13 to 14
+     - 44.22
+
+The step is 50 ps because the figure depends on it. At 200 ps the two windows differed by
+1.6%, which fails the bench, and at 100 ps standby_na came out 0.25% high.
 
 3. Standby current
 ==================
 
 The standby current at tt and 27 C on the schematic is given in the following table, from
 ``signoff sim`` on a copy of ``signoff/sram16x16.toml`` that adds the leakage bench as a
-command bench of sram16x16 with no layout, with ``--corner tt --schematic``. The run gave
-the row leakage as met on the schematic. A run of the bench by hand on the same header and
-cells gave the same figure, and the same deck at a 50 ps step gave 44.07 nA.
+command bench of sram16x16, with ``--corner tt --schematic``. The run gave the row leakage
+as met on the schematic. A run of the bench by hand on the same header and cells gave the
+same figure.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +92,7 @@ cells gave the same figure, and the same deck at a 50 ps step gave 44.07 nA.
      - standby_na
      - Limit
    * - tt, 1.0 V, 27 C
-     - 44.11 nA
+     - 44.22 nA
      - At most 100 nA
 
 No other corner has been run. The extracted macro does not exist yet, because the macro
@@ -113,7 +119,7 @@ leakage of devices that are not counted, gate leakage, and the lower leakage of 
 whose drain sits a threshold short of a rail.
 
 The count at tt is given in the following table, largest term first, from ``tclsh
-bench/leakage/count.tcl 44.1115`` with the SIGNOFF variables set to the tt header without
+bench/leakage/count.tcl 44.2168`` with the SIGNOFF variables set to the tt header without
 mismatch and the macro's schematic cells as signoff writes them. The blocks that hold each
 kind were read from the netlist.
 
@@ -181,7 +187,7 @@ kind were read from the netlist.
      - 43.137
      -
 
-The count is 43.14 nA against 44.11 nA from the bench, a ratio of 0.978. The count fails
+The count is 43.14 nA against 44.22 nA from the bench, a ratio of 0.976. The count fails
 when the ratio lies outside 1/1.4 to 1.4, so a bench figure wrong by a factor of two is
 caught. Of the count, 34.84 nA lies in the control block, 8.25 nA in the four column
 slices and 0.04 nA in the array. These agree with the 35.90 nA of the control block (Read path and control block,
@@ -201,20 +207,21 @@ ngspice's analysis time, and the analysis holds the operating point and the tran
    * - Step
      - Time (s)
    * - Set-up
-     - 6.6
-   * - Operating point, 145 iterations
-     - 7.8
-   * - Transient, 67 time points
-     - 2.4
+     - 8.3
+   * - Operating point, 125 iterations
+     - 2.6
+   * - Transient, 214 time points
+     - 6.2
    * - Wall
-     - 16.8
+     - 17.0
 
 The peak resident size was 2,330 MB, and the bench takes one core for about 0.28
 core-minutes at each corner. The times depend on the load of the machine, which ran other
-simulations on its other cores: the whole ``signoff sim`` run of section 3 took 15.2 s,
-with 6.7 s of analysis. The operating point starts with gmin stepping, because at tt the
-plain Newton start failed and cost 101 of 246 iterations. KLU is chosen as the solver,
-which took 31 s of CPU time against 51 s for Sparse 1.3 in a 12 ns run. The count runs
+simulations on its other cores: the whole ``signoff sim`` run of section 3 took 21.8 s,
+with 13.2 s of analysis. The operating point starts with gmin stepping, because at tt the
+plain Newton start failed and cost 101 of 226 iterations. KLU is chosen as the solver,
+which took 31 s of CPU time against 51 s for Sparse 1.3 in a 12 ns run with the earlier
+push currents of 2 uA into both nodes of each cell. The count runs
 thirteen one-device decks and takes 2.6 s in all.
 
 6. Open items

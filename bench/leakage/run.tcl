@@ -5,18 +5,19 @@
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] bench lib macro.tcl]
 
 namespace eval leakage {
-    variable step   200e-12
+    variable step   50e-12
     variable stop   10e-9
     variable window 1e-9
     variable drift  0.01
 }
 
 # Deck of the standby run. CE, CLK, WE, A and D are held low from the
-# start. After the push currents of macro::initial end, the supply current
-# takes about 8 ns to come within 0.5% of its level at tt, so it is
-# averaged over the last nanosecond of 10 ns and compared with the
-# nanosecond before. A step of 200 ps gives 0.09% more than 50 ps and
-# saves 4 s of the transient. The run's times go to the log through rusage.
+# start. After the pull-down currents of macro::initial end, the supply
+# current comes within 0.1% of its level by 8 ns at tt, so it is averaged
+# over the last nanosecond of 10 ns and compared with the nanosecond
+# before. The step stays at 50 ps, because at 200 ps the two windows
+# differed by 1.6% and at 100 ps the figure came out 0.25% high. The
+# run's times go to the log through rusage.
 proc leakage::deck {run} {
     variable step
     variable stop
@@ -36,8 +37,8 @@ proc leakage::deck {run} {
 
     # Solver, operating point and GMIN
     # KLU took 31 s of CPU time against 51 s for Sparse 1.3 in a 12 ns run
-    # at tt. The operating point goes straight to gmin stepping, because
-    # the plain Newton start failed there and cost 101 of its 246
+    # at tt with the earlier 2 uA push currents. The operating point goes straight to gmin stepping, because
+    # the plain Newton start failed there and cost 101 of its 226
     # iterations. GMIN is cut from 1 pS, which would put about 1 pA across
     # every junction.
     lappend lines ".option klu noopiter" ".option gmin=1e-15"
