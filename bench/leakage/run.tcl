@@ -37,10 +37,10 @@ proc leakage::deck {run} {
 
     # Solver, operating point and GMIN
     # KLU took 31 s of CPU time against 51 s for Sparse 1.3 in a 12 ns run
-    # at tt with the earlier 2 uA push currents. The operating point goes straight to gmin stepping, because
-    # the plain Newton start failed there and cost 101 of its 226
-    # iterations. GMIN is cut from 1 pS, which would put about 1 pA across
-    # every junction.
+    # at tt with the earlier 2 uA push currents. The operating point goes
+    # straight to gmin stepping, because the plain Newton start failed
+    # there and cost 101 of its 226 iterations. GMIN is cut from 1 pS,
+    # which would put about 1 pA across every junction.
     lappend lines ".option klu noopiter" ".option gmin=1e-15"
 
     lappend lines ".save i(vvdd)" [format ".tran %g %g" $step $stop] ".control" run \
