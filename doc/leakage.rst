@@ -8,9 +8,9 @@ Standby leakage (sram16x16)
 The macro is in standby while CE is low and CLK is held low. PRE_N is then low, so the
 precharge pfets hold every bitline at VDD, and CEB is high, so the headers cut the switched
 rails VVDD of the row periphery and the control block off from VDD. The wordline drivers
-hold every wordline low. Each bitcell has three devices off with VDD across them: the pull-up of the
-node that stores 0, the pull-down of the node that stores 1 and the access device on the
-side of the 0. These are standard devices, and the standby current is set instead by the
+hold every wordline low. Each bitcell has three devices off with VDD across them: the
+pull-up of the node that stores 0, the pull-down of the node that stores 1 and the access
+device on the side of the 0. These are standard devices, and the standby current is set instead by the
 pfet_01v8_lvt devices at L = 0.50 um of the control block and the column periphery that
 are off with the supply across them.
 
