@@ -190,9 +190,13 @@ kind were read from the netlist.
 The count is 43.14 nA against 44.22 nA from the bench, a ratio of 0.976. The count fails
 when the ratio lies outside 1/1.4 to 1.4, so a bench figure wrong by a factor of two is
 caught. Of the count, 34.84 nA lies in the control block, 8.25 nA in the four column
-slices and 0.04 nA in the array. These agree with the 35.90 nA of the control block (Read path and control block,
-section 4) and the 2.16 nA a slice on the extracted slice (Column periphery of one bit,
-section 9).
+slices and 0.04 nA in the array. These are within 5% of the 35.90 nA of the control block
+(Read path and control block, section 4) and the 2.16 nA a slice on the extracted slice
+(Column periphery of one bit, section 9).
+
+The levels were compared with the operating point that the bench's log prints at tt.
+Every net given a level lies within a fifth of the supply of it except nine, which sit a
+threshold short of the rail (0.80 V and 0.21 V) behind a conducting nfet or pfet.
 
 5. Cost
 =======
