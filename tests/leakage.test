@@ -178,6 +178,10 @@ test leakage-seeds {the checkerboard and latch seeds of the bench} -body {
     }
 } -result {0 1 1 1 0 1 0 0 0}
 
+test leakage-seeds-again {a second call gives the same seeds} -body {
+    expr {[count::seeds 1.0] eq [count::seeds 1.0]}
+} -result 1
+
 test leakage-macro {the macro netlist settles in standby with bitlines high and wordlines low} -body {
     set channel [open [file join $root build netlist sram16x16.spice] r]
     set text [read $channel]

@@ -183,10 +183,10 @@ proc count::seeds {vdd} {
         dict set levels $pin 0
     }
     foreach line [macro::initial $vdd [macro::checkerboard] 0] {
-        if {[regexp {^Ipush\d+ (\S+)\.(q|qb) 0 pwl\(0 [0-9.e+-]+ } $line -> cell low]} {
+        if {[regexp {^Ipush\d+ (\S+)\.(q|qb) 0 pwl\(0 [0-9.e+-]+ } $line -> cell side]} {
             set cell [string tolower $cell]
-            dict set levels $cell.$low 0
-            dict set levels $cell.[expr {$low eq "q" ? "qb" : "q"}] 1
+            dict set levels $cell.$side 0
+            dict set levels $cell.[expr {$side eq "q" ? "qb" : "q"}] 1
         } elseif {[string match .ic* $line]} {
             foreach {- net value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $line] {
                 dict set levels [string tolower $net] [expr {$value > $vdd / 2.0}]
