@@ -296,7 +296,7 @@ proc main {arguments} {
     report $path
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {main $argv} message]} {
         fail $message
     }

@@ -92,7 +92,7 @@ proc main {arguments} {
     spit $path [join $lines \n]\n
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {main $argv} message]} {
         fail $message
     }

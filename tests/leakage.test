@@ -19,7 +19,7 @@ proc case {name} {
 }
 
 proc standby {name} {
-    format %.4f [dict get [leakage::standby [case $name.log]] standby_na]
+    format %.4f [dict get [leakage::standby [case $name.txt]] standby_na]
 }
 
 proc failure {script} {
@@ -206,23 +206,23 @@ test leakage-block-unknown {a device outside the blocks of the macro fails} -bod
 # ----------------------------------------------------------------------------
 
 test leakage-device {the off current of a one-device run} -body {
-    count::current [case device.log]
+    count::current [case device.txt]
 } -result 3.386416e-10
 
 test leakage-device-zero {a zero off current fails} -body {
-    failure {count::current [case device_zero.log]}
+    failure {count::current [case device_zero.txt]}
 } -result {off current 0 A is not positive}
 
 test leakage-device-negative {a negative off current fails} -body {
-    failure {count::current [case device_negative.log]}
+    failure {count::current [case device_negative.txt]}
 } -result {off current -2.5e-12 A is not positive}
 
 test leakage-device-missing {a run without its figure fails} -body {
-    failure {count::current [case device_missing.log]}
+    failure {count::current [case device_missing.txt]}
 } -result {no figure ioff in the log}
 
 test leakage-device-garbled {an off current that is not a number fails} -body {
-    failure {count::current [case device_garbled.log]}
+    failure {count::current [case device_garbled.txt]}
 } -result {figure ioff is '3.38o6416e-10', not a number}
 
 set wide   {sky130_fd_pr__pfet_01v8_lvt {w 2.00 l 0.50}}

@@ -130,7 +130,7 @@ proc read::main {} {
     }
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch read::main message]} {
         puts stderr "read: $message"
         exit 1

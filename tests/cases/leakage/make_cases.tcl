@@ -30,7 +30,7 @@ set cases [list \
     device_garbled [list "ioff = 3.38o6416e-10"]]
 
 foreach {name lines} $cases {
-    set channel [open [file join $folder $name.log] w]
+    set channel [open [file join $folder $name.txt] w]
     puts $channel "* written by tests/cases/leakage/make_cases.tcl"
     foreach line $lines {
         puts $channel $line
