@@ -2,7 +2,7 @@
 # macro_cost.tcl   set-up, run time and memory of the macro benches
 # ----------------------------------------------------------------------------
 #
-#   tclsh study/macro_cost.tcl ?-from FOLDER? ?-report PATH?
+#   tclsh study/macro_cost.tcl ?-from FOLDER? ?-report PATH? ?-only {BENCH ...}?
 #
 # Runs again, one at a time, the decks that the last `signoff run` left in
 # build/signoff/sram16x16/spec, with ngspice's resource figures, and writes
@@ -67,11 +67,13 @@ proc measure {from bench corner} {
 
 proc main {arguments} {
     set from [file join $::root build signoff sram16x16 spec]
+    set only {}
     set path [file join $::root study macro_cost.md]
     foreach {key value} $arguments {
         switch -- $key {
             -from {set from $value}
             -report {set path $value}
+            -only {set only $value}
             default {error "unknown option $key"}
         }
     }
@@ -83,6 +85,9 @@ proc main {arguments} {
         "| Run | Set-up (s) | Analysis (s) | Total (s) | Time points | Peak memory (MB) |" \
         "|---|---|---|---|---|---|"]
     foreach {bench corner about} $::runs {
+        if {[llength $only] > 0 && $bench ni $only} {
+            continue
+        }
         set figures [measure $from $bench $corner]
         dict with figures {
             lappend lines [format "| %s | %.1f | %.1f | %.1f | %d | %.0f |" $about \
