@@ -650,9 +650,8 @@ read sample.
      - moderate
      - The mismatch runs skipped ss_cold, tt_0v8 and 24 samples of tt_cold.
      - Every 1.0 V corner and tt_0v8 is in the run list, seed by seed over the corners,
-       and a sample not run counts as a miss in the report. 427 of the 600 samples ran (all 50 at fs_hot, 33 to 35 at each other corner), no run failed, and the 173 not run are misses.
-     - The mismatch table of the study; the samples not run are held by
-       ``unbuilt:study:replica_ratio``.
+       and a sample not run counts as a miss in the report. All 600 samples ran, in parts with ``-resume 1``, and no run failed.
+     - The mismatch table of the study (Read path and control block, section 5).
    * - T3-6
      - moderate
      - One run of the bench of one bit took 129 s and 1.21 GB at tt, too slow for the

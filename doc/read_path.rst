@@ -185,9 +185,9 @@ The ports of control are listed in the following table.
 The figures below come from ``tclsh study/replica_ratio.tcl -samples 50`` on one build, run
 in parts: the small decks and nominal runs; the mismatch runs corner by corner
 (``-reuse 1``), stopped once fs_hot had its 50 samples; the rest seed by seed over the
-other corners (``-reuse 1 -resume 1 -interleave 1``), stopped at the end of the working
-session; and the report (Replica ratio of the read path) and ``bench/lib/cycle_time.tcl``
-written from the runs made (``-reuse 2``). Its bench
+other corners (``-reuse 1 -resume 1 -interleave 1``), stopped at the end of a working
+session; the last 173 (``-reuse 1 -resume 1``), after which the script wrote the report
+(Replica ratio of the read path) and ``bench/lib/cycle_time.tcl`` from all 600. Its bench
 holds one bit of the macro: the control block on schematics, and the column slices, row
 periphery, bitcell and bitcell variants as extracted cells. Each nominal run reads a
 stored 1 from row 15, writes a 0 into it and reads it back, at a 50 ps step.
@@ -608,9 +608,9 @@ across them.
 
 Each mismatch sample is a read of the stored 1 and a write of 0 at the cycle time of the
 corner, at a 50 ps step, with the kit's mismatch on and seed s for sample s. The split of
-the samples is given in the following table. A sample not run counts as a miss; the
-mismatch runs were stopped at the end of the working session, and the table says how many
-ran at each corner.
+the samples is given in the following table. The 600 samples ran in two parts: 427 in the
+first, which was stopped, and the other 173 with ``-resume 1``, which keeps the runs
+whose log is written, so that every sample ran once on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -627,115 +627,115 @@ ran at each corner.
      - Runs failed
      - Not run
    * - tt
-     - 202.3
-     - 260.9
-     - 28.6
+     - 197.4
+     - 259.9
+     - 31.1
      - 0
-     - 2.48, 0.094
+     - 2.47, 0.095
      - 4.57
      - 2.68
-     - 35 of 35
+     - 50 of 50
      - 0
-     - 15
+     - 0
    * - tt_cold
      - 197.9
-     - 280.3
-     - 40.9
+     - 280.0
+     - 43.3
      - 0
-     - 3.19, 0.158
+     - 3.18, 0.155
      - 4.55
      - 2.94
-     - 34 of 34
+     - 50 of 50
      - 0
-     - 16
+     - 0
    * - tt_hot
      - 158.2
-     - 229.2
-     - 24.7
+     - 225.4
+     - 24.6
      - 0
-     - 2.23, 0.072
+     - 2.22, 0.075
      - 4.74
      - 2.48
-     - 35 of 35
+     - 50 of 50
      - 0
-     - 15
+     - 0
    * - ss_cold
      - 187.8
-     - 287.1
-     - 52.4
+     - 285.9
+     - 52.9
      - 0
-     - 4.48, 0.260
+     - 4.45, 0.263
      - 6.42
      - 4.28
-     - 33 of 33
+     - 50 of 50
      - 0
-     - 17
+     - 0
    * - ss_hot
      - 164.2
-     - 213.2
-     - 24.2
+     - 214.9
+     - 23.3
      - 0
-     - 2.61, 0.100
+     - 2.61, 0.101
      - 6.26
      - 3.07
-     - 35 of 35
+     - 50 of 50
      - 0
-     - 15
+     - 0
    * - ff_cold
      - 216.8
-     - 283.6
-     - 49.1
+     - 291.7
+     - 48.7
      - 0
-     - 2.34, 0.099
+     - 2.33, 0.096
      - 3.44
      - 2.17
-     - 34 of 34
+     - 50 of 50
      - 0
-     - 16
+     - 0
    * - ff_hot
      - 177.8
-     - 237.4
-     - 24.2
+     - 236.0
+     - 22.4
      - 0
-     - 1.96, 0.065
+     - 1.95, 0.064
      - 3.65
      - 2.08
-     - 34 of 34
+     - 50 of 50
      - 0
-     - 16
+     - 0
    * - sf_cold
      - 184.9
-     - 324.7
-     - 84.6
+     - 334.3
+     - 88.7
      - 0
-     - 3.48, 0.209
+     - 3.46, 0.198
      - 4.84
      - 4.09
-     - 34 of 34
+     - 50 of 50
      - 0
-     - 16
+     - 0
    * - sf_hot
      - 198.0
-     - 271.0
-     - 34.0
+     - 268.0
+     - 33.4
      - 0
-     - 2.23, 0.076
+     - 2.22, 0.073
      - 4.59
      - 2.73
-     - 34 of 34
+     - 50 of 50
      - 0
-     - 16
+     - 0
    * - fs_cold
      - 167.9
-     - 222.7
-     - 27.4
+     - 221.7
+     - 27.1
      - 0
-     - 2.87, 0.161
+     - 2.86, 0.167
      - 5.13
      - 5.43
-     - 35 of 35
+     - 50 of 50
      - 0
-     - 15
+     - 0
    * - fs_hot
      - 116.7
      - 153.6
@@ -749,24 +749,23 @@ ran at each corner.
      - 0
    * - tt_0v8
      - 144.0
-     - 228.9
-     - 36.6
+     - 230.8
+     - 41.8
      - 0
-     - 9.50, 0.726
+     - 9.48, 0.737
      - 6.85
      - 8.54
-     - 34 of 34
+     - 50 of 50
      - 0
-     - 16
+     - 0
 
-Of the 600 samples, 427 ran before the runs were stopped: all 50 at fs_hot, which went
-first, and 33 to 35 seeds (from seed 1) at every other corner; the other 173 are misses
-of the study and stay in ``signoff/pending``. No run failed. Every sample run has its split
-above 100 mV, the least being 116.7 mV at fs_hot, where the nominal split is also least; no
-sample had SE before the wordline, and every write run, those at tt_0v8 included, flipped
-its cell before the write replica ended the pulse, at least 3.4 ns before it at 1.0 V and
-6.9 ns at tt_0v8. The split's sigma is 9.8% of its mean at fs_hot, twice the 4.9% of a cell
-against its replica cell; the rest is the detector's trip and the timing chains.
+All 600 samples ran, and no run failed. Every sample has its split above 100 mV, the
+least being 116.7 mV at fs_hot, where the nominal split is also least; the next least at
+1.0 V is 158.2 mV at tt_hot, and 144.0 mV at tt_0v8. No sample had SE before the wordline,
+and every write, those at tt_0v8 included, flipped its cell before the write replica ended
+the pulse, at least 3.4 ns before it at 1.0 V and 6.9 ns at tt_0v8. The split's sigma is
+9.8% of its mean at fs_hot, twice the 4.9% of a cell against its replica cell; the rest is
+the detector's trip and the timing chains.
 
 With the replica cut to r = 11 (``tclsh study/replica_ratio.tcl -short 50 -corners
 fs_hot``, report Replica cut 30% short), the same 50 seeds at fs_hot give a least split
