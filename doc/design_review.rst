@@ -604,8 +604,11 @@ configuration.
        1.50/0.50 the fault halves it to 0.75/0.50. It stays listed with its figures:
        slice_read 0 errors and slice_write written at all twelve corners, the data-line
        split of slice_read 0.4% (fs_cold) to 10.8% (ss_cold) lower. The macro's read
-       bench is to report the split at the amplifier's inputs.
-     - The faults check of the sign-off run; held by
+       bench prints dl_split_mv, the split at the amplifiers' inputs at SE (183.7 mV at
+       tt against 260.8 mV on the bitlines), but no row of the specification holds that
+       figure, so no macro row can see the fault.
+     - The faults check of the sign-off run, and dl_split_mv of the read bench
+       (Macro on schematics, sections 3 and 4); held by
        ``sram16x16:faults:mux_pfet_halved``.
 
 9. Cases of the review of the read path, settled on schematics
@@ -644,8 +647,11 @@ read sample.
        seeds give a least of 116.7 mV at r = 16 and 83.0 mV at r = 11.
        bl_diff_mc_first10 and its pending row are retired; bl_diff_mc_worst is set to
        fs_hot.
-     - ``tclsh study/replica_ratio.tcl -short 50 -corners fs_hot``; the fault itself
-       waits for the macro's read bench (``unbuilt:fault:replica_short``).
+     - ``tclsh study/replica_ratio.tcl -short 50 -corners fs_hot``, and the fault
+       replica_short on the schematic item of bl_diff_mc_worst in the sign-off run of the
+       macro on schematics: least 103.8 mV with the cut against 121.1 mV without, so the
+       fault is uncaught there and listed (``sram16x16:faults:replica_short``, Macro on
+       schematics, section 5).
    * - T3-4
      - moderate
      - The mismatch runs skipped ss_cold, tt_0v8 and 24 samples of tt_cold.
@@ -658,8 +664,12 @@ read sample.
        macro's read rows.
      - A read-only sample that ends 0.5 ns after the amplifier's decision takes 23.0 s
        and 1.28 GB at tt at a 50 ps step, the coarsest step within 1 mV (100 ps moves
-       the split by 7.5 mV).
-     - ``tclsh study/read_cost.tcl`` and tests/read_cost.test.
+       the split by 7.5 mV). On the macro schematic a mismatch sample is one read of
+       address 63, preloaded by currents out of the cells' low nodes instead of .ic,
+       which cost 60 to 165 s in the operating point, and stops once every amplifier has
+       decided.
+     - ``tclsh study/read_cost.tcl`` and tests/read_cost.test; the macro's figures in
+       ``tclsh study/macro_cost.tcl`` (Macro on schematics, section 7).
    * - T3-7
      - serious
      - t_fix was 1.06 ns at tt and 1.37 ns at fs_cold, so the split followed gate delays
@@ -679,7 +689,8 @@ read sample.
    * - T3-9
      - serious
      - At 60 s a sample the sign-off run would take at least 270 core-minutes.
-     - A read sample is aimed at 30 s; it takes 23.0 s at tt (T3-6). The macro's
-       benches and the whole run's core-minutes come with the macro.
-     - ``tclsh study/read_cost.tcl``; the macro's cost is held by
-       ``sram16x16:spec:bl_diff_mc_worst``.
+     - A read sample is aimed at 30 s; it takes 23.0 s at tt on the bench of one bit
+       (T3-6). The macro benches' set-up, run time and memory and the whole sign-off
+       run's wall time are in the macro's datasheet.
+     - ``tclsh study/macro_cost.tcl`` and the sign-off runs named in Macro on
+       schematics, section 7.

@@ -94,3 +94,215 @@ The benches are given in the following table.
    * - pattern
      - errors
      - Writes and reads through the ports (Pattern test)
+
+3. Read on the schematic
+========================
+
+The nominal read at each corner is given in the following table, from the sign-off run
+``signoff run signoff/sram16x16.toml -j 5`` of this build (the spec item of each row
+that holds the schematic). Times are from CLK rising, each at 0.5 VDD. The amplifier's
+time is the last of the four outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split (mV)
+     - Data-line split (mV)
+     - Access (ns)
+     - Energy (pJ)
+     - wl_en (ns)
+     - RWL (ns)
+     - WL (ns)
+     - DET (ns)
+     - SE (ns)
+     - Amplifier (ns)
+   * - tt
+     - 260.8
+     - 183.7
+     - 7.31
+     - 2.16
+     - 0.86
+     - 2.70
+     - 4.73
+     - 5.53
+     - 6.16
+     - 6.98
+   * - tt_cold
+     - 286.8
+     - 200.2
+     - 7.54
+     - 1.93
+     - 0.85
+     - 2.63
+     - 4.72
+     - 5.73
+     - 6.38
+     - 7.20
+   * - tt_hot
+     - 248.6
+     - 175.0
+     - 7.33
+     - 2.82
+     - 0.89
+     - 2.86
+     - 4.83
+     - 5.55
+     - 6.19
+     - 7.02
+   * - ss_cold
+     - 298.3
+     - 193.9
+     - 10.65
+     - 1.83
+     - 1.22
+     - 3.66
+     - 6.74
+     - 7.95
+     - 9.00
+     - 10.11
+   * - ss_hot
+     - 239.2
+     - 168.5
+     - 9.31
+     - 2.43
+     - 1.20
+     - 3.65
+     - 6.25
+     - 7.00
+     - 7.86
+     - 8.90
+   * - ff_cold
+     - 283.6
+     - 202.2
+     - 5.70
+     - 2.05
+     - 0.62
+     - 2.01
+     - 3.56
+     - 4.36
+     - 4.82
+     - 5.46
+   * - ff_hot
+     - 254.3
+     - 175.8
+     - 5.94
+     - 3.85
+     - 0.69
+     - 2.31
+     - 3.84
+     - 4.54
+     - 5.02
+     - 5.71
+   * - sf_cold
+     - 373.2
+     - 177.6
+     - 8.51
+     - 1.70
+     - 0.79
+     - 2.82
+     - 5.40
+     - 6.21
+     - 7.16
+     - 8.05
+   * - sf_hot
+     - 291.2
+     - 183.9
+     - 6.93
+     - 2.27
+     - 0.81
+     - 2.65
+     - 4.58
+     - 5.26
+     - 5.86
+     - 6.64
+   * - fs_cold
+     - 234.9
+     - 187.2
+     - 8.56
+     - 2.18
+     - 1.13
+     - 3.23
+     - 5.54
+     - 6.47
+     - 7.23
+     - 8.19
+   * - fs_hot
+     - 161.5
+     - 107.6
+     - 8.65
+     - 5.90
+     - 1.14
+     - 3.61
+     - 5.90
+     - 6.53
+     - 7.28
+     - 8.28
+
+Every corner meets the bl_diff row. The least split, 161.5 mV, is at fs_hot, the corner
+that the read-path study named, and the largest at ff, 283.6 mV at ff_cold, is under the
+300 mV of the stretch row (on the bench of one bit with extracted cells it was 325 mV).
+Access is 7.31 ns at tt and 10.65 ns at ss_cold, against 10 ns and the 20 ns stretch row.
+The bench of one bit gave 9.79 ns at tt with its extracted slices and row periphery, so
+about 2.5 ns of that figure is wiring that the schematic lacks.
+
+The energy of a read at tt is 2.16 pJ, over the 2 pJ of the stretch row, which is missed.
+The wordline falls about 2.5 ns after SE (8.6 ns from CLK at tt, in the cross-check run of
+section 6), so every column's low bitline runs down to ground before the precharge returns,
+and the sixteen bitlines alone take 0.23 pJ of it. At the hot corners the supply's leakage
+over the long cycle adds to the read, most at fs_hot (5.90 pJ over a 35.5 ns cycle).
+
+The data-line split at the amplifiers is 70% of the bitline split at tt and 48% at sf_cold,
+because the data lines' capacitance is shared through the mux at SE. It is the figure in
+which a weak mux shows (T3-5).
+
+4. Mismatch
+===========
+
+A mismatch sample is one read with the kit's mismatch on and seed s for sample s. The
+splits of the 50 samples at tt (bl_diff_mc) and at fs_hot (bl_diff_mc_worst) are given in
+the following table, from the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least split (mV)
+     - Mean (mV)
+     - Sigma (mV)
+     - Least data-line split (mV)
+     - Mean data-line split (mV)
+   * - tt
+     - 209.8
+     - 252.8
+     - 23.9
+     - 143.4
+     - 178.4
+   * - fs_hot
+     - 121.1
+     - 158.0
+     - 15.7
+     - 75.8
+     - 105.9
+
+Both rows are met on the schematic. At fs_hot the least of 50 lies 2.3 sigma under the
+mean. The read-path study's bench of one bit, with extracted cells, gave 116.7 mV there
+over the same seeds (Read path and control block, section 5).
+
+5. Replica cut 30% short
+========================
+
+The fault replica_short cuts r from 16 to 11 in ``layout/params/control.tcl``, and the
+replica column's schematic is typed out again from it (``tests/faults/replica_short.patch``).
+Until the macro is laid out the layout item of bl_diff_mc_worst fails in every run, so the
+fault is judged on the row's schematic item. In the sign-off run above, its 50 samples at
+fs_hot gave a least split of 103.8 mV (mean 136.6 mV, sigma 13.2 mV), against 121.1 mV
+without the cut, and the row was met, so the fault is uncaught on the schematic and stays
+in ``signoff/pending``.
+
+The cut lowers the least by 14%, where on the bench of one bit with extracted cells it
+lowered it by 29% (116.7 to 83.0 mV). Without wiring, C_rbl is 20.5 fF at tt and a bitline
+14.8 fF (section 6), against 31.7 and 67.7 fF extracted, so the replica's discharge is a
+smaller share of t_SE - t_WL and the gate copy's fixed time a larger one. The fault is to
+be judged again on the extracted macro. The design is not changed to catch it on the
+schematic, because the gate copy is set for the extracted cells.
