@@ -76,7 +76,7 @@ proc macro::pwl {name net points} {
     set level [lindex $points 1]
     foreach {time value} [lrange $points 2 end] {
         if {$value != $level} {
-            append text [format " %.4gn %g %.4gn %g" [expr {$time * 1e9}] $level \
+            append text [format " %.7gn %g %.7gn %g" [expr {$time * 1e9}] $level \
                 [expr {($time + $edge) * 1e9}] $value]
             set level $value
         }
