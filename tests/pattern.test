@@ -51,6 +51,11 @@ test pattern-preload-rows {rows 0 and 15 hold the preload, the rows between the 
         [lindex $stored 15 3] [lindex $stored 0 3]
 } -result {{0 1 1 1 1} {1 0 0 0 0} {1 0 0 1 0} 1 1}
 
+test pattern-start-count {both nodes of all 256 cells are checked before the first access} -body {
+    set checks [pattern::start [pattern::stored $pattern::preload]]
+    list [llength [dict keys $checks]] [dict get $checks start_r0c3_q] [dict get $checks start_r7c3_q]
+} -result {512 1 0}
+
 test pattern-checks-count {four Q bits an access and both nodes of 32 cells} -body {
     llength [dict keys [pattern::checks $pattern::accesses $pattern::preload $pattern::held]]
 } -result [expr {17 * 4 + 32 * 2}]
@@ -128,6 +133,10 @@ test pattern-cell-flipped {a flipped cell counts both of its nodes} -body {
 test pattern-wrong-lines {each wrong bit is named with its level} -body {
     lrange [report q_zero_0v201] 2 end
 } -result {{wrong: q0_access16 at 0.201 V, expected 0}}
+
+test pattern-preload-flipped {a cell in the wrong state before the first access voids the run} -body {
+    failure {report preload_flipped}
+} -result {the preload did not take at 2 storage nodes, wrong: start_r7c3_q at 0.999 V, expected 0}
 
 # ----------------------------------------------------------------------------
 # Short access

@@ -38,6 +38,11 @@ namespace eval pattern {
     }
     variable held 10
 
+    # The cells are set with 10 uA, because with the library's 2 uA the
+    # operating point at fs_hot left the cells of position 3 in rows 0 and 15
+    # in the opposite state
+    variable push 10e-6
+
     # Access 8 has a high phase of this fraction of the corner's, and
     # access 9 changes A, WE and D 0.1 ns after that early fall
     variable short       8
@@ -45,7 +50,10 @@ namespace eval pattern {
 
     # Levels are read this long before the next rising edge of CLK
     variable lead   0.2e-9
-    variable step   50e-12
+
+    # No edge is timed here, only levels, so the step is left to the
+    # truncation error under a cap of 1 ns
+    variable step   1e-9
 }
 
 # ----------------------------------------------------------------------------
@@ -139,6 +147,22 @@ proc pattern::checks {accesses preload held} {
     return $checks
 }
 
+# Both nodes of every cell before the first rising edge of CLK
+proc pattern::start {stored} {
+    set checks {}
+    set r 0
+    foreach row $stored {
+        set c 0
+        foreach bit $row {
+            dict set checks start_r${r}c${c}_q $bit
+            dict set checks start_r${r}c${c}_qb [expr {1 - $bit}]
+            incr c
+        }
+        incr r
+    }
+    return $checks
+}
+
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
@@ -164,6 +188,7 @@ proc pattern::deck {run} {
     variable short
     variable lead
     variable step
+    variable push
     set vdd [dict get $run vdd]
     set half [expr {$vdd / 2.0}]
     set timing [timing [dict get $run corner]]
@@ -175,7 +200,7 @@ proc pattern::deck {run} {
         ".include [dict get $run header]" ".include [dict get $run netlist]"]
     lappend lines {*}[macro::sources $vdd $accesses [dict get $timing high] $period 0.1e-9 \
         [dict get $timing highs]]
-    lappend lines {*}[macro::initial $vdd [stored $preload] $held]
+    lappend lines {*}[macro::initial $vdd [stored $preload] $held $push]
 
     # Levels
     set saved {v(xmacro.acc) v(xmacro.se)}
@@ -184,15 +209,22 @@ proc pattern::deck {run} {
     for {set b 0} {$b < $bits} {incr b} {
         lappend saved v(q$b)
     }
-    dict for {name value} [checks $accesses $preload $held] {
-        if {[regexp {^q(\d+)_access(\d+)$} $name -> b k]} {
+    set checks [dict merge [start [stored $preload]] [checks $accesses $preload $held]]
+    dict for {name value} $checks {
+        if {[regexp {^start_(r\d+c\d+)_(q|qb)$} $name -> cell node]} {
+            set at [expr {$macro::t0 - $lead}]
+            set net v(xmacro.x$cell.$node)
+            lappend saved $net
+        } elseif {[regexp {^q(\d+)_access(\d+)$} $name -> b k]} {
             set at [expr {$macro::t0 + ($k + 1) * $period - $lead}]
             set net v(q$b)
         } else {
             regexp {^(r\d+c\d+)_(q|qb)$} $name -> cell node
             set at [expr {$stop - $lead}]
             set net v(xmacro.x$cell.$node)
-            lappend saved $net
+            if {$net ni $saved} {
+                lappend saved $net
+            }
         }
         lappend measures [format "meas tran %s find %s at=%.6gn" $name $net [expr {$at * 1e9}]] \
             "echo level $name \$&$name"
@@ -256,8 +288,16 @@ proc pattern::report {path corner vdd} {
     variable accesses
     variable preload
     variable held
+    set preset [start [stored $preload]]
     set checks [checks $accesses $preload $held]
-    set levels [levels::read $path [concat [dict keys $checks] short_acc short_se]]
+    set levels [levels::read $path [concat [dict keys $preset] [dict keys $checks] short_acc short_se]]
+
+    # A cell left in the wrong state by the operating point voids the run
+    lassign [count $levels $preset $vdd] unset nodes
+    if {$unset} {
+        error "the preload did not take at $unset storage nodes, [lindex $nodes 0]"
+    }
+
     lassign [count $levels $checks $vdd] errors wrong
     set lines [list "errors = $errors" [overlap $levels [timing $corner]]]
     concat $lines $wrong

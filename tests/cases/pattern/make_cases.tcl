@@ -30,6 +30,21 @@ foreach {address word} $memory {
         dict set nominal ${cell}_qb [expr {$bit ? 0.001 : 0.999}]
     }
 }
+# Every cell before the first access: rows 0 and 15 from the preload, the
+# rows between them the complement of row 0
+set preload {0 10  1 5  2 5  3 5  60 5  61 10  62 10  63 11}
+for {set r 0} {$r < 16} {incr r} {
+    for {set c 0} {$c < 16} {incr c} {
+        set row [expr {$r == 15 ? 15 : 0}]
+        set word [dict get $preload [expr {4 * $row + $c % 4}]]
+        set bit [expr {($word >> ($c / 4)) & 1}]
+        if {$r != 0 && $r != 15} {
+            set bit [expr {1 - $bit}]
+        }
+        dict set nominal start_r${r}c${c}_q [expr {$bit ? 0.999 : 0.001}]
+        dict set nominal start_r${r}c${c}_qb [expr {$bit ? 0.001 : 0.999}]
+    }
+}
 dict set nominal short_acc 238.2e-9
 dict set nominal short_se  243.5e-9
 
@@ -47,6 +62,7 @@ set cases {
     undecided       {q2_access8 0.5}                        {}                        {}
     write_changes_q {q0_access9 0.002 q1_access9 0.99 q2_access9 0.002 q3_access9 0.99} {} {}
     cell_flipped    {r0c0_q 0.001 r0c0_qb 0.999}            {}                        {}
+    preload_flipped {start_r7c3_q 0.999 start_r7c3_qb 0.001} {}                       {}
     se_early        {short_se 241.19e-9}                     {}                        {}
     se_late         {short_se 241.21e-9}                     {}                        {}
     acc_late        {short_acc 241.11e-9}                    {}                        {}
