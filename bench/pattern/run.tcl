@@ -29,18 +29,20 @@ namespace eval pattern {
         {read 63}
     }
 
-    # Preload of the first and last rows by address; rows 1 to 14 hold the
-    # complement of row 0, so that the read of row 0 sees the opposite data
-    # on the access devices of every other row
+    # Preload of the first and last rows by address. Rows 1 to 14 hold the
+    # complement of row 0, so that a read of row 0 sees the opposite data on
+    # the access devices of every other row.
     variable preload {
         0  10    1   5    2   5    3   5
         60  5   61  10   62  10   63  11
     }
+
+    # Word held by Q at the start
     variable held 10
 
     # The cells are set with 10 uA, because with the library's 2 uA the
     # operating point at fs_hot left the cells of position 3 in rows 0 and 15
-    # in the opposite state
+    # in the opposite state.
     variable push 10e-6
 
     # Access 8 has a high phase of this fraction of the corner's, and
@@ -51,9 +53,10 @@ namespace eval pattern {
     # Levels are read this long before the next rising edge of CLK
     variable lead   0.2e-9
 
-    # No edge is timed here, only levels, so the step is left to the
-    # truncation error under a cap of 1 ns
-    variable step   1e-9
+    # No edge is timed here, only levels, but the step is held to 0.25 ns,
+    # because at 1 ns a read at sf_cold came out wrong that is right at
+    # 50 ps and at 0.25 ns.
+    variable step   250e-12
 }
 
 # ----------------------------------------------------------------------------
@@ -313,7 +316,7 @@ proc pattern::main {} {
     }
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch pattern::main message]} {
         puts stderr "pattern: $message"
         exit 1
