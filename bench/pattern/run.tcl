@@ -40,11 +40,6 @@ namespace eval pattern {
     # Word held by Q at the start
     variable held 10
 
-    # The cells are set with 10 uA, because with the library's 2 uA the
-    # operating point at fs_hot left the cells of position 3 in rows 0 and 15
-    # in the opposite state.
-    variable push 10e-6
-
     # Access 8 has a high phase of this fraction of the corner's, and
     # access 9 changes A, WE and D 0.1 ns after that early fall
     variable short       8
@@ -191,7 +186,6 @@ proc pattern::deck {run} {
     variable short
     variable lead
     variable step
-    variable push
     set vdd [dict get $run vdd]
     set half [expr {$vdd / 2.0}]
     set timing [timing [dict get $run corner]]
@@ -203,7 +197,7 @@ proc pattern::deck {run} {
         ".include [dict get $run header]" ".include [dict get $run netlist]"]
     lappend lines {*}[macro::sources $vdd $accesses [dict get $timing high] $period 0.1e-9 \
         [dict get $timing highs]]
-    lappend lines {*}[macro::initial $vdd [stored $preload] $held $push]
+    lappend lines {*}[macro::initial $vdd [stored $preload] $held]
 
     # Levels
     set saved {v(xmacro.acc) v(xmacro.se)}
