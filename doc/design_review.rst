@@ -242,9 +242,12 @@ inverter chains, which showed it to be worse than the reading estimated.
      - The input latches open only while CLK is low and the main wordline, SE and the
        write drivers are all off. The short-clock case of the pattern bench changes WE
        and D as well as A.
-     - The latches' enable in control_logic (``doc/read_path.rst`` section 1), and
-       the read-path study, whose inputs change right after CLK falls. Open:
-       ``unbuilt:cell:control:latch_enable`` for the pattern bench's case.
+     - The latches' enable in control_logic (``doc/read_path.rst`` section 1), the
+       read-path study, whose inputs change right after CLK falls, and access 8 of the
+       pattern bench, CLK high for 0.2 of the corner's high phase with A, WE and D all
+       changed 0.1 ns after it falls: no wrong bit at any of the twelve corners on the
+       macro schematic (Write and read pattern test, sections 4 and 5). The extracted
+       macro is still to run it (``unbuilt:cell:control:latch_enable``).
 
 4. Cases of the review of the first cell
 ========================================
@@ -341,7 +344,10 @@ The others concern parts not built yet and are held by rows of ``signoff/pending
      - The row periphery takes 4.17 pA in standby at tt (``doc/row_periphery.rst``).
        The control block's RWL, CWL and WLX drivers sit on a header of their own; its
        standby current at tt is 25.5 nA (``tclsh study/replica_ratio.tcl -samples 50 -resume 1`` (``study/replica_ratio.md``)).
-       The read out of standby is held by the pattern bench: ``sram16x16:spec:pattern``.
+       The pattern bench reads straight out of a standby cycle at every corner, ss_cold
+       and tt_0v8 among them, with no wrong bit on the macro schematic (Write and read
+       pattern test, section 5); the standby current of the macro schematic is 44.2 nA
+       at tt (Standby leakage). The layout item stays in ``sram16x16:spec:pattern``.
    * - T2-8
      - serious
      - RWL fires on every access, so the replica detector ends a write after one read

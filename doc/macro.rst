@@ -99,7 +99,7 @@ The benches are given in the following table.
 ========================
 
 The nominal read at each corner is given in the following table, from the sign-off run
-``signoff run signoff/sram16x16.toml -j 5`` of this build (the spec item of each row
+``signoff run signoff/sram16x16.toml -j 8`` of this build (the spec item of each row
 that holds the schematic). Times are from CLK rising, each at 0.5 VDD. The amplifier's
 time is the last of the four outputs.
 
@@ -247,8 +247,8 @@ The bench of one bit gave 9.79 ns at tt with its extracted slices and row periph
 about 2.5 ns of that figure is wiring that the schematic lacks.
 
 The energy of a read at tt is 2.16 pJ, over the 2 pJ of the stretch row, which is missed.
-The wordline falls about 2.5 ns after SE (8.6 ns from CLK at tt, in the cross-check run of
-section 6), so every column's low bitline runs down to ground before the precharge returns,
+The wordline falls about 2.5 ns after SE (8.6 ns from CLK at tt, in a run by hand of the
+macro deck of section 6 with the wordline's fall measured as well), so every column's low bitline runs down to ground before the precharge returns,
 and the sixteen bitlines alone take 0.23 pJ of it. At the hot corners the supply's leakage
 over the long cycle adds to the read, most at fs_hot (5.90 pJ over a 35.5 ns cycle).
 
@@ -306,3 +306,136 @@ lowered it by 29% (116.7 to 83.0 mV). Without wiring, C_rbl is 20.5 fF at tt and
 smaller share of t_SE - t_WL and the gate copy's fixed time a larger one. The fault is to
 be judged again on the extracted macro. The design is not changed to catch it on the
 schematic, because the gate copy is set for the extracted cells.
+
+6. Cross-checks
+===============
+
+Each figure of the read bench is compared at tt with a second simulation or a hand sum
+(``tclsh study/macro_check.tcl``, report Read bench figures against second simulations).
+The read bench's deck is run once, and then the following.
+
+* A column copy, slice 0 and the 64 cells of its columns with every input copied from the
+  macro run's waveforms, gives the split at SE and the time from SE to Q.
+* The macro without its array gives the time from CLK to SE, so that access is checked as
+  the sum of two stages measured apart.
+* The imaginary part of each switched net's admittance at 1 MHz in the idle macro, times
+  the net's swing in the read and VDD, summed over 37 nets (the sixteen bitline pairs, the
+  data lines, WL15, PRE, SE, LE, ACC, WLEN, RBL, RWL, WLX, wl_en, SEL3, SELB3 and the
+  amplifiers' outputs), gives the energy by hand.
+
+The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Read bench
+     - Second simulation
+     - Ratio
+     - Bounds
+   * - split_mv
+     - 260.8
+     - 260.7
+     - 0.999
+     - 0.9 to 1.1
+   * - access_ns
+     - 7.308
+     - 7.303 (6.158 + 1.144)
+     - 0.999
+     - 0.9 to 1.1
+   * - energy_pj
+     - 2.157
+     - 1.327
+     - 0.615
+     - 0.6 to 1.2
+
+The energy's bounds are wide, because the hand sum leaves out the control block's inner
+nets, the amplifiers' own nodes and the leakage over the cycle, so it falls short of the
+whole. They still catch a factor of two either way. The largest terms of the hand sum are
+PRE (390 fF, 0.40 pJ), SE (97 fF, 0.10 pJ) and the sixteen bitline pairs (0.29 pJ). The
+standby current is checked against the off currents counted from the netlist (Standby
+leakage, 44.2 nA against 43.1 nA). The split is also compared with the hand value of the
+read-path study at tt, C_rbl (VDD - V_trip) / (n I_replica) times the slope I_cell / C_bl
+of the extracted cells, 209 mV (report Replica ratio of the read path, section Split at
+SE). The macro's 260.8 mV is 1.25 times it. The hand value is taken on the study's
+extracted cells, which the schematic lacks, and it leaves out the detector's lag, so it is
+a check of the figure's size and sense only.
+
+7. Cost
+=======
+
+The set-up, run time and peak memory of each macro bench are given in the following table
+(``tclsh study/macro_cost.tcl``, report Cost of the macro benches), each deck of the sign-off
+runs run again alone on one thread. The analysis includes the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Set-up (s)
+     - Analysis (s)
+     - Total (s)
+     - Peak memory (MB)
+   * - read, nominal, tt
+     - 6.2
+     - 58.8
+     - 65.1
+     - 2323
+   * - read, nominal, ss_cold
+     - 5.9
+     - 68.0
+     - 73.9
+     - 2324
+   * - read, mismatch sample, tt
+     - 6.3
+     - 17.1
+     - 23.4
+     - 2323
+   * - read, mismatch sample, fs_hot
+     - 5.9
+     - 19.7
+     - 25.5
+     - 2323
+   * - pattern, tt
+     - 5.5
+     - 199.2
+     - 204.7
+     - 2333
+   * - pattern, ss_cold
+     - 5.7
+     - 312.4
+     - 318.1
+     - 2339
+   * - pattern, tt_0v8
+     - 5.3
+     - 290.6
+     - 296.0
+     - 2344
+   * - leakage, tt
+     - 5.8
+     - 9.1
+     - 15.0
+     - 2330
+
+A mismatch read sample takes 23.4 s at tt, under the 30 s aimed at, and holds 2.32 GB,
+over the 2 GB aimed at. The memory is the macro's 3,540 devices after set-up, which no
+step or window changes. Eight parallel runs need about 19 GB.
+
+The whole sign-off run, ``signoff run signoff/sram16x16.toml -j 8`` on this build, took
+35.5 minutes of wall time and 153 core-minutes (user and system time of the run and its
+simulations), under the 200 core-minutes of the budget. The spec check took 16.6 minutes
+and the faults 18.9, most of it replica_short, whose 50 samples the sign-off command runs
+on one core. A run with ``-j 2`` was not made; at its core-minutes it would take at least
+77 minutes.
+
+8. Open items
+=============
+
+The following items are open, each with its row in ``signoff/pending``.
+
+* The macro is not laid out, so every row of the macro fails on its layout item, and the
+  figures above hold the schematic only.
+* The fault replica_short is uncaught on the schematic (section 5).
+* The fault mux_pfet_halved lowers dl_split_mv, which no row holds (T3-5).
+* The read energy misses the 2 pJ stretch row (section 3).
+* A mismatch sample holds 2.32 GB against the 2 GB aimed at (section 7).

@@ -15,12 +15,13 @@ command bench that writes its own deck, runs ngspice on one thread and prints
 
 Before the first access the array holds a preload. The first and last rows hold the words of
 section 3, and rows 1 to 14 hold the complement of row 0, so that a read of row 0 sees the
-opposite data on the access devices of every other row. The cells are set by currents of
-10 uA into the storage nodes that end at 0.4 ns. With the library's default of 2 uA the
-operating point at fs_hot and ff_hot left the cells of position 3 in rows 0 and 15 in the
-opposite state, and the first runs read those words back inverted. Every storage node of the
-array is therefore checked at 0.8 ns, and a run in which any node is on the wrong side is
-void and fails, because its wrong bits would not be the macro's.
+opposite data on the access devices of every other row. The cells are set by the library of the macro benches, which draws 50 uA out of each
+cell's low node until 0.4 ns, more than a pull-up can give. The first runs, with 2 uA
+pushed into both storage nodes, left the cells of position 3 in rows 0 and 15 in the
+opposite state at fs_hot and ff_hot, and read those words back inverted; 10 uA set them
+right at those corners, and the library's pull-down has since replaced both. Every
+storage node of the array is therefore checked at 0.8 ns, and a run in which any node is
+on the wrong side is void and fails, because its wrong bits would not be the macro's.
 
 The following levels are counted. A level is a logic 1 above 0.8 VDD and a logic 0 below
 0.2 VDD, so a level in between is always a wrong bit.
@@ -268,70 +269,57 @@ are given in the following table.
 5. Results
 ==========
 
-The bench was run at the twelve corners of the specification on the schematic netlist of
-the macro, one ngspice thread in a folder of its own for each run, with the header and cell
-files as the sign-off run writes them and the environment that it sets. A run is named
-after its corner and its step (``pattern tt 1 ns``). The wrong bits of the runs at a step
-of 1 ns are given in the following table.
+The wrong bits at every corner are given in the following table. The column at 0.25 ns is
+the sign-off run ``signoff run signoff/sram16x16.toml -j 8`` of the macro on schematics
+(the schematic item of the pattern row), with the cells set by the library's pull-down
+currents. The column at 1 ns is the first series of runs, each by hand in a folder of its
+own with the header and cell files as the sign-off run writes them.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Errors
-     - Wrong levels
-     - Run
+     - Errors at 1 ns
+     - Errors at 0.25 ns
    * - tt
      - 0
-     - none
-     - pattern tt 1 ns
+     - 0
    * - tt_cold
      - 0
-     - none
-     - pattern tt_cold 1 ns
+     - 0
    * - tt_hot
      - 0
-     - none
-     - pattern tt_hot 1 ns
+     - 0
    * - ss_cold
      - 0
-     - none
-     - pattern ss_cold 1 ns
+     - 0
    * - ss_hot
      - 0
-     - none
-     - pattern ss_hot 1 ns
+     - 0
    * - ff_cold
      - 0
-     - none
-     - pattern ff_cold 1 ns
+     - 0
    * - ff_hot
      - 0
-     - none
-     - pattern ff_hot 1 ns
+     - 0
    * - sf_cold
      - 4
-     - q0_access16, q1_access16, q2_access16, q3_access16
-     - pattern sf_cold 1 ns
+     - 0
    * - sf_hot
      - 0
-     - none
-     - pattern sf_hot 1 ns
+     - 0
    * - fs_cold
      - 0
-     - none
-     - pattern fs_cold 1 ns
+     - 0
    * - fs_hot
      - 0
-     - none
-     - pattern fs_hot 1 ns
+     - 0
    * - tt_0v8
      - 0
-     - none
-     - pattern tt_0v8 1 ns
+     - 0
 
-The four wrong levels at sf_cold are the simulator's (section 6). At the bench's step of
-0.25 ns, tt, ss_cold, sf_cold and tt_0v8 gave no error.
+No corner gives a wrong bit at the bench's step. The four wrong levels at sf_cold and 1 ns
+(Q0 to Q3 after access 16) are the simulator's (section 6).
 
 6. Step and cost
 ================
@@ -445,11 +433,7 @@ gives 0 on the same log.
 
 The following items are open.
 
-* Only tt, ss_cold, sf_cold and tt_0v8 have been run at the bench's step of 0.25 ns. The
-  other eight corners have been run at 1 ns only, where they gave no error.
 * The cause of the wrong reads at sf_cold and a 1 ns step has not been traced. A deck of
   the standby case alone (a write, standby, a read and a read) read right at sf_cold at
   both 1 ns and 50 ps.
-* The read bench sets its cells with the library's 2 uA, which at fs_hot and ff_hot left
-  cells in the opposite state in this bench. Its preload has not been checked.
-* The bench has been run on the schematic netlist only, not on extracted cells.
+* The bench has been run on the schematic netlist only, because the macro is not laid out.

@@ -25,10 +25,11 @@ The following folders hold the sources.
 | layout/lib/     | Magic Tcl generators                                            |
 | layout/params/  | Device sizes shared by a layout and its schematic               |
 | schematic/resize.tcl | Checks the drawn bitcell's sizes against its parameters and types out the range-edge netlists |
-| schematic/column_write.tcl, row_write.tcl | Type out the column and row periphery's schematics from their parameter files |
+| schematic/column_write.tcl, row_write.tcl, control_write.tcl, macro_write.tcl | Type out the column and row periphery's, the control block's and the macro's schematics from their parameter files |
 | layout/build.tcl| Builds every cell into build/mag and build/gds                  |
 | schematic/      | xschem schematics and symbols of the cells                      |
-| bench/          | xschem testbenches, post scripts and the measuring library      |
+| bench/          | xschem testbenches, post scripts, the macro's command benches (read, pattern, leakage) and the measuring library |
+| study/          | Hand analyses, the read-path study and the macro's cross-checks and cost, run outside CI |
 | signoff/        | Sign-off configuration, locked limits and the pending list      |
 | doc/            | Datasheet sections and the design review table                  |
 | tests/          | tcltest suites, own cases, fixtures and fault patches           |
@@ -53,8 +54,12 @@ The following folders hold the sources.
 | wordline_header   | Header that cuts VVDD off in standby                       |
 | row_periphery     | Row decoder and wordline drivers of sixteen rows           |
 
-The datasheets are `doc/bitcell.rst`, `doc/sense_amp.rst`, `doc/column.rst` and
-`doc/row_periphery.rst`, and the findings of the design review with the tests that cover
+The macro, sram16x16, is on schematics only: its control block, replica column, dummy
+rows and write replica have no layout yet, and its rows are measured on the schematic.
+
+The datasheets are `doc/bitcell.rst`, `doc/sense_amp.rst`, `doc/column.rst`,
+`doc/row_periphery.rst`, `doc/read_path.rst`, `doc/macro.rst`, `doc/pattern.rst` and
+`doc/leakage.rst`, and the findings of the design review with the tests that cover
 them are in `doc/design_review.rst`. The cell names `sense_amplifier`, `write_driver_latch`
 and `row_driver` differ from the parts' names because the kit's SRAM macros, which are on
 Magic's search path, hold cells named `sense_amp`, `write_driver` and `wordline_driver`. The
