@@ -240,7 +240,7 @@ time is the last of the four outputs.
      - 8.28
 
 Every corner meets the bl_diff row. The least split, 161.5 mV, is at fs_hot, the corner
-that the read-path study named, and the largest at ff, 283.6 mV at ff_cold, is under the
+that the read-path study named, and the larger of the two ff corners, 283.6 mV at ff_cold, is under the
 300 mV of the stretch row (on the bench of one bit with extracted cells it was 325 mV).
 Access is 7.31 ns at tt and 10.65 ns at ss_cold, against 10 ns and the 20 ns stretch row.
 The bench of one bit gave 9.79 ns at tt with its extracted slices and row periphery, so
@@ -248,12 +248,13 @@ about 2.5 ns of that figure is wiring that the schematic lacks.
 
 The energy of a read at tt is 2.16 pJ, over the 2 pJ of the stretch row, which is missed.
 The wordline falls about 2.5 ns after SE (8.6 ns from CLK at tt, in a run by hand of the
-macro deck of section 6 with the wordline's fall measured as well), so every column's low bitline runs down to ground before the precharge returns,
-and the sixteen bitlines alone take 0.23 pJ of it. At the hot corners the supply's leakage
+macro deck of section 6 with the wordline's fall measured as well), so every column's low
+bitline runs down to ground before the precharge returns, and those sixteen bitlines take
+0.23 pJ of it. At the hot corners the supply's leakage
 over the long cycle adds to the read, most at fs_hot (5.90 pJ over a 35.5 ns cycle).
 
 The data-line split at the amplifiers is 70% of the bitline split at tt and 48% at sf_cold,
-because the data lines' capacitance is shared through the mux at SE. It is the figure in
+because the data lines follow the bitlines through the mux with a lag. It is the figure in
 which a weak mux shows (T3-5).
 
 4. Mismatch
@@ -286,8 +287,8 @@ the following table, from the same sign-off run.
      - 105.9
 
 Both rows are met on the schematic. At fs_hot the least of 50 lies 2.3 sigma under the
-mean. The read-path study's bench of one bit, with extracted cells, gave 116.7 mV there
-over the same seeds (Read path and control block, section 5).
+mean, and it is sample 38, whose data-line split, 75.8 mV, is also the least. The read-path study's bench of one bit, with extracted cells, gave 116.7 mV there
+with the same seed numbers (Read path and control block, section 5).
 
 5. Replica cut 30% short
 ========================
@@ -302,7 +303,7 @@ in ``signoff/pending``.
 
 The cut lowers the least by 14%, where on the bench of one bit with extracted cells it
 lowered it by 29% (116.7 to 83.0 mV). Without wiring, C_rbl is 20.5 fF at tt and a bitline
-14.8 fF (section 6), against 31.7 and 67.7 fF extracted, so the replica's discharge is a
+14.8 fF (report Read bench figures against second simulations), against 31.7 and 67.7 fF extracted, so the replica's discharge is a
 smaller share of t_SE - t_WL and the gate copy's fixed time a larger one. The fault is to
 be judged again on the extracted macro. The design is not changed to catch it on the
 schematic, because the gate copy is set for the extracted cells.
@@ -431,7 +432,7 @@ on one core. A run with ``-j 2`` was not made; at its core-minutes it would take
 8. Open items
 =============
 
-The following items are open, each with its row in ``signoff/pending``.
+The following items are open. Each of the first four has its row in ``signoff/pending``.
 
 * The macro is not laid out, so every row of the macro fails on its layout item, and the
   figures above hold the schematic only.
@@ -439,3 +440,4 @@ The following items are open, each with its row in ``signoff/pending``.
 * The fault mux_pfet_halved lowers dl_split_mv, which no row holds (T3-5).
 * The read energy misses the 2 pJ stretch row (section 3).
 * A mismatch sample holds 2.32 GB against the 2 GB aimed at (section 7).
+* The sign-off run has not been timed with ``-j 2`` (section 7).
