@@ -125,7 +125,7 @@ test macro-cycle-unknown {a corner without a cycle time fails} -body {
 
 test macro-parameters-missing {a missing parameter file fails} -body {
     failure {macro::parameters nokit.tcl shape}
-} -match glob -result {no parameter file */layout/params/nokit.tcl}
+} -match glob -result {parameter file */layout/params/nokit.tcl does not exist}
 
 test macro-shape {the shape gives four bits} -body {
     dict get [macro::shape] bits

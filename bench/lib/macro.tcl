@@ -7,23 +7,11 @@ namespace eval macro {
     variable t0   1e-9
     variable edge 50e-12
 }
+source [file join $macro::root layout lib params.tcl]
 
 proc macro::parameters {file variable} {
     variable root
-    set path [file join $root layout params $file]
-    if {![file isfile $path]} {
-        error "no parameter file $path"
-    }
-    set interpreter [interp create -safe]
-    set code [catch {
-        $interpreter invokehidden source $path
-        $interpreter eval [list set $variable]
-    } result]
-    interp delete $interpreter
-    if {$code} {
-        error "$path: $result"
-    }
-    return $result
+    params::read [file join $root layout params $file] $variable
 }
 
 proc macro::shape {} {
@@ -40,15 +28,7 @@ proc macro::replica {} {
 proc macro::cycle {corner} {
     variable root
     set path [file join $root bench lib cycle_time.tcl]
-    set interpreter [interp create -safe]
-    set code [catch {
-        $interpreter invokehidden source $path
-        $interpreter eval {set cycle_time}
-    } table]
-    interp delete $interpreter
-    if {$code} {
-        error "$path: $table"
-    }
+    set table [params::read $path cycle_time]
     if {![dict exists $table $corner high] || ![dict exists $table $corner low]} {
         error "no cycle time of corner '$corner' in $path"
     }
