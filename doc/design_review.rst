@@ -88,8 +88,15 @@ The findings of the first review are listed in the following table.
        RWL fires, so a read after a write of the opposite value to row 15 sees no split.
      - bitcell_dummy has no bitline contacts. The pattern bench holds that sequence.
      - bitcell_dummy, without bitline contacts and with its rail on RWL, is signed off
-       in its frame (``doc/bitcell.rst`` section 9). The dummy row and the pattern
-       bench are not built: ``unbuilt:cell:dummy_row``.
+       in its frame (``doc/bitcell.rst`` section 9). The dummy row is sixteen of them on
+       RWL in the control block's schematic; its layout is not drawn
+       (``unbuilt:cell:dummy_row``). The pattern bench on the macro schematic gives 0
+       wrong bits at its twelve corners in the sign-off run. ``tclsh
+       study/dummy_row_check.tcl -jobs 3`` runs it on a copy with the dummy row drawn of
+       ordinary bitcells on the main bitlines (``tests/faults/dummy_row_contacts.patch``):
+       57 to 61 wrong bits at every corner (Macro on schematics, section 7), counted as
+       in ``tests/dummy_row_check.test``. The case is no fault entry, because its twelve
+       pattern runs would pass the 200 core-minutes of the budget.
    * - DR-6
      - serious
      - A write pulse from a delay chain lasts 1.2 ns at fs and 125 C, under the 2.07 ns
@@ -609,12 +616,16 @@ configuration.
        column's parameter file and the typed-out mux schematic. With the mux pfet now at
        1.50/0.50 the fault halves it to 0.75/0.50. It stays listed with its figures:
        slice_read 0 errors and slice_write written at all twelve corners, the data-line
-       split of slice_read 0.4% (fs_cold) to 10.8% (ss_cold) lower. The macro's read
-       bench prints dl_split_mv, the split at the amplifiers' inputs at SE (183.7 mV at
-       tt against 260.8 mV on the bitlines), but no row of the specification holds that
-       figure, so no macro row can see the fault.
-     - The faults check of the sign-off run, and dl_split_mv of the read bench
-       (Macro on schematics, sections 3 and 4); held by
+       split of slice_read 0.4% (fs_cold) to 10.8% (ss_cold) lower. On the macro
+       schematic the fault does not lower the split at the amplifiers: the bitline
+       split at SE rises by 26 to 33% at the eleven 1.0 V corners and dl_split_mv by 3
+       to 13% at ten of them (0.8% lower at sf_cold), because the bitline carries less
+       of the data line's capacitance. No row with a least sees it; the stretch row
+       bl_diff_ff does (370.9 mV at ff_cold against 300 mV, 283.6 mV without the
+       fault), but a stretch row gates nothing: a fault entry on it was tried, and the
+       faults check reported that it judged nothing. The fault stays listed.
+     - The faults check of the sign-off run, and the read bench on the faulted macro
+       schematic (Macro on schematics, section 6); held by
        ``sram16x16:faults:mux_pfet_halved``.
 
 9. Cases of the review of the read path, settled on schematics
@@ -673,9 +684,11 @@ read sample.
        the split by 7.5 mV). On the macro schematic a mismatch sample is one read of
        address 63, preloaded by currents out of the cells' low nodes instead of .ic,
        which cost 60 to 165 s in the operating point, and stops once every amplifier has
-       decided.
+       decided. It takes 23.4 s and holds 2.32 GB at tt. The memory is that of the
+       3,540 devices once set up (2.37 GB in a probe run that simulates nothing), which
+       no step, window or saved net changes, so the 2 GB aim stays missed.
      - ``tclsh study/read_cost.tcl`` and tests/read_cost.test; the macro's figures in
-       ``tclsh study/macro_cost.tcl`` (Macro on schematics, section 7).
+       ``tclsh study/macro_cost.tcl`` and the probe runs (Macro on schematics, section 9).
    * - T3-7
      - serious
      - t_fix was 1.06 ns at tt and 1.37 ns at fs_cold, so the split followed gate delays
@@ -697,6 +710,8 @@ read sample.
      - At 60 s a sample the sign-off run would take at least 270 core-minutes.
      - A read sample is aimed at 30 s; it takes 23.0 s at tt on the bench of one bit
        (T3-6). The macro benches' set-up, run time and memory and the whole sign-off
-       run's wall time are in the macro's datasheet.
+       run's wall time are in the macro's datasheet: 35.5 minutes and 153 core-minutes
+       at ``-j 8``, 99.9 minutes and 173 core-minutes at ``-j 2`` on a machine that ran
+       other simulations beside it, both under the 200 core-minutes.
      - ``tclsh study/macro_cost.tcl`` and the sign-off runs named in Macro on
-       schematics, section 7.
+       schematics, section 9.

@@ -248,7 +248,7 @@ about 2.5 ns of that figure is wiring that the schematic lacks.
 
 The energy of a read at tt is 2.16 pJ, over the 2 pJ of the stretch row, which is missed.
 The wordline falls about 2.5 ns after SE (8.6 ns from CLK at tt, in a run by hand of the
-macro deck of section 6 with the wordline's fall measured as well), so every column's low
+macro deck of section 8 with the wordline's fall measured as well), so every column's low
 bitline runs down to ground before the precharge returns, and those sixteen bitlines take
 0.23 pJ of it. At the hot corners the supply's leakage
 over the long cycle adds to the read, most at fs_hot (5.90 pJ over a 35.5 ns cycle).
@@ -308,7 +308,121 @@ smaller share of t_SE - t_WL and the gate copy's fixed time a larger one. The fa
 be judged again on the extracted macro. The design is not changed to catch it on the
 schematic, because the gate copy is set for the extracted cells.
 
-6. Cross-checks
+6. Mux pfet at half width
+=========================
+
+The fault mux_pfet_halved draws the column mux pfet XMP at 0.75/0.50 for 1.50/0.50 in the
+column's parameter file, and the mux schematic is typed out again from it
+(``tests/faults/mux_pfet_halved.patch``, T3-5). The read bench was run on the faulted macro
+schematic at the eleven 1.0 V corners without mismatch, with ``signoff sim
+signoff/sram16x16.toml read --schematic --samples 0 -j 3`` in a copy of this build with the
+patch applied. Its splits at SE are given in the following table beside those of section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split (mV)
+     - Split, halved (mV)
+     - Data-line split (mV)
+     - Data-line split, halved (mV)
+   * - tt
+     - 260.8
+     - 339.4
+     - 183.7
+     - 204.2
+   * - tt_cold
+     - 286.8
+     - 373.6
+     - 200.2
+     - 219.9
+   * - tt_hot
+     - 248.6
+     - 320.1
+     - 175.0
+     - 190.7
+   * - ss_cold
+     - 298.3
+     - 385.5
+     - 193.9
+     - 202.2
+   * - ss_hot
+     - 239.2
+     - 308.5
+     - 168.5
+     - 184.4
+   * - ff_cold
+     - 283.6
+     - 370.9
+     - 202.2
+     - 228.2
+   * - ff_hot
+     - 254.3
+     - 327.4
+     - 175.8
+     - 187.2
+   * - sf_cold
+     - 373.2
+     - 478.6
+     - 177.6
+     - 176.2
+   * - sf_hot
+     - 291.2
+     - 388.5
+     - 183.9
+     - 202.3
+   * - fs_cold
+     - 234.9
+     - 297.2
+     - 187.2
+     - 211.3
+   * - fs_hot
+     - 161.5
+     - 203.3
+     - 107.6
+     - 111.2
+
+T3-5 expected the narrower pfet to lower the split at the amplifiers, and it does not. The
+bitline split rises by 26 to 33% at every corner, and the data-line split rises by 3 to
+13% at ten corners and falls by 0.8% at sf_cold. SE comes at the same time (6.16 ns from
+CLK at tt in both), so the cell discharges a smaller load over the same time. Copies of the
+two tt decks, run with the bitlines and data lines of bit 0 written out, show that the low
+bitline falls 326 mV from 5.46 ns, just before the wordline rises, to 7.16 ns, just before
+SE, with the fault, against 257 mV without it (1.27 times), while the data line follows at
+0.60 of the bitline's split against 0.70: through the narrower pfet the bitline carries
+less of the data line's capacitance.
+
+So no row with a least can see the fault. The stretch row bl_diff_ff, at most 300 mV at
+ff_cold and ff_hot, does: 370.9 mV at ff_cold with the fault against 283.6 mV without.
+A second fault entry, the same patch with ``fails = "spec:bl_diff_ff/schematic"``, was
+tried in a sign-off run at ``-j 6`` of this build. Its run in the faulted copy ended with
+"the check judged nothing". The sign-off command's help says that a stretch row gates
+nothing, so the entry could not catch the fault, and it was not kept. The fault stays judged on slice_read, uncaught, and is
+listed with these figures in ``signoff/pending``.
+
+7. Dummy row of ordinary cells
+==============================
+
+The dummy row that carries RWL is sixteen bitcell_dummy cells without bitline contacts
+(DR-5). The pattern bench holds the reads that a dummy row on the main bitlines would spoil,
+and ``tclsh study/dummy_row_check.tcl -jobs 3`` shows that it sees them (report Pattern bench
+on a dummy row of ordinary cells). The study applies the planted case
+``tests/faults/dummy_row_contacts.patch`` to a copy of this build: the dummy row becomes
+sixteen ordinary bitcells, one on each column's bitlines with its gate on RWL, each set to 0
+before the first access. The control block's and the macro's schematics are typed out
+again, and the pattern bench is run on the macro schematic at its twelve corners.
+
+The bench counts 61 wrong bits at ten corners, 57 at fs_hot and 59 at tt_0v8, against 0 on
+the design. At tt these are 31 Q bits that read 0 where 1 was stored, which is every read
+of a 1. There are also 15 cells of rows 0 and 15 that held 1 and were flipped to 0, with
+both nodes of each counted. When RWL fires, each column's second open cell pulls BL down
+beside the cell being read.
+
+The case is not a ``[[fault]]`` entry, because its twelve pattern runs would add about 65
+core-minutes to the 153 of the sign-off run, past the 200 of the budget. The study is run
+outside CI, and ``tests/dummy_row_check.test`` holds its counting.
+
+8. Cross-checks
 ===============
 
 Each figure of the read bench is compared at tt with a second simulation or a hand sum
@@ -362,7 +476,7 @@ SE). The macro's 260.8 mV is 1.25 times it. The hand value is taken on the study
 extracted cells, which the schematic lacks, and it leaves out the detector's lag, so it is
 a check of the figure's size and sense only.
 
-7. Cost
+9. Cost
 =======
 
 The set-up, run time and peak memory of each macro bench are given in the following table
@@ -419,25 +533,47 @@ runs run again alone on one thread. The analysis includes the operating point.
      - 2330
 
 A mismatch read sample takes 23.4 s at tt, under the 30 s aimed at, and holds 2.32 GB,
-over the 2 GB aimed at. The memory is the macro's 3,540 devices after set-up, which no
-step or window changes. Eight parallel runs need about 19 GB.
+over the 2 GB aimed at. Eight parallel runs need about 19 GB. The memory is held by the
+macro's 3,540 devices once they are set up, and not by the analysis. Three probe runs were
+made with ngspice -b under /usr/bin/time, two on copies of the tt read deck of this build
+and one on its model header alone:
+
+* the deck with its run and measure lines taken out, so that the circuit is parsed and
+  set up and nothing is simulated: 2.37 GB in 12 s;
+* the deck stopped at 1 ns: 2.38 GB;
+* the model header with three devices in place of the macro: 24 MB.
+
+That is about 0.67 MB a device in the kit's binned models. Fewer saved nets, a coarser step
+or a shorter window act on the waveforms alone, which hold 33 saved nets over a few hundred
+time points, so they cannot bring a sample under 2 GB. The aim stays missed, with this
+figure.
 
 The whole sign-off run, ``signoff run signoff/sram16x16.toml -j 8`` on this build, took
 35.5 minutes of wall time and 153 core-minutes (user and system time of the run and its
 simulations), under the 200 core-minutes of the budget. The spec check took 16.6 minutes
 and the faults 18.9, most of it replica_short, whose 50 samples the sign-off command runs
-on one core. A run with ``-j 2`` was not made; at its core-minutes it would take at least
-77 minutes.
+on one core.
 
-8. Open items
-=============
+The same run with ``-j 2``, ``/usr/bin/time -v signoff run signoff/sram16x16.toml -j 2`` on
+this build, took 99.9 minutes of wall time and 173 core-minutes, with the same figures. The
+spec check took 71.5 minutes and the faults 28.3. The machine ran two to six other
+simulations beside it for most of that time (the runs of sections 6 and 7 and a sign-off
+run at ``-j 6``), which is the likeliest cause of its 13% more core-minutes than the
+``-j 8`` run. Both are inside the 200 core-minutes of the budget, and the wall time is
+inside the 100 minutes at ``-j 2`` that the plan of record gives (its section 5.1,
+Simulation cost and memory).
+
+10. Open items
+==============
 
 The following items are open. Each of the first four has its row in ``signoff/pending``.
 
 * The macro is not laid out, so every row of the macro fails on its layout item, and the
   figures above hold the schematic only.
 * The fault replica_short is uncaught on the schematic (section 5).
-* The fault mux_pfet_halved lowers dl_split_mv, which no row holds (T3-5).
+* The fault mux_pfet_halved raises the splits instead of lowering them, so no row with a
+  least sees it, and the stretch row that does gates nothing (section 6).
 * The read energy misses the 2 pJ stretch row (section 3).
-* A mismatch sample holds 2.32 GB against the 2 GB aimed at (section 7).
-* The sign-off run has not been timed with ``-j 2`` (section 7).
+* A mismatch sample holds 2.32 GB against the 2 GB aimed at, and the levers that the
+  budget allows act on the waveforms alone (section 9).
+* The dummy row of ordinary cells is run outside CI, by a study (section 7).

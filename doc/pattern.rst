@@ -426,7 +426,12 @@ about 2.3 GB, so eight parallel runs need about 18 GB.
 A copy of the bench in a folder of its own had the expected bit 2 of Q after access 12
 inverted by a patch marked as a deliberate test bug. Its report on the log of the run
 pattern tt_0v8 1 ns gave ``errors = 1``, naming ``q2_access12``, where the bench itself
-gives 0 on the same log.
+gives 0 on the same log. That run was made once and is not a committed test; the judging
+of levels is held by ``tests/pattern.test`` on the cases in ``tests/cases/pattern``.
+
+A planted case in the design itself, the dummy row drawn of ordinary bitcells on the main
+bitlines (DR-5), is run by ``tclsh study/dummy_row_check.tcl -jobs 3`` on a copy: the bench
+counts 57 to 61 wrong bits at each of its twelve corners (Macro on schematics, section 7).
 
 8. Open items
 =============

@@ -29,7 +29,7 @@ The following folders hold the sources.
 | layout/build.tcl| Builds every cell into build/mag and build/gds                  |
 | schematic/      | xschem schematics and symbols of the cells                      |
 | bench/          | xschem testbenches, post scripts, the macro's command benches (read, pattern, leakage) and the measuring library |
-| study/          | Hand analyses, the read-path study and the macro's cross-checks and cost, run outside CI |
+| study/          | Hand analyses, the read-path study and the macro's cross-checks, cost and dummy-row check, run outside CI |
 | signoff/        | Sign-off configuration, locked limits and the pending list      |
 | doc/            | Datasheet sections and the design review table                  |
 | tests/          | tcltest suites, own cases, fixtures and fault patches           |
