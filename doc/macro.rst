@@ -397,8 +397,8 @@ ff_cold and ff_hot, does: 370.9 mV at ff_cold with the fault against 283.6 mV wi
 A second fault entry, the same patch with ``fails = "spec:bl_diff_ff/schematic"``, was
 tried in a sign-off run at ``-j 6`` of this build. Its run in the faulted copy ended with
 "the check judged nothing". The sign-off command's help says that a stretch row gates
-nothing, so the entry could not catch the fault, and it was not kept. The fault stays judged on slice_read, uncaught, and is
-listed with these figures in ``signoff/pending``.
+nothing, so the entry could not catch the fault, and it was not kept. The fault stays
+judged on slice_read, uncaught, and is listed with these figures in ``signoff/pending``.
 
 7. Dummy row of ordinary cells
 ==============================
