@@ -301,17 +301,10 @@ proc writeAccessReport {path results} {
 # ----------------------------------------------------------------------------
 
 proc accessMain {arguments} {
-    set ::jobs 8
-    set reuse 0
-    set report [file join $::root study access_size.md]
-    foreach {option value} $arguments {
-        switch -- $option {
-            -jobs   { set ::jobs $value }
-            -reuse  { set reuse $value }
-            -report { set report $value }
-            default { error "unknown option $option" }
-        }
-    }
+    set options [options $arguments [dict create -jobs 8 -reuse 0 -report [file join $::root study access_size.md]]]
+    set ::jobs [dict get $options -jobs]
+    set reuse [dict get $options -reuse]
+    set report [dict get $options -report]
     if {![string is integer -strict $::jobs] || $::jobs < 1 || $reuse ni {0 1}} {
         error "usage: tclsh study/access_size.tcl ?-jobs J? ?-reuse 0|1? ?-report PATH?"
     }

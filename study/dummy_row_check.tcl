@@ -123,19 +123,12 @@ proc report {path text corners} {
 }
 
 proc main {arguments} {
-    set jobs 4
-    set reuse 0
-    set corners $::corners
-    set path [file join $::root study dummy_row_check.md]
-    foreach {key value} $arguments {
-        switch -- $key {
-            -corners {set corners $value}
-            -jobs {set jobs $value}
-            -report {set path $value}
-            -reuse {set reuse $value}
-            default {error "unknown option $key"}
-        }
-    }
+    set options [options $arguments [dict create -corners $::corners -jobs 4 \
+        -report [file join $::root study dummy_row_check.md] -reuse 0]]
+    set corners [dict get $options -corners]
+    set jobs [dict get $options -jobs]
+    set path [dict get $options -report]
+    set reuse [dict get $options -reuse]
     set log [file join $::folder sim.txt]
     if {!$reuse} {
         file delete -force $::folder

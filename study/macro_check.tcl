@@ -278,16 +278,11 @@ proc report {path} {
 }
 
 proc main {arguments} {
-    set jobs 4
-    set path [file join $::root study macro_check.md]
-    foreach {key value} $arguments {
-        switch -- $key {
-            -jobs {set jobs $value}
-            -report {set path $value}
-            -reuse {set ::reuse $value}
-            default {error "unknown option $key"}
-        }
-    }
+    set options [options $arguments [dict create -jobs 4 -report [file join $::root study macro_check.md] \
+        -reuse $::reuse]]
+    set jobs [dict get $options -jobs]
+    set path [dict get $options -report]
+    set ::reuse [dict get $options -reuse]
     if {!$::reuse} {
         file delete -force $::folder
         simulate [list [macroDeck] [controlDeck] [capacitanceDeck]] $jobs

@@ -66,17 +66,11 @@ proc measure {from bench corner} {
 }
 
 proc main {arguments} {
-    set from [file join $::root build signoff sram16x16 spec]
-    set only {}
-    set path [file join $::root study macro_cost.md]
-    foreach {key value} $arguments {
-        switch -- $key {
-            -from {set from $value}
-            -report {set path $value}
-            -only {set only $value}
-            default {error "unknown option $key"}
-        }
-    }
+    set options [options $arguments [dict create -from [file join $::root build signoff sram16x16 spec] \
+        -only {} -report [file join $::root study macro_cost.md]]]
+    set from [dict get $options -from]
+    set only [dict get $options -only]
+    set path [dict get $options -report]
     set lines [list "# Cost of the macro benches" "" \
         "Written by `tclsh study/macro_cost.tcl`, which runs again, one at a time and on one" \
         "thread, the decks that the last sign-off run wrote, with ngspice's resource figures" \

@@ -58,13 +58,7 @@ proc coarsestStep {splits tolerance} {
 }
 
 proc costMain {arguments} {
-    set options [dict create -corner tt -sample 1 -report [file join $::root study read_cost.md]]
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option $key"
-        }
-        dict set options $key $value
-    }
+    set options [options $arguments [dict create -corner tt -sample 1 -report [file join $::root study read_cost.md]]]
     set corner [dict get $options -corner]
     set sample [dict get $options -sample]
     set nominal [file join $::folder nominal $corner]

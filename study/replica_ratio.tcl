@@ -565,29 +565,21 @@ proc mcOrder {corners} {
 
 proc main {arguments} {
     if {[lindex $arguments 0] eq "-short"} {
-        set options [dict create -corners fs_hot -jobs 8 -report [file join $::root study replica_ratio_short.md]]
-        foreach {key value} [lrange $arguments 2 end] {
-            dict set options $key $value
-        }
+        set options [options [lrange $arguments 2 end] \
+            [dict create -corners fs_hot -jobs 8 -report [file join $::root study replica_ratio_short.md]]]
         mainShort [lindex $arguments 1] [dict get $options -corners] [dict get $options -jobs] [dict get $options -report]
         return
     }
-    set samples 0
-    set corners $::cornersAll
-    set jobs 8
-    set report [file join $::root study replica_ratio.md]
-    foreach {key value} $arguments {
-        switch -- $key {
-            -samples {set samples $value}
-            -corners {set corners $value}
-            -jobs {set jobs $value}
-            -report {set report $value}
-            -reuse {set ::reuse $value}
-            -resume {set ::resume $value}
-            -interleave {set ::interleave $value}
-            default {error "unknown option $key"}
-        }
-    }
+    set options [options $arguments [dict create -samples 0 -corners $::cornersAll -jobs 8 \
+        -report [file join $::root study replica_ratio.md] \
+        -reuse $::reuse -resume $::resume -interleave $::interleave]]
+    set samples [dict get $options -samples]
+    set corners [dict get $options -corners]
+    set jobs [dict get $options -jobs]
+    set report [dict get $options -report]
+    set ::reuse [dict get $options -reuse]
+    set ::resume [dict get $options -resume]
+    set ::interleave [dict get $options -interleave]
     foreach corner $corners {
         readpath::corner $corner
     }

@@ -15,6 +15,22 @@ proc spit {path text} {
     close $channel
 }
 
+# A study's command line against the defaults of its options: every key
+# must be one of the defaults' and have a value
+proc options {arguments defaults} {
+    if {[llength $arguments] % 2 != 0} {
+        error "option [lindex $arguments end] has no value"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 # Runs deck.spice in each folder, `parallel` at a time, each ngspice on one
 # thread with the folder's .spiceinit, and fails on any ngspice error
 proc simulate {runs parallel} {
