@@ -492,6 +492,13 @@ extracted cells. The benches hold no row of the sign-off; their figures are in
      - The control block's WLEN driver is sized for it.
      - Extraction of row_periphery in the sign-off run. The control block is not
        built: ``unbuilt:cell:control``.
+   * - R6-5
+     - serious
+     - With the drawn row periphery and cells extracted, a read of a new row fails at
+       ss_cold, sf_cold and tt_0v8, because the predecoded lines are not up when WLEN
+       rises.
+     - Open.
+     - ``sram16x16:spec:pattern``.
 
 
 7. Cases found in the read path

@@ -57,9 +57,69 @@ each slice, so the benches probe them by name.
 The macro benches are command benches of the cell sram16x16. Each is a Tcl driver that
 reads the corner from the sign-off command, writes its own deck into the run folder with the
 command's model header and netlist, runs it on one ngspice thread with the project's start-up
-file, and prints its figures. Each corner runs at its own cycle from the table of the
-read-path study (``bench/lib/cycle_time.tcl``), with the inputs of an access changing 0.1 ns
-after CLK falls. The shared procedures are in ``bench/lib/macro.tcl``.
+file, and prints its figures. The shared procedures are in ``bench/lib/macro.tcl``.
+
+The figures of this datasheet were taken with A, WE, CE and D changing 0.1 ns after CLK
+falls and held until CLK rises, at the cycle of the following table. The read-path study
+writes these phases into ``bench/lib/cycle_time.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK high (ns)
+     - CLK low (ns)
+     - Cycle (ns)
+   * - tt
+     - 20.5
+     - 9.0
+     - 29.5
+   * - tt_cold
+     - 21.5
+     - 10.5
+     - 32.0
+   * - tt_hot
+     - 20.5
+     - 8.5
+     - 29.0
+   * - ss_cold
+     - 30.5
+     - 21.0
+     - 51.5
+   * - ss_hot
+     - 26.0
+     - 15.0
+     - 41.0
+   * - ff_cold
+     - 16.5
+     - 6.5
+     - 23.0
+   * - ff_hot
+     - 17.0
+     - 7.0
+     - 24.0
+   * - sf_cold
+     - 24.5
+     - 15.0
+     - 39.5
+   * - sf_hot
+     - 20.0
+     - 8.5
+     - 28.5
+   * - fs_cold
+     - 24.0
+     - 12.5
+     - 36.5
+   * - fs_hot
+     - 24.0
+     - 11.5
+     - 35.5
+   * - tt_0v8
+     - 50.0
+     - 20.0
+     - 70.0
+
+An address given later in the low phase reads a new row wrong at cold corners.
 
 The array is preloaded without a write. A current of 50 uA is drawn out of the low node of
 every cell, the control block's dummy, load and write-replica cells included, until
@@ -87,7 +147,8 @@ The benches are given in the following table.
        signed so that the read's own sense is positive, and dl_split_mv the same at the
        amplifiers' inputs. access_ns runs from CLK to the last Q bit, each at 0.5 VDD, and
        energy_pj is VDD times the supply's charge over the cycle. A mismatch sample stops
-       once every amplifier output has passed 0.9 VDD, and prints only the splits.
+       once every amplifier output has passed 0.9 VDD, and prints only the splits. CLK
+       and the other inputs come from ideal sources with 50 ps edges, and Q is unloaded.
    * - leakage
      - standby_na
      - Supply current with CE and CLK low and a checkerboard stored (Standby leakage)

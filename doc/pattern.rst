@@ -318,8 +318,8 @@ own with the header and cell files as the sign-off run writes them.
      - 0
      - 0
 
-No corner gives a wrong bit at the bench's step. The four wrong levels at sf_cold and 1 ns
-(Q0 to Q3 after access 16) are the simulator's (section 6).
+On the schematic no corner gives a wrong bit at the bench's step. The four wrong levels at
+sf_cold and 1 ns (Q0 to Q3 after access 16) are the simulator's (section 6).
 
 6. Step and cost
 ================
@@ -441,4 +441,6 @@ The following items are open.
 * The cause of the wrong reads at sf_cold and a 1 ns step has not been traced. A deck of
   the standby case alone (a write, standby, a read and a read) read right at sf_cold at
   both 1 ns and 50 ps.
+* With the drawn row periphery and cells extracted, a read of a new row fails at ss_cold,
+  sf_cold and tt_0v8, because the predecoded lines are not up when WLEN rises.
 * The bench has been run on the schematic netlist only, because the macro is not laid out.

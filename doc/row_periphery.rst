@@ -15,9 +15,11 @@ The rising wordline is an edge of the read's timing path, so the row NANDs and t
 drivers are nfet_01v8_lvt and pfet_01v8_lvt (T2-1). In standby CEB is high and the header, a
 pfet_01v8 at L = 0.20 um, cuts the rail VVDD off from VDD. The drivers' pull-ups and the
 predecoders sit on VVDD, so their lvt and standard pfets leak only the header's off current,
-while the drivers' nfets hold every wordline low. The NANDs sit on VDD; with WLEN low their
-outputs are high through their own pfets, which are then on, so the NANDs' lvt pfets carry no
-off current in standby (T2-7). When CEB falls, VVDD rises before the first access, and this
+while the drivers' nfets hold every wordline low. The predecoders' standard pfets raise the
+wired predecoded lines slowly on slow pfets at -40 C and at 0.8 V, too slowly for a new row
+address within the benches' low phase at ss_cold, sf_cold and tt_0v8. The NANDs sit on VDD;
+with WLEN low their outputs are high through their own pfets, which are then on, so the
+NANDs' lvt pfets carry no off current in standby (T2-7). When CEB falls, VVDD rises before the first access, and this
 wake-up time becomes a setup of CE before CLK.
 
 A standard pfet carries little current at 1.0 V at sf and -40 C, so the header cannot
