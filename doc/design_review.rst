@@ -447,7 +447,8 @@ netlists at every corner. Each is covered by a row of the sign-off run.
 ===================================
 
 The cases below were found while the row periphery was drawn and its benches run on the
-extracted cells. The benches hold no row of the sign-off; their figures are in
+extracted cells, and R6-5 on the macro's decks with the drawn cells extracted. The row
+periphery's benches hold no row of the sign-off; their figures are in
 ``doc/row_periphery.rst`` with the runs that made them.
 
 .. list-table::

@@ -60,8 +60,9 @@ command's model header and netlist, runs it on one ngspice thread with the proje
 file, and prints its figures. The shared procedures are in ``bench/lib/macro.tcl``.
 
 The figures of this datasheet were taken with A, WE, CE and D changing 0.1 ns after CLK
-falls and held until CLK rises, at the cycle of the following table. The read-path study
-writes these phases into ``bench/lib/cycle_time.tcl``.
+falls and held through the next high phase of CLK, at the cycle of the following table. The
+phases are those of the report Replica ratio of the read path, which writes them into
+``bench/lib/cycle_time.tcl``.
 
 .. list-table::
    :header-rows: 1

@@ -19,8 +19,8 @@ while the drivers' nfets hold every wordline low. The predecoders' standard pfet
 wired predecoded lines slowly on slow pfets at -40 C and at 0.8 V, too slowly for a new row
 address within the benches' low phase at ss_cold, sf_cold and tt_0v8. The NANDs sit on VDD;
 with WLEN low their outputs are high through their own pfets, which are then on, so the
-NANDs' lvt pfets carry no off current in standby (T2-7). When CEB falls, VVDD rises before the first access, and this
-wake-up time becomes a setup of CE before CLK.
+NANDs' lvt pfets carry no off current in standby (T2-7). When CEB falls, VVDD rises before
+the first access, and this wake-up time becomes a setup of CE before CLK.
 
 A standard pfet carries little current at 1.0 V at sf and -40 C, so the header cannot
 supply a wordline's charge while the wordline rises. With the header alone VVDD sagged to
